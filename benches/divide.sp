@@ -1,0 +1,11 @@
+* saldiv divide bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/saldiv_bias.spice
+.include ../build/netlist/saldiv_buffer.spice
+.include ../build/netlist/saldiv_core.spice
+.include ../build/netlist/saldiv_c2c.spice
+.include ../spice/saldiv.spice
+
+.param vdd=1.8 vin=0.6 fin=4.96e9 ten=5n tstop=40n
+.include saldiv_bench.inc
+.end

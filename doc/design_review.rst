@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - A latch pair sized for 0.3 mA in a load set for a 300 mV tracked swing holds only I_L R = 75 mV with a loop gain gm_L R of 0.4 to 0.7, so the held state decays and the divider turns dynamic.
+     - Hold budgeted as gm_L R >= 1.5 and I_L R >= 200 mV with the tail gates at their hold extremes. In the first cut the latch pair had to grow to 12 um, wider than the tracking pair, and the latch tail to 9 fingers against 7 for the tracking tail (see ``doc/failures/saldiv_latch.md``).
+     - ``latch_hold`` row of ``signoff/saldiv.toml`` at every corner; band row at 4.80 GHz. The 3 to 6 GHz sweep is not built yet.
+   * - DR2
+     - serious
+     - The clock sets the tail current. At nominal drive the peak tail current is 2.8 to 4 times the quiescent one, so loads sized at the sensitivity drive push the tracking device out of saturation and the core current grows to 5 to 8 mA.
+     - A limiting buffer holds the tail-gate amplitude within +-100 to +-300 mV over the whole drive range. Supply current is judged on the clocked mean.
+     - ``supply_current`` row; the ``*_1v2`` rows (ratio, phase, duty, current at 1.2 Vpp); the buffer's block bench.
+   * - DR3
+     - serious
+     - With every bias line pulled to VSS and the buffer and c2c tails on the 10 uA line, the bias slews for about 18 ns, then the tail-gate networks recover from the buffer's turn-on step, for 22 to 30 ns in all.
+     - The IREF leg stays on while EN is low, every line has its own diode leg of at least 50 uA, and every coupling network has a time constant of 1 ns or less.
+     - ``settle`` row at every corner and ``settle_300mv``; the bias block bench prints each line's settling time.
+   * - DR4
+     - serious
+     - A mismatch sigma of 1.2 degrees fails the 20-sample row with 22 to 83% chance, depending on the systematic error.
+     - Systematic error at most 0.5 degree at tt and 1.0 elsewhere, sigma at most 0.8 degree, split over buffer offset, tail offset and c2c delay. Phase is taken on the fundamental, as the mean of rising and falling edge delays.
+     - ``phase_error_mismatch`` (20 samples at tt) and ``phase_error_mismatch_300mv``; ``phase_error`` at every corner.
+   * - DR5
+     - serious
+     - A cascoded reference diode cannot copy the tail's drain voltage, so DIBL moves the tail current by a factor of 1.7 to 3 with VDD.
+     - No mirror ratio is claimed. The tails are 0.25 um long, and the clocked mean tail current is measured at both supply ends.
+     - ``tail_current_supply`` row (``benches/tails.sp``), within +-20% at every corner.
+   * - DR6
+     - minor
+     - EN starts the core from its balanced point, which a noiseless transient never leaves.
+     - Every bench that starts from EN adds a seeded random differential current at the master outputs, sized to the kT/C level of the output node.
+     - ``settle`` row; the measurement tests on a stuck output and on outputs that never lock.
+   * - DR7
+     - minor
+     - A DC-coupled c2c pair cannot pull an inverter's input below its threshold, because its gates sit near VDD.
+     - MIM coupling into self-biased first inverters, parked at a rail while EN is low.
+     - ``duty_i`` and ``duty_q`` rows; the c2c block bench.
+   * - DR8
+     - minor
+     - The sensitivity aim counted the clock differentially, which put only +-64 mV on each tail gate.
+     - Tail-gate amplitudes are stated single-ended. A buffer gain of 2 gives +-128 mV at 300 mVpp.
+     - ``sensitivity`` row; the buffer's block bench.
+   * - DR9
+     - minor
+     - The note on pin amplitude had the inequality reversed.
+     - Wording fixed.
+     - None needed.
+   * - DR10
+     - minor
+     - The CPU budget was low, because every run loads the kit and the model bench runs its own transistor bisection.
+     - Budgets restated, and the CPU time of each bench is recorded.
+     - CPU times in the README.
+   * - R1
+     - serious
+     - Phase, duty and settling were checked only at 600 mVpp and 1.2 Vpp. At 300 mVpp the tail-gate clock slope falls from 7.5 to 4.0 mV/ps, so the tail and buffer offset terms grow to about 0.86 and 0.92 degree and sigma to about 1.3 degrees, and growth from the balanced state is slowest.
+     - Rows at 300 mVpp for phase error (every corner, and 20 mismatch samples at tt), duty and settling.
+     - ``phase_error_300mv``, ``phase_error_mismatch_300mv``, ``duty_i_300mv``, ``duty_q_300mv``, ``settle_300mv``.
+   * - R2
+     - serious
+     - Hold and gain are budgeted at ss 1.62 V 85 C with high resistors, which help both. A slow, hot die with low resistors loses about a quarter of gm_L R, I_L R and the buffer's gain, and no locked corner holds that case.
+     - A project configuration at ss 1.62 V 85 C with low resistors runs the latch hold, sensitivity and band benches. The stand-in bias run of the hold bench lost the state there with a 12 um latch pair and equal tails, which is why the latch tail became the larger one.
+     - ``signoff/saldiv_lowres.toml``: ``latch_hold``, ``sensitivity``, ``band``.

@@ -1,0 +1,238 @@
+"""Figures of the LO outputs from an ngspice waveform file."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+LOCK_CYCLES = 8            # valid output cycles that declare lock
+PERIOD_TOLERANCE = 0.02    # of the ideal output period
+PHASE_TOLERANCE_DEG = 20.0 # I to Q delay around 90 degrees while locking
+MEASURED_CYCLES = 4        # whole output cycles at the end of the run
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Waveforms:
+    time: np.ndarray
+    lo_i: np.ndarray     # LOIP - LOIN
+    lo_q: np.ndarray     # LOQP - LOQN
+    supply: np.ndarray   # current out of the VDD pin, positive
+
+
+def read(path):
+    """Read a wrdata file with one time column and the columns time, lo_i, lo_q, supply."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0]
+    if not _is_number(header[0]):
+        lines = lines[1:]
+    try:
+        table = np.array([[float(word) for word in line] for line in lines])
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 3:
+        raise MeasureError(f"{path} must hold 4 columns and at least 3 rows, not {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return Waveforms(time, table[:, 1], table[:, 2], table[:, 3])
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def crossings(time, value, edge):
+    """Interpolated times at which value crosses zero going up ("rise") or down ("fall")."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    sign = value >= 0
+    if edge == "rise":
+        index = np.nonzero(~sign[:-1] & sign[1:])[0]
+    else:
+        index = np.nonzero(sign[:-1] & ~sign[1:])[0]
+    before, after = value[index], value[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def _last_cycles(rises, count, what):
+    if len(rises) < count + 1:
+        raise MeasureError(f"{what} has {len(rises)} rising crossings, fewer than the {count + 1} needed")
+    return rises[-count - 1:]
+
+
+def output_period(waves, cycles=MEASURED_CYCLES):
+    """Mean period of I over its last whole cycles."""
+    rises = _last_cycles(crossings(waves.time, waves.lo_i, "rise"), cycles, "LO I")
+    return (rises[-1] - rises[0]) / cycles
+
+
+def ratio(waves, fin, cycles=MEASURED_CYCLES):
+    """Input frequency over the output frequency of both I and Q."""
+    period_i = output_period(waves, cycles)
+    rises_q = _last_cycles(crossings(waves.time, waves.lo_q, "rise"), cycles, "LO Q")
+    period_q = (rises_q[-1] - rises_q[0]) / cycles
+    if abs(period_q - period_i) > PERIOD_TOLERANCE * period_i:
+        raise MeasureError(f"I and Q run at different frequencies ({1 / period_i:.4g} and {1 / period_q:.4g} Hz)")
+    return fin * period_i
+
+
+def _delays(start, stop, period):
+    """For each start, the delay to the next stop, as a share of the period."""
+    shares = []
+    for moment in start:
+        later = stop[stop > moment]
+        if len(later):
+            shares.append((later[0] - moment) / period)
+    return np.array(shares)
+
+
+def iq_phase_deg(waves, cycles=MEASURED_CYCLES):
+    """Delay from I to Q in degrees of the output period, the mean over rising and falling edges.
+
+    I leading Q gives 90. Each edge's delay is taken to the next Q edge of the same sense, so a
+    swapped pair reads 270.
+    """
+    period = output_period(waves, cycles)
+    window = waves.time[-1] - (cycles + 1) * period
+    shares = []
+    for edge in ("rise", "fall"):
+        starts = crossings(waves.time, waves.lo_i, edge)
+        starts = starts[(starts >= window) & (starts < waves.time[-1] - period)]
+        stops = crossings(waves.time, waves.lo_q, edge)
+        delays = _delays(starts, stops, period)
+        if len(delays) < cycles:
+            raise MeasureError(f"only {len(delays)} {edge} edges of I with a Q edge after them")
+        shares.append(delays[-cycles:].mean())
+    return 360.0 * float(np.mean(shares))
+
+
+def phase_error_deg(waves, cycles=MEASURED_CYCLES):
+    return abs(iq_phase_deg(waves, cycles) - 90.0)
+
+
+def duty_pct(time, value, cycles=MEASURED_CYCLES):
+    """High time over period at the zero crossing, over the last whole cycles."""
+    rises = _last_cycles(crossings(time, value, "rise"), cycles, "the output")
+    falls = crossings(time, value, "fall")
+    high = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"a cycle from {start:.4g} s holds {len(inside)} falling crossings")
+        high.append((inside[0] - start) / (end - start))
+    return 100.0 * float(np.mean(high))
+
+
+def mean_supply_ma(waves, cycles=MEASURED_CYCLES):
+    """Mean supply current over the last whole output cycles."""
+    rises = _last_cycles(crossings(waves.time, waves.lo_i, "rise"), cycles, "LO I")
+    inside = (waves.time > rises[0]) & (waves.time < rises[-1])
+    time = np.concatenate([[rises[0]], waves.time[inside], [rises[-1]]])
+    current = np.interp(time, waves.time, waves.supply)
+    return 1e3 * float(np.trapezoid(current, time) / (rises[-1] - rises[0]))
+
+
+def settle_ns(waves, fin, enable_at):
+    """Time from enable to the start of the run of valid output cycles that lasts to the end.
+
+    A cycle of I is valid when its period is within 2% of two input periods and the next rising
+    edge of Q follows its rising edge by 90 +-20 degrees. The run must hold at least eight cycles.
+    """
+    ideal = 2.0 / fin
+    rises_i = crossings(waves.time, waves.lo_i, "rise")
+    rises_q = crossings(waves.time, waves.lo_q, "rise")
+    rises_i = rises_i[rises_i > enable_at]
+    if len(rises_i) < LOCK_CYCLES + 1:
+        raise MeasureError(f"LO I has {len(rises_i)} rising crossings after enable, fewer than {LOCK_CYCLES + 1}")
+    valid = []
+    for start, end in zip(rises_i[:-1], rises_i[1:]):
+        period_ok = abs((end - start) - ideal) <= PERIOD_TOLERANCE * ideal
+        after = rises_q[(rises_q > start) & (rises_q <= end)]
+        phase_ok = len(after) == 1 and abs(360.0 * (after[0] - start) / ideal - 90.0) <= PHASE_TOLERANCE_DEG
+        valid.append(period_ok and phase_ok)
+    if not valid[-1]:
+        raise MeasureError("the last output cycle is not valid, so the divider has not settled")
+    first = len(valid) - 1
+    while first > 0 and valid[first - 1]:
+        first -= 1
+    if len(valid) - first < LOCK_CYCLES:
+        raise MeasureError(f"only {len(valid) - first} valid cycles at the end, fewer than {LOCK_CYCLES}")
+    return 1e9 * (rises_i[first] - enable_at)
+
+
+def divide_figures(waves, fin, enable_at):
+    figures = {
+        "ratio": ratio(waves, fin),
+        "settle_ns": settle_ns(waves, fin, enable_at),
+        "phase_error_deg": phase_error_deg(waves),
+        "duty_i_pct": duty_pct(waves.time, waves.lo_i),
+        "duty_q_pct": duty_pct(waves.time, waves.lo_q),
+        "idd_ma": mean_supply_ma(waves),
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return figures
+
+
+def read_stimulus(path):
+    """The input frequency and the enable time that the bench wrote, as two numbers on one line."""
+    try:
+        words = open(path).read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    try:
+        fin, enable_at = (float(word) for word in words)
+    except ValueError:
+        raise MeasureError(f"{path} must hold two numbers, the input frequency and the enable time") from None
+    if not (fin > 0 and enable_at >= 0):
+        raise MeasureError(f"{path} holds a frequency of {fin} and an enable time of {enable_at}")
+    return fin, enable_at
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder holding lo.txt and stimulus.txt (default: $SIGNOFF_DIR)")
+    parser.add_argument("--only", choices=["ratio", "divide"], default="divide")
+    args = parser.parse_args(argv)
+    try:
+        if not args.folder:
+            raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+        folder = Path(args.folder)
+        fin, enable_at = read_stimulus(folder / "stimulus.txt")
+        waves = read(folder / "lo.txt")
+        if args.only == "ratio":
+            figures = {"ratio": ratio(waves, fin)}
+        else:
+            figures = divide_figures(waves, fin, enable_at)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+"""Runs of the divider bench from a command bench, with the corner's models and cells."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from saldiv import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "saldiv.spice"
+BENCH = ROOT / "benches" / "saldiv_bench.inc"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    """The models, temperature and supply (header) and the cells (netlist) that signoff gives a command."""
+
+    def __init__(self, header, netlist, folder):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set; run this through signoff") from None
+
+
+def deck(corner, params):
+    lines = [
+        "* saldiv divider run",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {TOP}",
+        ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+        f".include {BENCH}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_divider(corner, name, params, timeout=900):
+    """Simulate the whole divider once and return its waveforms and stimulus."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck(corner, params))
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stderr.lower():
+        raise SimulationError(f"{name}: ngspice failed, see {folder / 'run.log'}")
+    try:
+        return measure.read(folder / "lo.txt"), measure.read_stimulus(folder / "stimulus.txt")
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+
+
+def divides(waves, fin, enable_at):
+    """True when the run ends locked at exactly half the input frequency with I leading Q."""
+    try:
+        ratio = measure.ratio(waves, fin)
+        measure.settle_ns(waves, fin, enable_at)
+    except measure.MeasureError:
+        return False
+    return 1.999 <= ratio <= 2.001
+
+
+def least_drive(divides_at, start, top, floor, steps):
+    """Bisect for the least drive that divides, assuming that every larger drive divides too.
+
+    Returns the lowest drive seen to divide, within (top - floor) / 2**steps above the threshold.
+    """
+    high = start
+    if not divides_at(high):
+        high = top
+        if not divides_at(high):
+            raise SimulationError(f"the divider does not divide at {top:g} mVpp")
+    low = floor
+    if divides_at(low):
+        return low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if divides_at(middle):
+            high = middle
+        else:
+            low = middle
+    return high
