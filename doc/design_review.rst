@@ -65,10 +65,10 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R1
      - serious
      - Phase, duty and settling were checked only at 600 mVpp and 1.2 Vpp. At 300 mVpp the tail-gate clock slope falls from 7.5 to 4.0 mV/ps, so the tail and buffer offset terms grow to about 0.86 and 0.92 degree and sigma to about 1.3 degrees, and growth from the balanced state is slowest.
-     - Rows at 300 mVpp for phase error (every corner, and 20 mismatch samples at tt), duty and settling.
+     - Rows at 300 mVpp for phase error (every corner, and 20 mismatch samples at tt), duty and settling. The case held: in a ``signoff sim`` run of the divide bench at tt with 20 samples (schematic) the worst phase error was 2.01 degrees at 300 mVpp against 1.57 at 600 mVpp. Settling is measured, not budgeted, so the growth from the balanced state is inside the figure.
      - ``phase_error_300mv``, ``phase_error_mismatch_300mv``, ``duty_i_300mv``, ``duty_q_300mv``, ``settle_300mv``.
    * - R2
      - serious
      - Hold and gain are budgeted at ss 1.62 V 85 C with high resistors, which help both. A slow, hot die with low resistors loses about a quarter of gm_L R, I_L R and the buffer's gain, and no locked corner holds that case.
-     - A project configuration at ss 1.62 V 85 C with low resistors runs the latch hold, sensitivity and band benches. The stand-in bias run of the hold bench lost the state there with a 12 um latch pair and equal tails, which is why the latch tail became the larger one.
+     - A project configuration at ss 1.62 V 85 C with low resistors runs the latch hold, sensitivity and band benches. The case held: a hold run there with an ideal stand-in bias lost the stored state with a 12 um latch pair and equal tails, which is why the latch tail became the larger one. With the final sizes the hold bench gives 315 mV there (``signoff sim``, schematic).
      - ``signoff/saldiv_lowres.toml``: ``latch_hold``, ``sensitivity``, ``band``.
