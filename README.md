@@ -20,11 +20,13 @@ The master tracks while the clock in phase with VINP is high and gives I, and th
 
 ## Results
 
-The table below is `spec/table.md` from the last CI run of `signoff run signoff/saldiv.toml` (schematic netlists with junction areas and estimated wire loads, no layout yet). Every figure is from the schematic.
+The tables below are `spec/table.md` from the last CI run (`build/signoff/saldiv/spec/table.md` and `build/signoff/saldiv_lowres/spec/table.md`). Every figure comes from the schematic netlists, with junction areas and estimated wire loads, because the core is not drawn yet. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
 
 RESULTS_TABLE
 
-The rows of the low-resistor configuration (`signoff/saldiv_lowres.toml`, ss 1.62 V 85 C with low resistors) are in that run's log in CI.
+At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
+
+LOWRES_TABLE
 
 ## Ports
 
@@ -82,6 +84,6 @@ make test
 | buffer | deck | buffer with the latch tails as load | 10 s |
 | c2c | deck | one converter into the mixer load | 5 s |
 
-The plan budgeted about 30 s for a 40 ns divide run. The schematic run takes about three times that, so a whole CI run is longer than planned (see `doc/cpu_time.md`).
+The CPU times are from `signoff sim` runs of each bench at tt on this machine. The plan budgeted about 30 s for a 40 ns divide run, and the schematic run takes about three times that. CI_TIME
 
 The measurements of the divide and band benches are in `saldiv/measure.py`, and the bisection in `saldiv/sim.py`. Both have tests in `tests/`.
