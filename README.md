@@ -22,11 +22,48 @@ The master tracks while the clock in phase with VINP is high and gives I, and th
 
 The tables below are `spec/table.md` from the last CI run (`build/signoff/saldiv/spec/table.md` and `build/signoff/saldiv_lowres/spec/table.md`). Every figure comes from the schematic netlists, with junction areas and estimated wire loads, because the core is not drawn yet. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met on the schematic |
+| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met on the schematic |
+| least differential drive that divides at 4.96 GHz, latches extracted | at most 300 | 110 | mVpp | tt | 66.2 | 110 | met on the schematic |
+| divides at 300 mVpp across 4.80 to 4.96 GHz, latches extracted | at least 1.999, at most 2.001 | 2.0002 |  | ss_1v62_m40 fin=4960000000.0 | 1.9999 | 2.0002 | met on the schematic |
+| I/Q phase error, untrimmed, latches extracted | at most 2 | 0.011665 | deg | ss_1v62_85 | 0.0021379 | 0.011665 | met on the schematic |
+| worst I/Q phase error of 20 mismatch samples, untrimmed, latches extracted | at most 3 | 1.57 | deg | tt sample 18 | 0.014079 | 1.57 | met on the schematic |
+| I duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.005 | % | ss_1v62_m40 | 50 | 50.005 | met on the schematic |
+| Q duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.001 | % | ss_1v62_m40 | 49.999 | 50.001 | met on the schematic |
+| from EN to outputs at half the input frequency with I leading Q | at most 20 | 5.2731 | ns | ss_1v62_m40 | 2.8307 | 5.2731 | met on the schematic |
+| mean VDD current, 4.96 GHz, nominal drive, mixer load | at most 12 | 7.3685 | mA | tt | 7.3685 | 7.3685 | met on the schematic |
+| model against transistors, sensitivity at 4.96 GHz, magnitude of the difference | at most 2 |  | dB |  |  |  | not measured |
+| additive phase-noise floor at 3 MHz offset, an estimate from .noise | at most -145 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| highest input frequency at which the model divides at nominal drive | at least 5.5 |  | GHz |  |  |  | not measured (stretch) |
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 472.1 | mV | ss_1v62_85 | 472.1 | 547.94 | met on the schematic |
+| input over output frequency at 1.2 Vpp drive | at least 1.999, at most 2.001 | 2 |  | ff_1v98_m40 vin=1.2 | 2 | 2 | met on the schematic |
+| I/Q phase error at 1.2 Vpp drive | at most 2 | 0.00927 | deg | ss_1v62_85 vin=1.2 | 0.0007522 | 0.00927 | met on the schematic |
+| I duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 50.003 | % | ss_1v62_85 vin=1.2 | 50 | 50.003 | met on the schematic |
+| Q duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 49.999 | % | ff_1v98_m40 vin=1.2 | 49.999 | 50.001 | met on the schematic |
+| mean VDD current at 1.2 Vpp drive | at most 12 | 7.616 | mA | tt vin=1.2 | 7.616 | 7.616 | met on the schematic |
+| I/Q phase error at 300 mVpp drive | at most 2 | 0.043826 | deg | ss_1v62_m40 vin=0.3 | 0.00097281 | 0.043826 | met on the schematic |
+| worst I/Q phase error of 20 mismatch samples at 300 mVpp drive | at most 3 | 2.0109 | deg | tt vin=0.3 sample 16 | 0.02836 | 2.0109 | met on the schematic |
+| I duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.005 | % | ss_1v62_85 vin=0.3 | 50 | 50.005 | met on the schematic |
+| Q duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.005 | % | ss_1v62_m40 vin=0.3 | 49.999 | 50.005 | met on the schematic |
+| from EN to outputs at half the input frequency with I leading Q, 300 mVpp drive | at most 20 | 5.4763 | ns | ss_1v62_m40 vin=0.3 | 3.2322 | 5.4763 | met on the schematic |
+| clocked mean tail current at 1.98 V against 1.62 V, half the difference over the mean | at least -20, at most 20 | 10.666 | % | ff_1v98_m40 | 8.5337 | 10.666 | met on the schematic |
+| slowest bias line from EN to within 1% of its final value, with the tail-gate networks as load | at most 5 | 3.2941 | ns | ss_1v62_85 | 2.3106 | 3.2941 | met on the schematic |
+| highest bias line while EN is low | at most 50 | 2.3211e-05 | mV | ss_1v62_85 | 4.4489e-06 | 2.3211e-05 | met on the schematic |
+| single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 117.81 | mV | ss_1v62_85 vin=0.3 | 117.81 | 277.19 | met on the schematic |
+| single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 116.13 | mV | ss_1v62_85 vin=0.3 | 116.13 | 269.6 | met on the schematic |
+| small-signal differential gain at 4.96 GHz | at least 2 | 2.8576 |  | ss_1v62_85 | 2.8576 | 3.5783 | met on the schematic |
+| differential duty cycle of one converter into the mixer load, from a square CML input | at least 47, at most 53 | 50 | % | ss_1v62_m40 | 50 | 50 | met on the schematic |
+| highest LO output while EN is low | at most 50 | 0.0023849 | mV | ss_1v62_85 | 0.00074535 | 0.0023849 | met on the schematic |
 
 At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
 
-LOWRES_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 314.76 | mV | ss_1v62_85_rlow | 314.76 | 314.76 | met on the schematic |
+| least differential drive that divides at 4.96 GHz | at most 300 | 241.2 | mVpp | ss_1v62_85_rlow | 241.2 | 241.2 | met on the schematic |
+| divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 1.9999 |  | ss_1v62_85_rlow fin=4880000000.0 | 1.9999 | 1.9999 | met on the schematic |
 
 ## Ports
 
@@ -84,6 +121,6 @@ make test
 | buffer | deck | buffer with the latch tails as load | 10 s |
 | c2c | deck | one converter into the mixer load | 5 s |
 
-The CPU times are from `signoff sim` runs of each bench at tt on this machine. The plan budgeted about 30 s for a 40 ns divide run, and the schematic run takes about three times that. CI_TIME
+The CPU times are from `signoff sim` runs of each bench at tt on this machine. The plan budgeted about 30 s for a 40 ns divide run, and the schematic run takes about three times that. The last CI run took 15.5 minutes on 8 cores (94 CPU minutes), with the 20 mismatch samples at two drives as the largest share.
 
 The measurements of the divide and band benches are in `saldiv/measure.py`, and the bisection in `saldiv/sim.py`. Both have tests in `tests/`.
