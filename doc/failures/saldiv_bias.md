@@ -1,5 +1,7 @@
 # saldiv_bias design failures
 
+Every figure in these notes comes from ngspice runs of the schematic netlist (block benches and development decks), not from a layout.
+
 The bias block is an NMOS mirror tree on IREF. A self-cascoded diode takes the 10 uA, an EN-gated copy of six stacks feeds a PMOS diode (PGATE), and PMOS mirrors feed one nfet diode leg for each line (two 2 um by 0.25 um fingers at 120 uA for VB_TRK and VB_LAT, one finger at 60 uA for NB_BUF and NB_C2C). VCM is the IREF pin itself, lifted to about 1.1 V by a 26 kohm res_high_po in the reference leg, so it stays up while EN is low.
 
 ## Timed speed-up replaced by plain legs

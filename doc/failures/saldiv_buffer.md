@@ -1,5 +1,7 @@
 # saldiv_buffer design failures
 
+Every figure in these notes comes from ngspice runs of the schematic netlist (block benches and development decks), not from a layout.
+
 The buffer is a resistor-loaded NMOS pair (L = 0.18 um, 104 um per side) on a 40-finger NB_BUF mirror, with MIM coupling at its inputs and at the four tail gates. These are the failures we met while sizing it, and the ones still open.
 
 ## Fixed

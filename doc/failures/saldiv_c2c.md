@@ -1,5 +1,7 @@
 # saldiv_c2c design failures
 
+Every figure in these notes comes from ngspice runs of the schematic netlist (block benches and development decks), not from a layout.
+
 The converter is an NMOS pair with resistor loads, AC coupled through MIM capacitors into two self-biased first stages and two identical inverter chains. The failures below were met while sizing it.
 
 ## Feedback switch rectified the bias

@@ -1,5 +1,7 @@
 # Latch: no regeneration from the balanced state
 
+Every figure in these notes comes from ngspice runs of the schematic netlist (block benches and development decks), not from a layout.
+
 ## What was seen
 
 The first latch had 390 ohm loads, a 4 um latch pair and tails of 26 um (tracking) and 14 um (latch). With ideal clocks of +-100 to +-300 mV on the tail gates, the core never divided at tt: a 2.4 mV differential kick at the master outputs decayed by a factor of 30 every 250 ps and the outputs stayed balanced. A hold bench with the tail gates at their hold extremes showed the same decay.
