@@ -110,17 +110,17 @@ make test
 
 ## Benches
 
-| Bench | Kind | What it runs | CPU time of one run at tt |
+| Bench | Kind | What it runs | Time of one run at tt |
 |---|---|---|---|
-| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 40 ns at 1 ps | 105 s |
-| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz | 96 s for each frequency |
-| sensitivity | command | bisection on drive at 4.96 GHz, 8 runs of 25 ns | 393 s |
-| hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 2 s |
-| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side | 165 s |
-| bias | deck | bias block with the buffer's gate networks as load | 5 s |
-| buffer | deck | buffer with the latch tails as load | 10 s |
-| c2c | deck | one converter into the mixer load | 5 s |
+| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 40 ns at 1 ps | 65 s |
+| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz | 59 to 64 s for each frequency |
+| sensitivity | command | bisection on drive at 4.96 GHz, 8 runs of 25 ns | 302 s |
+| hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 1 s |
+| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side | 78 s |
+| bias | deck | bias block with the buffer's gate networks as load | 1 s |
+| buffer | deck | buffer with the latch tails as load | 2 s |
+| c2c | deck | one converter into the mixer load | 4 s |
 
-The CPU times are from `signoff sim` runs of each bench at tt on this machine. The plan budgeted about 30 s for a 40 ns divide run, and the schematic run takes about three times that. The last CI run took 15.5 minutes on 8 cores (94 CPU minutes), with the 20 mismatch samples at two drives as the largest share.
+The times are the wall time of each single-threaded run of the schematic netlists in the last CI run, taken from the run folders' file times while eight runs shared the 8 cores. The plan budgeted about 30 s for a 40 ns divide run, and the schematic run takes about twice that. The whole CI run took 15.5 minutes (94 CPU minutes). The divide bench took about 51 of those CPU minutes, most of it in the 20 mismatch samples at two drives, and the sensitivity bench about 20.
 
 The measurements of the divide and band benches are in `saldiv/measure.py`, and the bisection in `saldiv/sim.py`. Both have tests in `tests/`.
