@@ -1,16 +1,21 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
 LEAVES := saldiv_bias saldiv_buffer saldiv_latch saldiv_c2c
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/saldiv_core.spice
+LAYOUT := build/layout/saldiv_core.gds
+REQUIREMENTS := build/requirements.done
 
-.PHONY: all netlists typical unit signoff test clean
+.PHONY: all netlists layout layout-png requirements crossed typical unit signoff test clean $(SIGNOFF_RUNS)
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -25,19 +30,47 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/saldiv_core.spice: spice/saldiv_core.spice build/netlist/saldiv_latch.spice
 	cat $^ > $@
 
+# DRAWN CORE
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/saldiv_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# generated picture for the README, committed
+layout-png: doc/saldiv_core_layout.png
+
+doc/saldiv_core_layout.png: $(LAYOUT) layout/saldiv_core_png.py
+	klayout -zz -r layout/saldiv_core_png.py -rd gds=$(LAYOUT) -rd lyp=$(LYP) -rd png=$@
+
+# PYTHON PACKAGES
+requirements: $(REQUIREMENTS)
+
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
+# CROSSED CORNERS
+# block benches and the divider at the crossings, outside CI
+crossed: netlists layout $(REQUIREMENTS)
+	signoff sim crossed/saldiv_crossed.toml bias c2c hold buffer divide --samples 0 --out build/crossed
+
 # DIVIDER AT TYPICAL
-typical: netlists
+typical: netlists layout $(REQUIREMENTS)
 	signoff sim signoff/saldiv.toml divide --corner tt --samples 0
 
 # TESTS
-unit:
+unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and any failure fails the target
-signoff: netlists
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-		echo "== signoff run $$config"; signoff run $$config || status=1; \
-	done; exit $$status
+# Every configuration runs, and any failure fails the target. They run side by side, so the
+# sensitivity bisections, which are serial, overlap with the other benches.
+signoff: netlists layout $(REQUIREMENTS)
+	$(MAKE) --no-print-directory -k -j$(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 test: unit signoff
 

@@ -18,28 +18,28 @@ xrt1 vb_trk gt1 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
 xrt2 vb_trk gt2 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
 xmt1 tail gt1 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xmt2 tail gt2 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-ct1 gt1 0 80f
-ct2 gt2 0 80f
+ct1 gt1 0 99f
+ct2 gt2 0 99f
 
 * LATCH TAILS
 xrl1 vb_lat gl1 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
 xrl2 vb_lat gl2 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
 xml1 tail gl1 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xml2 tail gl2 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-cl1 gl1 0 55f
-cl2 gl2 0 55f
+cl1 gl1 0 67f
+cl2 gl2 0 67f
 
 * BUFFER AND CML-TO-CMOS TAILS
-xmb tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=80 nf=40 ad=11.6 as=11.89 pd=91.6 ps=93.89
+xmb tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=88 nf=44 ad=12.76 as=13.34 pd=100.76 ps=105.34
 xmc1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xmc2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * BUFFER INPUT BIAS
-* 371 ohm into each 1.4 pF input coupling capacitor
-xrv1 vcm gv1 0 sky130_fd_pr__res_high_po W=2.85 L=2 mult=1 m=1
-xrv2 vcm gv2 0 sky130_fd_pr__res_high_po W=2.85 L=2 mult=1 m=1
-cv1 gv1 0 1.4p
-cv2 gv2 0 1.4p
+* 30 kohm into each 1 pF input coupling capacitor
+xrv1 vcm gv1 0 sky130_fd_pr__res_high_po W=0.35 L=30 mult=1 m=1
+xrv2 vcm gv2 0 sky130_fd_pr__res_high_po W=0.35 L=30 mult=1 m=1
+cv1 gv1 0 1p
+cv2 gv2 0 1p
 
 * WIRES
 cw1 vb_trk 0 10f

@@ -1,5 +1,6 @@
 * saldiv_buffer testbench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/saldiv_bias.spice
 .include ../build/netlist/saldiv_buffer.spice
 
 .param vdd=1.8
@@ -7,27 +8,15 @@
 .param fin=4.96e9
 .csparam fin={fin}
 
-* SUPPLIES AND ENABLE
+* SUPPLIES AND BIAS
+* VCM and the lines come from saldiv_bias, because the tail headroom follows VCM across the corners.
+* EN is high from the start. The input time constant is about 35 ns, so every figure is taken
+* from the enabled operating point rather than after an enable step.
 vvdd vdd 0 {vdd}
-vaux aux 0 {vdd}
-ven en 0 dc {vdd} pulse(0 {vdd} 0.5n 50p 50p 1 2)
-xenp enb en aux aux sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xenn enb en 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* BIAS LINES
-ibuf 0 nb_buf 60u
-itrk 0 vb_trk 60u
-ilat 0 vb_lat 60u
-xdbuf nb_buf nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdtrk vb_trk vb_trk 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdlat vb_lat vb_lat 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffbuf nb_buf enb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xofftrk vb_trk enb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xofflat vb_lat enb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* VCM comes from the IREF leg and stays up while EN is low
-vcmref vcmref 0 1.1
-rvcm vcmref vcm 20k
+vbias vdd_bias 0 {vdd}       $ apart, so idd_ma is the buffer's own
+ven en 0 {vdd}
+iref vdd_bias iref 10u
+xbias vdd_bias 0 iref en vb_trk vb_lat nb_buf nb_c2c vcm saldiv_bias
 
 * VCO, 50 ohm each side
 vcmvco cmvco 0 0.9
@@ -52,37 +41,49 @@ cwls ckls 0 5f
 .control
 set num_threads=1
 set rndseed=1
-save v(vdd) v(cktm) v(cklm) v(x1.clk) v(x1.clkb) v(vinp) v(vinn) vvdd#branch
+save v(vdd) v(cktm) v(cklm) v(ckts) v(ckls) v(x1.clk) v(x1.clkb) v(x1.tail) v(vinp) v(vinn) vvdd#branch vsrcp#branch vsrcn#branch
+save @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 
-* SMALL-SIGNAL GAIN AT FIN
+* SMALL SIGNAL AT FIN
 op
 if v(x1.clk) > v(vdd) - 0.1
   echo error: buffer pair is off at the operating point
   quit 1
 end
 ac lin 1 $&fin $&fin
-let gain = mag(v(x1.clk) - v(x1.clkb)) / mag(v(vinp) - v(vinn))
+let vdiff = v(vinp) - v(vinn)
+let gain = mag(v(x1.clk) - v(x1.clkb)) / mag(vdiff)
+* differential input admittance at the pins
+let yin = (i(vsrcn) - i(vsrcp)) / 2 / vdiff
+let rin = 1 / real(yin) / 1000
+let cin = imag(yin) / (2 * pi * fin) * 1e15
 set gain_text = "$&gain"
+set rin_text = "$&rin"
+set cin_text = "$&cin"
 
-* STEADY STATE AFTER ENABLE
-let tstop = 9e-9 + 21 / fin
+* STEADY STATE
+let tstop = 3e-9 + 21 / fin
 tran 1p $&tstop 0 1p
-let tstart = 9e-9
+let tstart = 3e-9
 let tend = tstart + 20 / fin
 let vd = v(x1.clk) - v(x1.clkb)
+* The tail device is probed by name, which holds for the schematic netlist only.
+let margin = v(x1.tail) - @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let fail = 0
 
 let trkmax = -99
 let trkmin = 99
 let latmax = -99
 let latmin = 99
+let marginmin = 99
 let iavg = 1
 meas tran trkmax max v(cktm) from=$&tstart to=$&tend
 meas tran trkmin min v(cktm) from=$&tstart to=$&tend
 meas tran latmax max v(cklm) from=$&tstart to=$&tend
 meas tran latmin min v(cklm) from=$&tstart to=$&tend
+meas tran marginmin min margin from=$&tstart to=$&tend
 meas tran iavg avg vvdd#branch from=$&tstart to=$&tend
-if trkmax = -99 | trkmin = 99 | latmax = -99 | latmin = 99 | iavg = 1
+if trkmax = -99 | trkmin = 99 | latmax = -99 | latmin = 99 | marginmin = 99 | iavg = 1
   let fail = 1
 end
 
@@ -108,6 +109,42 @@ while cycle < 10
   let cycle = cycle + 1
 end
 
+* TAIL CLOCKS IN ANTIPHASE
+* correlation of each latch's tracking-tail and latch-tail clocks, -1 when they are in antiphase
+let trkm_avg = 0
+let latm_avg = 0
+let trks_avg = 0
+let lats_avg = 0
+meas tran trkm_avg avg v(cktm) from=$&tstart to=$&tend
+meas tran latm_avg avg v(cklm) from=$&tstart to=$&tend
+meas tran trks_avg avg v(ckts) from=$&tstart to=$&tend
+meas tran lats_avg avg v(ckls) from=$&tstart to=$&tend
+let trkm = v(cktm) - trkm_avg
+let latm = v(cklm) - latm_avg
+let trks = v(ckts) - trks_avg
+let lats = v(ckls) - lats_avg
+let cross_m = trkm * latm
+let cross_s = trks * lats
+let power_trkm = trkm * trkm
+let power_latm = latm * latm
+let power_trks = trks * trks
+let power_lats = lats * lats
+let cov_m = 99
+let cov_s = 99
+let var_trkm = 0
+let var_latm = 0
+let var_trks = 0
+let var_lats = 0
+meas tran cov_m avg cross_m from=$&tstart to=$&tend
+meas tran cov_s avg cross_s from=$&tstart to=$&tend
+meas tran var_trkm avg power_trkm from=$&tstart to=$&tend
+meas tran var_latm avg power_latm from=$&tstart to=$&tend
+meas tran var_trks avg power_trks from=$&tstart to=$&tend
+meas tran var_lats avg power_lats from=$&tstart to=$&tend
+if cov_m = 99 | cov_s = 99 | var_trkm <= 0 | var_latm <= 0 | var_trks <= 0 | var_lats <= 0
+  let fail = 1
+end
+
 * no clock, or crossings off the input period
 let vdmax = -99
 let vdmin = 99
@@ -124,11 +161,19 @@ end
 
 let amp_trk = (trkmax - trkmin) / 2 * 1000
 let amp_lat = (latmax - latmin) / 2 * 1000
+let headroom = marginmin * 1000
+let corr_master = cov_m / sqrt(var_trkm * var_latm)
+let corr_slave = cov_s / sqrt(var_trks * var_lats)
 let duty = high / period * 100
 let idd = -iavg * 1000
 echo "amp_trk_mv = $&amp_trk"
 echo "amp_lat_mv = $&amp_lat"
 echo "gain = $gain_text"
+echo "rin_kohm = $rin_text"
+echo "cin_ff = $cin_text"
+echo "tail_headroom_mv = $&headroom"
+echo "clock_corr_master = $&corr_master"
+echo "clock_corr_slave = $&corr_slave"
 echo "duty_pct = $&duty"
 echo "idd_ma = $&idd"
 quit 0

@@ -6,6 +6,7 @@
 .include ../build/netlist/saldiv_c2c.spice
 .include ../spice/saldiv.spice
 
-.param vdd=1.8 vin=0.6 fin=4.96e9 ten=5n tstop=40n
+* 30 ns leaves room for a 20 ns settle followed by eight lock cycles
+.param vdd=1.8 vin=0.6 fin=4.96e9 ten=5n tstop=30n
 .include saldiv_bench.inc
 .end

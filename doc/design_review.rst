@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,23 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Hold and gain are budgeted at ss 1.62 V 85 C with high resistors, which help both. A slow, hot die with low resistors loses about a quarter of gm_L R, I_L R and the buffer's gain, and no locked corner holds that case.
      - A project configuration at ss 1.62 V 85 C with low resistors runs the latch hold, sensitivity and band benches. The case held: a hold run there with an ideal stand-in bias lost the stored state with a 12 um latch pair and equal tails, which is why the latch tail became the larger one. With the final sizes the hold bench gives 315 mV there (``signoff sim``, schematic).
      - ``signoff/saldiv_lowres.toml``: ``latch_hold``, ``sensitivity``, ``band``.
+   * - R3
+     - serious
+     - The buffer loads the VCO. In the divide bench at tt, 600 mVpp, 4.96 GHz, the source saw 288 ohm in parallel with 162 fF on each pin (577 ohm differential), fitted from the source currents. The 371 ohm input bias resistors took most of it, the Miller conductance of the 104 um pair the rest. An LC tank at 5 GHz has a differential loss of a few hundred ohm, so the divider would take a large share of it.
+     - The input bias resistors went from 371 ohm to 30 kohm and the coupling capacitors from 1.37 pF to 0.98 pF. Two cross-coupled 19 fF MIMs (input of one side to the output of the other) cancel most of the pair's Miller conductance. They are sized just under the pair's Cgd at ss, so the input resistance stays positive at every corner. The buffer bench now gives 2.7 to 21 kohm and 74 to 77 fF differential at 4.96 GHz over the four corners (schematic buffer). VCM is up while EN is low, so the 35 ns input time constant does not enter the settling.
+     - ``input_resistance`` and ``input_capacitance`` rows of the buffer bench at every corner; ``settle`` and ``settle_300mv``, ``sensitivity``.
+   * - R4
+     - minor
+     - The buffer's tail mirror sat about 2 mV from saturation at ss 1.62 V 85 C.
+     - The buffer bench held VCM at 1.10 V from a stand-in, 70 mV below what the bias block gives at ss, and that made most of the shortfall. The bench now takes VCM and every line from ``saldiv_bias``, and the tail keeps 97 mV or more at every corner and drive (schematic buffer).
+     - ``buffer_tail_headroom`` row of the buffer bench at every corner, at 300 mVpp and 1.2 Vpp.
+   * - R5
+     - open
+     - The latch pair is wider than the tracking pair (12 um against 8 um) and its tail carries more (546 uA mean against 435 uA in the tt divide run), the opposite of the small, low-biased latch pair of the technique. At 300 mVpp the tracking tail still carries about 0.26 mA at the hold extreme, so the latch must out-pull it.
+     - None yet. The speed margin is large (the schematic divides from 3 to 7 GHz at tt at 300 mVpp), so the cost is current and tail-gate load rather than a row. Every width, finger count and length of the drawn core is a named value at the top of ``layout/saldiv_core.tcl``, so a resize is an edit of numbers. The model is to show the latch width that holds against the depth of the tail-gate clock.
+     - ``latch_hold`` in every configuration, on the extracted core. The model's sizing figure is not built yet (``bench.model`` on ``signoff/pending``).
+   * - R6
+     - serious
+     - With the core extracted, the worst of the 20 mismatch samples at 300 mVpp was 3.42 degrees (tt). Removing the mismatch of one group at a time from that sample showed the core's tails and the converters each worth about 1.8 degrees. A tail biased near threshold turns its threshold offset into a current offset, so master and slave switch at different times. The plan counted only the shift against the clock slope.
+     - Open. Tails at L = 0.4 um met the row (2.92 degrees) but lost the latch hold on a hot die with low resistors (89 mV at sf 1.62 V 85 C), so they were not kept. The tails stay at L = 0.25 um, and the tail-gate MIMs grew (6.0 and 6.3 um squares), which steepens the clock a little. The three attempts are in the latch's design-failure notes (phase error over mismatch after extraction). The 300 mVpp row is on ``signoff/pending`` with its figure.
+     - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``, extracted core.

@@ -20,50 +20,7 @@ The master tracks while the clock in phase with VINP is high and gives I, and th
 
 ## Results
 
-The tables below are `spec/table.md` from the last CI run (`build/signoff/saldiv/spec/table.md` and `build/signoff/saldiv_lowres/spec/table.md`). Every figure comes from the schematic netlists, with junction areas and estimated wire loads, because the core is not drawn yet. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met on the schematic |
-| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met on the schematic |
-| least differential drive that divides at 4.96 GHz, latches extracted | at most 300 | 110 | mVpp | tt | 66.2 | 110 | met on the schematic |
-| divides at 300 mVpp across 4.80 to 4.96 GHz, latches extracted | at least 1.999, at most 2.001 | 2.0002 |  | ss_1v62_m40 fin=4960000000.0 | 1.9999 | 2.0002 | met on the schematic |
-| I/Q phase error, untrimmed, latches extracted | at most 2 | 0.011665 | deg | ss_1v62_85 | 0.0021379 | 0.011665 | met on the schematic |
-| worst I/Q phase error of 20 mismatch samples, untrimmed, latches extracted | at most 3 | 1.57 | deg | tt sample 18 | 0.014079 | 1.57 | met on the schematic |
-| I duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.005 | % | ss_1v62_m40 | 50 | 50.005 | met on the schematic |
-| Q duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.001 | % | ss_1v62_m40 | 49.999 | 50.001 | met on the schematic |
-| from EN to outputs at half the input frequency with I leading Q | at most 20 | 5.2731 | ns | ss_1v62_m40 | 2.8307 | 5.2731 | met on the schematic |
-| mean VDD current, 4.96 GHz, nominal drive, mixer load | at most 12 | 7.3685 | mA | tt | 7.3685 | 7.3685 | met on the schematic |
-| model against transistors, sensitivity at 4.96 GHz, magnitude of the difference | at most 2 |  | dB |  |  |  | not measured |
-| additive phase-noise floor at 3 MHz offset, an estimate from .noise | at most -145 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| highest input frequency at which the model divides at nominal drive | at least 5.5 |  | GHz |  |  |  | not measured (stretch) |
-| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 472.1 | mV | ss_1v62_85 | 472.1 | 547.94 | met on the schematic |
-| input over output frequency at 1.2 Vpp drive | at least 1.999, at most 2.001 | 2 |  | ff_1v98_m40 vin=1.2 | 2 | 2 | met on the schematic |
-| I/Q phase error at 1.2 Vpp drive | at most 2 | 0.00927 | deg | ss_1v62_85 vin=1.2 | 0.0007522 | 0.00927 | met on the schematic |
-| I duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 50.003 | % | ss_1v62_85 vin=1.2 | 50 | 50.003 | met on the schematic |
-| Q duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 49.999 | % | ff_1v98_m40 vin=1.2 | 49.999 | 50.001 | met on the schematic |
-| mean VDD current at 1.2 Vpp drive | at most 12 | 7.616 | mA | tt vin=1.2 | 7.616 | 7.616 | met on the schematic |
-| I/Q phase error at 300 mVpp drive | at most 2 | 0.043826 | deg | ss_1v62_m40 vin=0.3 | 0.00097281 | 0.043826 | met on the schematic |
-| worst I/Q phase error of 20 mismatch samples at 300 mVpp drive | at most 3 | 2.0109 | deg | tt vin=0.3 sample 16 | 0.02836 | 2.0109 | met on the schematic |
-| I duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.005 | % | ss_1v62_85 vin=0.3 | 50 | 50.005 | met on the schematic |
-| Q duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.005 | % | ss_1v62_m40 vin=0.3 | 49.999 | 50.005 | met on the schematic |
-| from EN to outputs at half the input frequency with I leading Q, 300 mVpp drive | at most 20 | 5.4763 | ns | ss_1v62_m40 vin=0.3 | 3.2322 | 5.4763 | met on the schematic |
-| clocked mean tail current at 1.98 V against 1.62 V, half the difference over the mean | at least -20, at most 20 | 10.666 | % | ff_1v98_m40 | 8.5337 | 10.666 | met on the schematic |
-| slowest bias line from EN to within 1% of its final value, with the tail-gate networks as load | at most 5 | 3.2941 | ns | ss_1v62_85 | 2.3106 | 3.2941 | met on the schematic |
-| highest bias line while EN is low | at most 50 | 2.3211e-05 | mV | ss_1v62_85 | 4.4489e-06 | 2.3211e-05 | met on the schematic |
-| single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 117.81 | mV | ss_1v62_85 vin=0.3 | 117.81 | 277.19 | met on the schematic |
-| single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 116.13 | mV | ss_1v62_85 vin=0.3 | 116.13 | 269.6 | met on the schematic |
-| small-signal differential gain at 4.96 GHz | at least 2 | 2.8576 |  | ss_1v62_85 | 2.8576 | 3.5783 | met on the schematic |
-| differential duty cycle of one converter into the mixer load, from a square CML input | at least 47, at most 53 | 50 | % | ss_1v62_m40 | 50 | 50 | met on the schematic |
-| highest LO output while EN is low | at most 50 | 0.0023849 | mV | ss_1v62_85 | 0.00074535 | 0.0023849 | met on the schematic |
-
-At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 314.76 | mV | ss_1v62_85_rlow | 314.76 | 314.76 | met on the schematic |
-| least differential drive that divides at 4.96 GHz | at most 300 | 241.2 | mVpp | ss_1v62_85_rlow | 241.2 | 241.2 | met on the schematic |
-| divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 1.9999 |  | ss_1v62_85_rlow fin=4880000000.0 | 1.9999 | 1.9999 | met on the schematic |
+RESULTS_TABLES
 
 ## Ports
 
@@ -82,31 +39,44 @@ At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
 | Cell | Source | Contents |
 |---|---|---|
 | `saldiv_bias` | `xschem/saldiv_bias.sch` | NMOS mirror tree on IREF with an EN-gated copy, PMOS return mirrors and one diode leg for each line. VCM comes from the IREF leg |
-| `saldiv_buffer` | `xschem/saldiv_buffer.sch` | MIM-coupled, resistor-loaded NMOS pair that limits, and the four MIM and res_high_po networks onto the tail gates |
+| `saldiv_buffer` | `xschem/saldiv_buffer.sch` | resistor-loaded NMOS pair, MIM-coupled and biased from VCM through 30 kohm, with cross-coupled MIMs against its Miller conductance, and the four MIM and res_high_po networks onto the tail gates |
 | `saldiv_latch` | `xschem/saldiv_latch.sch` | res_high_po loads, tracking pair, cross-coupled latch pair, tracking tail and latch tail |
-| `saldiv_core` | `spice/saldiv_core.spice` | master and slave latches |
+| `saldiv_core` | `spice/saldiv_core.spice`, drawn by `layout/saldiv_core.tcl` | master and slave latches, simulated from the layout's extraction in every bench |
 | `saldiv_c2c` | `xschem/saldiv_c2c.sch` | NMOS pair, MIM coupling into self-biased first stages, equal inverter chains for both outputs |
 | `saldiv` | `spice/saldiv.spice` | the top level, with estimated wire loads between the blocks |
 
 Design failures met on the way are kept in `doc/failures/`, and the plan's review in `doc/design_review.rst`.
 
+## Layout
+
+The core (both latches with their tails and load resistors) is drawn by `layout/saldiv_core.tcl`, a Magic script that places the PDK's own device generators and wires them. `make layout` runs it in batch and writes `build/layout/saldiv_core.gds`. Every width, finger count and length is a named value at the top of the script.
+
+![saldiv_core layout](doc/saldiv_core_layout.png)
+
+- Each pair is split into 2 um fingers in common-centroid order, with dummies at both ends. The tracking pair sits in the middle of its row and the latch pair is split on either side of it, so both have one centroid.
+- The two tails of a latch share one diffusion, with a dummy at each end. The two loads sit between two dummy resistors in one guard ring.
+- The slave is the master mirrored about the core's axis. IP, IN, QP and QN run on met4 tracks of equal length, each between two VSS shields, and reach both latches through risers of equal span.
+- Substrate taps surround every row. The ports are labelled on metal in the schematic's port order.
+
+`signoff/saldiv_core.toml` checks DRC (the PDK's KLayout deck and Magic's full rules), LVS, a capacitance-only extraction and the latch hold on the extracted core at tt, ss 1.62 V 85 C and ff 1.98 V -40 C. The other configurations take the same extraction in place of the core's schematic. The picture is generated by `make layout-png` (KLayout in batch, `layout/saldiv_core_png.py`) from that GDS.
+
 ## Use
 
-The project needs ngspice, xschem, the sky130A PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-Run the divider at typical and print its figures:
+Run the divider at typical, on the extracted core, and print its figures:
 
 ```
 make typical
 ```
 
-Run the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`, side by side):
 
 ```
 make test
 ```
 
-`.ci/run` installs the packages, builds the netlists from the schematics and runs `make test`.
+Both targets install the Python packages of `requirements.txt` first, netlist the schematics and draw the core. `.ci/run` checks that the tools are there and runs `make test` from a clean tree.
 
 ## Benches
 

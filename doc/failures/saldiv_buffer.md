@@ -1,22 +1,54 @@
 # saldiv_buffer design failures
 
-Every figure in these notes comes from ngspice runs of the schematic netlist (block benches and development decks), not from a layout.
+Every figure in these notes comes from ngspice runs of the schematic netlist, not from a layout. The results table comes from `signoff sim signoff/saldiv.toml buffer --corner NAME`, one run for each of the four corners. Figures marked as coming from a development deck were taken from copies of the buffer testbench with the stated change, and no bench repeats them.
 
-The buffer is a resistor-loaded NMOS pair (L = 0.18 um, 104 um per side) on a 40-finger NB_BUF mirror, with MIM coupling at its inputs and at the four tail gates. These are the failures we met while sizing it, and the ones still open.
+The buffer is a resistor-loaded NMOS pair (L = 0.18 um, 104 um per side) on a 44-finger NB_BUF mirror. Each input is coupled by a 1 pF MIM and biased from VCM through 30 kohm of res_high_po. Two cross-coupled 19 fF MIMs (GP to CLK, GN to CLKB) cancel the Miller conductance of the pair. The outputs drive the four tail gates through MIMs of 6.0 um (tracking) and 6.3 um (latch) squares.
+
+## Results
+
+The testbench takes VCM and the bias lines from `saldiv_bias`, holds EN high from the operating point, and drives the pins from a 50 ohm source on each side. Input resistance and capacitance are the differential admittance at VINP and VINN from an AC analysis at the operating point. Headroom is Vds - Vdsat of the tail device (BSIM's vdsat) at the lowest point of 20 input cycles.
+
+| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Gain | Input R (kohm) | Input C (fF) | Headroom (mV) | IDD (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3 | 121.9 | 117.4 | 2.82 | 4.66 | 74.8 | 103.8 | 2.13 |
+| tt | 0.6 | 192.3 | 185.4 | 2.82 | 4.66 | 74.8 | 108.2 | 2.16 |
+| tt | 1.2 | 243.8 | 235.2 | 2.82 | 4.66 | 74.8 | 124.3 | 2.22 |
+| ss 1.62 V -40 C | 0.3 | 126.9 | 122.6 | 2.85 | 20.7 | 75.4 | 137.7 | 1.99 |
+| ss 1.62 V -40 C | 0.6 | 189.0 | 182.8 | 2.85 | 20.7 | 75.4 | 142.6 | 2.02 |
+| ss 1.62 V -40 C | 1.2 | 230.6 | 223.2 | 2.85 | 20.7 | 75.4 | 159.7 | 2.07 |
+| ss 1.62 V 85 C | 0.3 | 112.7 | 109.0 | 2.41 | 21.6 | 73.7 | 106.1 | 2.15 |
+| ss 1.62 V 85 C | 0.6 | 182.0 | 176.1 | 2.41 | 21.6 | 73.7 | 109.6 | 2.17 |
+| ss 1.62 V 85 C | 1.2 | 224.8 | 217.8 | 2.41 | 21.6 | 73.7 | 121.6 | 2.22 |
+| ff 1.98 V -40 C | 0.3 | 126.1 | 121.2 | 3.22 | 2.65 | 77.6 | 108.9 | 2.08 |
+| ff 1.98 V -40 C | 0.6 | 189.8 | 182.5 | 3.22 | 2.65 | 77.6 | 113.1 | 2.11 |
+| ff 1.98 V -40 C | 1.2 | 232.1 | 223.3 | 3.22 | 2.65 | 77.6 | 127.9 | 2.18 |
+
+With the whole divider (schematic) after these changes:
+
+| Run | Figure |
+|---|---|
+| `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.3` | settle 5.87 ns |
+| `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.6` | settle 5.28 ns |
+| `signoff sim signoff/saldiv.toml sensitivity --corner ss_1v62_85` | 92.5 mVpp |
+
+The mismatch samples, the band bench, the tails bench and the low-resistor configuration were not run after these changes.
 
 ## Fixed
 
-- **Gain 2.4 at tt.** The first pair used L = 0.15 um, whose output resistance (about 1.3 kohm) was only a few times the load. We moved to L = 0.18 um, which halves gds, and raised the load to 640 ohm. Gain at 4.96 GHz is now 3.3 at tt.
-- **Tail-gate swing below 100 mV at 300 mVpp.** With the coupling set for 150 mV at 600 mVpp, the ff corner gave 82 mV at 300 mVpp because the pair is still linear at that drive. We raised the pair gain and the tail coupling ratio. The smallest swing is now 106 mV (ff, 300 mVpp), so the tt swing at 600 mVpp is about 190 mV rather than 150 mV.
-- **Input time constant 1.5 ns.** A 760 ohm gate resistor with 1.8 pF of coupling was too slow. The coupling is now 1.4 pF with 371 ohm, and the input corner stays above 230 MHz at every corner.
-- **VCM pumped to 1.77 V in the testbench.** A VCO common-mode step at enable pushed charge through the input caps into VCM, which hangs on 20 kohm and took tens of ns to recover. The testbench now keeps the VCO common mode and VCM at their final levels. Note that the real VCM line, on the IREF leg, will see the same kick from any VCO common-mode step.
+- **Gain 2.4 at tt.** The first pair used L = 0.15 um, whose output resistance (about 1.3 kohm) was only a few times the load. We moved to L = 0.18 um, which halves gds, and raised the load to 640 ohm.
+- **Tail-gate swing below 100 mV at 300 mVpp.** With the coupling set for 150 mV at 600 mVpp, the ff corner gave 82 mV at 300 mVpp because the pair is still linear at that drive. We raised the pair gain and the tail coupling ratio.
+- **VCM pumped to 1.77 V in the testbench.** A VCO common-mode step at enable pushed charge through the input caps into VCM, which hung on 20 kohm and took tens of ns to recover. The testbench now keeps the VCO common mode at its final level.
+- **The buffer loaded the VCO.** With the first design the pins presented 470 to 560 ohm and 83 to 99 fF differential at 4.96 GHz (development deck, AC at the operating point with the bias block). An LC tank at 5 GHz has a loss resistance of a few hundred ohm, so the divider took a large share of it. Most of the load was the 371 ohm bias resistors, sized for a 1 ns input time constant that this network does not need, because VCM is up while EN is low. We raised them to 30 kohm (W = 0.35 um, L = 30 um). The input time constant is now about 35 ns.
+- **Miller conductance after the bias fix.** With 30 kohm the input resistance only rose to 1.1 kohm differential at ss 85 C. The output pole of the pair sits near 2 GHz, so at 4.96 GHz its gain is mostly imaginary and Cgd (about 24 fF) turns into a conductance of about 450 ohm a side at the gate. Shrinking the coupling caps alone raises the resistance only with the square of the divider ratio, and 2 kohm would have cost more than a quarter of the gate drive. We added cross-coupled MIM neutralization caps. They are sized just under Cgd at ss, because the MIM moves 11% against the MOS overlap over the corners and an over-neutralized pair shows a negative input conductance. The worst corner is then ff with low MIM, at 2.65 kohm. The coupling caps went from 26 um to 22 um squares (1.37 pF to 0.98 pF).
+- **Gain lost to neutralization.** The neutralization caps load the outputs and took the gain at ss 85 C from 2.76 to 2.3 (development deck with the bias block). We added four tail fingers (40 to 44), which brings it back to 2.41 and the tt supply current to 2.13 to 2.22 mA. The drive at the pins also rose, because the input no longer loads the 50 ohm source, so the tail-gate swing at 300 mVpp is unchanged at ss 85 C and the swing at 1.2 Vpp fell by 10 to 25 mV.
+- **Tail mirror at its saturation edge.** The first testbench put VCM at 1.10 V through 20 kohm at every corner and fed the lines from ideal 60 uA sources. The bias block gives VCM = 1.17 V at both ss corners, 1.12 V at tt and 1.07 V at ff, so the testbench was 70 mV low at ss and 27 mV high at ff. Its window also started while the stand-in VCM was still recovering from the enable kick through the input caps (20 kohm and 2.8 pF), which held the gates about 28 mV low. Together these gave the 17 mV we read at ss 85 C and 300 mVpp. The testbench now takes VCM and every line from `saldiv_bias`, and the headroom is 104 mV or more at every corner and drive.
+- **Enable kick on the new input network.** When EN rises the pair's channel charge is drawn from the gates, and the 35 ns input time constant now sets the recovery. In a development deck at ss 1.62 V -40 C and 300 mVpp, with EN rising at 1 ns, VCM fell 33 mV (25 mV with the first network) and the gate common mode lagged it by about 15 mV. The headroom stayed above 100 mV, and the tail-gate swing had settled 6 ns after EN. The divider settles in 5.9 ns at that corner and drive.
+
+- **Tail-gate clock below 100 mV on a hot die with low resistors.** A run of the block benches at crossed corners (`make crossed`, schematic) found the latch-tail clock at 300 mVpp at 96.9 mV at ss 1.62 V 85 C and 99.5 mV at ff 1.62 V 85 C, both with low resistors, before the input repair. Low loads cut the gain by 12% and heat cuts gm by 10%, and the MIMs and 3.9 kohm gate resistors at their low corner cut the coupling by 5%. The input repair left the gain lower still. We grew the tail-gate MIMs from 5.4 and 5.7 um to 6.0 and 6.3 um squares, which gives 102.7 to 106.7 mV at 300 mVpp at the hot low-resistor crossings and at most 271 mV at 1.2 Vpp at the high-supply cold ones (buffer bench at the crossings, schematic). Four more tail fingers (48) gave a further 5 mV of clock but took the tail headroom at ss 1.62 V 85 C with low resistors to 49.8 mV, because the pair's larger Vgs pulls the tail node down, so the tail stays at 44 fingers. The case is kept as rows of `signoff/saldiv_lowres.toml`.
 
 ## Open
 
-The clock-amplitude figures below are from the block bench with the first tail sizes. The tail-gate MIMs were later changed to 5.4 um (tracking) and 5.7 um (latch) squares for the final 14 um and 18 um tails, which gave 121 to 277 mV over 300 mVpp to 1.2 Vpp at tt, ss 1.62 V -40 C and ff 1.98 V -40 C (signoff sim of the buffer bench, schematic).
-
-
-- VCM carries about 3.2 pF (two 1.6 pF gate nodes through 371 ohm), which no EN-switched 60 uA leg can charge in 5 ns. The bias block now takes VCM from the IREF leg, which stays on while EN is low, so VCM no longer steps at enable (see the bias notes).
-- The input offset is 1.6 mV (sigma at the gates, 40 seeds at tt), which is about 0.74 degree against a 300 mVpp input, above the 0.46 degree share. A larger pair would also load VCM further.
-- At ss 1.62 V 85 C the tail mirror sits at its saturation edge (Vds - Vdsat about 2 mV). The 50 mV margin holds at ss -40 C (65 mV).
-- At 3 GHz and 1.2 Vpp the tail-gate swing reaches about 325 mV, above the 300 mV limit.
+- Tail headroom rests on VCM following the corner. With VCM held at 1.10 V at ss 1.62 V 85 C it would be 31 mV (development deck, ideal 60 uA lines). At ss 1.62 V 85 C with low resistors, where VCM is lower, it is 57 mV (development deck with the bias block).
+- The input offset is unchanged, since the pair was not resized. It was 1.6 mV (sigma at the gates, 40 seeds at tt), about 0.74 degree against a 300 mVpp input, above the 0.46 degree share. We did not rerun it.
+- At 3 GHz and 1.2 Vpp the tail-gate swing still exceeds 300 mV at tt (317 mV tracking, 307 mV latch). The other corners give 285 to 301 mV (`signoff sim ... buffer --at vin=1.2 --at fin=3e9`). The first design gave 336 mV at tt in the first testbench (development deck).
+- VCM and REF recover from that enable step over hundreds of ns, with either input network, because the gate charge is drawn through the IREF leg. In the same development deck VB_TRK is 0.9% under its final value 9 ns after EN (0.7% with the first network). With the gates cut from VCM, VCM does not move and VB_TRK is within 0.1% by then.
