@@ -75,12 +75,12 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R3
      - serious
      - The buffer loads the VCO. In the divide bench at tt, 600 mVpp, 4.96 GHz, the source saw 288 ohm in parallel with 162 fF on each pin (577 ohm differential), fitted from the source currents. The 371 ohm input bias resistors took most of it, the Miller conductance of the 104 um pair the rest. An LC tank at 5 GHz has a differential loss of a few hundred ohm, so the divider would take a large share of it.
-     - The input bias resistors went from 371 ohm to 30 kohm and the coupling capacitors from 1.37 pF to 0.98 pF. Two cross-coupled 19 fF MIMs (input of one side to the output of the other) cancel most of the pair's Miller conductance. They are sized just under the pair's Cgd at ss, so the input resistance stays positive at every corner. The buffer bench now gives 2.7 to 21 kohm and 74 to 77 fF differential at 4.96 GHz over the four corners (schematic buffer). VCM is up while EN is low, so the 35 ns input time constant does not enter the settling.
+     - The input bias resistors went from 371 ohm to 30 kohm and the coupling capacitors from 1.37 pF to 0.98 pF. Two cross-coupled 19 fF MIMs (input of one side to the output of the other) cancel most of the pair's Miller conductance. They are sized just under the pair's Cgd at ss, so the input resistance stays positive at every corner. The buffer bench now gives 2.7 to 22 kohm and 74 to 77 fF differential at 4.96 GHz over the four corners (CI run, schematic buffer). VCM is up while EN is low, so the 35 ns input time constant does not enter the settling.
      - ``input_resistance`` and ``input_capacitance`` rows of the buffer bench at every corner; ``settle`` and ``settle_300mv``, ``sensitivity``.
    * - R4
      - minor
      - The buffer's tail mirror sat about 2 mV from saturation at ss 1.62 V 85 C.
-     - The buffer bench held VCM at 1.10 V from a stand-in, 70 mV below what the bias block gives at ss, and that made most of the shortfall. The bench now takes VCM and every line from ``saldiv_bias``, and the tail keeps 97 mV or more at every corner and drive (schematic buffer).
+     - The buffer bench held VCM at 1.10 V from a stand-in, 70 mV below what the bias block gives at ss, and that made most of the shortfall. The bench now takes VCM and every line from ``saldiv_bias``, and the tail keeps 104 mV or more at the four corners and both ends of the drive (CI run, schematic buffer), and 57 mV at the worst crossed corner, ss 1.62 V 85 C with low resistors.
      - ``buffer_tail_headroom`` row of the buffer bench at every corner, at 300 mVpp and 1.2 Vpp.
    * - R5
      - open

@@ -20,7 +20,65 @@ The master tracks while the clock in phase with VINP is high and gives I, and th
 
 ## Results
 
-RESULTS_TABLES
+The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spec/table.md`, `.ci/run` on a clean clone of the commit that drew the core, 28.1 minutes), with the status column saying which netlist made each figure. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met, extracted core |
+| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 1.9997 |  | ss_1v62_m40 | 1.9997 | 2.0001 | met, extracted core |
+| least differential drive that divides at 4.96 GHz, latches extracted | at most 300 | 75 | mVpp | ss_1v62_85 | 40 | 75 | met, extracted core |
+| divides at 300 mVpp across 4.80 to 4.96 GHz, latches extracted | at least 1.999, at most 2.001 | 2.0002 |  | ss_1v62_m40 fin=4880000000.0 | 1.9999 | 2.0002 | met, extracted core |
+| I/Q phase error, untrimmed, latches extracted | at most 2 | 0.15024 | deg | ss_1v62_m40 | 0.082899 | 0.15024 | met, extracted core |
+| worst I/Q phase error of 20 mismatch samples, untrimmed, latches extracted | at most 3 | 2.8243 | deg | tt sample 5 | 0.037942 | 2.8243 | met, extracted core |
+| I duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.035 | % | ss_1v62_m40 | 49.998 | 50.035 | met, extracted core |
+| Q duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 49.952 | % | ss_1v62_m40 | 49.952 | 50.011 | met, extracted core |
+| from EN to outputs at half the input frequency with I leading Q | at most 20 | 6.5053 | ns | ss_1v62_m40 | 3.4505 | 6.5053 | met, extracted core |
+| mean VDD current, 4.96 GHz, nominal drive, mixer load | at most 12 | 7.3471 | mA | tt | 7.3471 | 7.3471 | met, extracted core |
+| model against transistors, sensitivity at 4.96 GHz, magnitude of the difference | at most 2 |  | dB |  |  |  | not measured |
+| additive phase-noise floor at 3 MHz offset, an estimate from .noise | at most -145 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| highest input frequency at which the model divides at nominal drive | at least 5.5 |  | GHz |  |  |  | not measured (stretch) |
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 454.44 | mV | ss_1v62_85 | 454.44 | 524.05 | met, extracted core |
+| input over output frequency at 1.2 Vpp drive | at least 1.999, at most 2.001 | 1.9998 |  | ss_1v62_m40 vin=1.2 | 1.9998 | 2.0001 | met, extracted core |
+| I/Q phase error at 1.2 Vpp drive | at most 2 | 0.12238 | deg | ss_1v62_85 vin=1.2 | 0.067247 | 0.12238 | met, extracted core |
+| I duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 50.034 | % | ss_1v62_m40 vin=1.2 | 49.998 | 50.034 | met, extracted core |
+| Q duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 49.955 | % | ss_1v62_m40 vin=1.2 | 49.955 | 50.012 | met, extracted core |
+| mean VDD current at 1.2 Vpp drive | at most 12 | 7.5683 | mA | tt vin=1.2 | 7.5683 | 7.5683 | met, extracted core |
+| I/Q phase error at 300 mVpp drive | at most 2 | 0.22802 | deg | ss_1v62_m40 vin=0.3 | 0.093881 | 0.22802 | met, extracted core |
+| worst I/Q phase error of 20 mismatch samples at 300 mVpp drive | at most 3 | 3.3355 | deg | tt vin=0.3 sample 5 | 0.019932 | 3.3355 | missed, extracted core (pending) |
+| I duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.049 | % | ss_1v62_m40 vin=0.3 | 49.998 | 50.049 | met, extracted core |
+| Q duty cycle at 300 mVpp drive | at least 47, at most 53 | 49.957 | % | ss_1v62_m40 vin=0.3 | 49.957 | 50.007 | met, extracted core |
+| from EN to outputs at half the input frequency with I leading Q, 300 mVpp drive | at most 20 | 6.5011 | ns | ss_1v62_m40 vin=0.3 | 3.8568 | 6.5011 | met, extracted core |
+| clocked mean tail current at 1.98 V against 1.62 V, half the difference over the mean | at least -20, at most 20 | 10.522 | % | ff_1v98_m40 | 8.7419 | 10.522 | met, extracted core |
+| slowest bias line from EN to within 1% of its final value, with the tail-gate networks as load | at most 5 | 3.6663 | ns | ss_1v62_85 | 2.5495 | 3.6663 | met, schematic |
+| highest bias line while EN is low | at most 50 | 2.3211e-05 | mV | ss_1v62_85 | 4.4489e-06 | 2.3211e-05 | met, schematic |
+| single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 117.26 | mV | ss_1v62_85 vin=0.3 | 117.26 | 255.04 | met, schematic |
+| single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 113.56 | mV | ss_1v62_85 vin=0.3 | 113.56 | 246.31 | met, schematic |
+| small-signal differential gain at 4.96 GHz | at least 2 | 2.3639 |  | ss_1v62_85 | 2.3639 | 3.1486 | met, schematic |
+| correlation of the master's tracking-tail and latch-tail clocks, -1 in antiphase | at most -0.5 | -0.92772 |  | ss_1v62_m40 vin=1.2 | -0.99698 | -0.92772 | met, schematic |
+| correlation of the slave's tracking-tail and latch-tail clocks, -1 in antiphase | at most -0.5 | -0.92773 |  | ss_1v62_m40 vin=1.2 | -0.99698 | -0.92773 | met, schematic |
+| differential input resistance at VINP and VINN, 4.96 GHz, small signal at the operating point | at least 2 | 2.6974 | kohm | ff_1v98_m40 | 2.6974 | 21.887 | met, schematic |
+| differential input capacitance at VINP and VINN, 4.96 GHz, small signal at the operating point | at most 150 | 77.348 | fF | ff_1v98_m40 | 73.718 | 77.348 | met, schematic |
+| Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 103.82 | mV | tt vin=0.3 | 103.82 | 159.68 | met, schematic |
+| differential duty cycle of one converter into the mixer load, from a square CML input | at least 47, at most 53 | 50 | % | ss_1v62_m40 | 50 | 50 | met, schematic |
+| highest LO output while EN is low | at most 50 | 0.0023849 | mV | ss_1v62_85 | 0.00074535 | 0.0023849 | met, schematic |
+
+The worst of the 20 mismatch samples at 300 mVpp misses its row by 0.34 degree and is on `signoff/pending` (see the design review, R6). The model and noise rows are not built yet.
+
+At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 281.29 | mV | ss_1v62_85_rlow | 281.29 | 281.29 | met, extracted core |
+| least differential drive that divides at 4.96 GHz | at most 300 | 57.5 | mVpp | ss_1v62_85_rlow | 57.5 | 57.5 | met, extracted core |
+| divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 2 |  | ss_1v62_85_rlow fin=4960000000.0 | 2 | 2 | met, extracted core |
+| single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 106.7 | mV | ss_1v62_85_rlow vin=0.3 | 106.7 | 234.74 | met, schematic |
+| single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 102.75 | mV | ss_1v62_85_rlow vin=0.3 | 102.75 | 226.25 | met, schematic |
+
+The drawn core alone (`signoff/saldiv_core.toml`, DRC, LVS and extraction passed, area 718.65 um2), at tt, ss 1.62 V 85 C and ff 1.98 V -40 C:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 472.39 | mV | ss_1v62_85 | 472.39 | 508.64 | met, extracted core |
 
 ## Ports
 
@@ -82,15 +140,26 @@ Both targets install the Python packages of `requirements.txt` first, netlist th
 
 | Bench | Kind | What it runs | Time of one run at tt |
 |---|---|---|---|
-| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 40 ns at 1 ps | 65 s |
-| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz | 59 to 64 s for each frequency |
-| sensitivity | command | bisection on drive at 4.96 GHz, 8 runs of 25 ns | 302 s |
-| hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 1 s |
-| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side | 78 s |
-| bias | deck | bias block with the buffer's gate networks as load | 1 s |
-| buffer | deck | buffer with the latch tails as load | 2 s |
+| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 30 ns at 1 ps | 95 to 231 s (each of the 40 mismatch samples 95 to 112 s) |
+| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz, EN at 2 ns, 30 ns | 144 to 150 s for each frequency |
+| sensitivity | command | bisection on drive at 4.96 GHz, up to 8 runs of 25 ns | 313 s (2 runs, since the floor of 40 mVpp divides); 1031 to 1037 s for 8 runs at the other corners |
+| hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 4 s |
+| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side | 286 s |
+| bias | deck | bias block with the buffer's gate networks as load | 2 s |
+| buffer | deck | buffer on the bias block with the latch tails as load, at 300 mVpp, 600 mVpp and 1.2 Vpp | 3 to 4 s for each drive |
 | c2c | deck | one converter into the mixer load | 4 s |
 
-The times are the wall time of each single-threaded run of the schematic netlists in the last CI run, taken from the run folders' file times while eight runs shared the 8 cores. The plan budgeted about 30 s for a 40 ns divide run, and the schematic run takes about twice that. The whole CI run took 15.5 minutes (94 CPU minutes). The divide bench took about 51 of those CPU minutes, most of it in the 20 mismatch samples at two drives, and the sensitivity bench about 20.
+Every bench that holds the core simulates the core's extraction. The times are the wall time of each single-threaded run in the last CI run, taken from the run folders' file times while the runs shared the 8 cores. The whole CI run took 28.1 minutes. The three configurations run side by side, so up to about twelve runs shared the cores and a run's wall time can be up to about twice its CPU time. The longest chains are the sensitivity bisections at ss 1.62 V 85 C, ff 1.98 V -40 C and with low resistors, about 17 minutes each. The 30 ns divide and band runs leave room for a 20 ns settling figure with eight lock cycles after it.
 
 The measurements of the divide and band benches are in `saldiv/measure.py`, and the bisection in `saldiv/sim.py`. Both have tests in `tests/`.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/master_latch_clock_in_phase.patch` | the master's latch-tail capacitor taken from the buffer output that drives its tracking tail | `clock_antiphase_master` of the buffer bench |
+| `tests/faults/master_inputs_swapped.patch` | the master's input risers reach the wrong slave tracks in the layout script, so the loop loses its inversion | LVS of `signoff/saldiv_core.toml` |
+
+## Crossed corners
+
+`make crossed` runs the block benches and the divider, outside CI, at the crossings of supply, temperature, process and passives that the locked corners leave out (`crossed/saldiv_crossed.toml`). In the last run every row was met at every crossing, and `doc/crossed_corners.md` keeps the worst figures and the failures that the crossings found on the way.

@@ -1,6 +1,6 @@
 # saldiv_buffer design failures
 
-Every figure in these notes comes from ngspice runs of the schematic netlist, not from a layout. The results table comes from `signoff sim signoff/saldiv.toml buffer --corner NAME`, one run for each of the four corners. Figures marked as coming from a development deck were taken from copies of the buffer testbench with the stated change, and no bench repeats them.
+Every figure in these notes comes from ngspice runs of the buffer's schematic netlist, not from a layout. The results table comes from the buffer bench in the last CI run, with the 6.0 and 6.3 um tail-gate MIMs. Figures marked as coming from a development deck were taken from copies of the buffer testbench with the stated change, and no bench repeats them.
 
 The buffer is a resistor-loaded NMOS pair (L = 0.18 um, 104 um per side) on a 44-finger NB_BUF mirror. Each input is coupled by a 1 pF MIM and biased from VCM through 30 kohm of res_high_po. Two cross-coupled 19 fF MIMs (GP to CLK, GN to CLKB) cancel the Miller conductance of the pair. The outputs drive the four tail gates through MIMs of 6.0 um (tracking) and 6.3 um (latch) squares.
 
@@ -8,22 +8,18 @@ The buffer is a resistor-loaded NMOS pair (L = 0.18 um, 104 um per side) on a 44
 
 The testbench takes VCM and the bias lines from `saldiv_bias`, holds EN high from the operating point, and drives the pins from a 50 ohm source on each side. Input resistance and capacitance are the differential admittance at VINP and VINN from an AC analysis at the operating point. Headroom is Vds - Vdsat of the tail device (BSIM's vdsat) at the lowest point of 20 input cycles.
 
-| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Gain | Input R (kohm) | Input C (fF) | Headroom (mV) | IDD (mA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.3 | 121.9 | 117.4 | 2.82 | 4.66 | 74.8 | 103.8 | 2.13 |
-| tt | 0.6 | 192.3 | 185.4 | 2.82 | 4.66 | 74.8 | 108.2 | 2.16 |
-| tt | 1.2 | 243.8 | 235.2 | 2.82 | 4.66 | 74.8 | 124.3 | 2.22 |
-| ss 1.62 V -40 C | 0.3 | 126.9 | 122.6 | 2.85 | 20.7 | 75.4 | 137.7 | 1.99 |
-| ss 1.62 V -40 C | 0.6 | 189.0 | 182.8 | 2.85 | 20.7 | 75.4 | 142.6 | 2.02 |
-| ss 1.62 V -40 C | 1.2 | 230.6 | 223.2 | 2.85 | 20.7 | 75.4 | 159.7 | 2.07 |
-| ss 1.62 V 85 C | 0.3 | 112.7 | 109.0 | 2.41 | 21.6 | 73.7 | 106.1 | 2.15 |
-| ss 1.62 V 85 C | 0.6 | 182.0 | 176.1 | 2.41 | 21.6 | 73.7 | 109.6 | 2.17 |
-| ss 1.62 V 85 C | 1.2 | 224.8 | 217.8 | 2.41 | 21.6 | 73.7 | 121.6 | 2.22 |
-| ff 1.98 V -40 C | 0.3 | 126.1 | 121.2 | 3.22 | 2.65 | 77.6 | 108.9 | 2.08 |
-| ff 1.98 V -40 C | 0.6 | 189.8 | 182.5 | 3.22 | 2.65 | 77.6 | 113.1 | 2.11 |
-| ff 1.98 V -40 C | 1.2 | 232.1 | 223.3 | 3.22 | 2.65 | 77.6 | 127.9 | 2.18 |
+| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Gain | Input R (kohm) | Input C (fF) | Headroom (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.3 | 127.4 | 123.0 | 2.76 | 4.74 | 74.6 | 103.8 |
+| tt | 1.2 | 255.0 | 246.3 | 2.76 | 4.74 | 74.6 | 124.3 |
+| ss 1.62 V -40 C | 0.3 | 132.1 | 127.8 | 2.80 | 20.96 | 75.4 | 137.7 |
+| ss 1.62 V -40 C | 1.2 | 240.3 | 232.9 | 2.80 | 20.96 | 75.4 | 159.7 |
+| ss 1.62 V 85 C | 0.3 | 117.3 | 113.6 | 2.36 | 21.89 | 73.7 | 106.1 |
+| ss 1.62 V 85 C | 1.2 | 234.7 | 227.7 | 2.36 | 21.89 | 73.7 | 121.9 |
+| ff 1.98 V -40 C | 0.3 | 132.9 | 127.8 | 3.15 | 2.70 | 77.3 | 108.9 |
+| ff 1.98 V -40 C | 1.2 | 244.7 | 235.6 | 3.15 | 2.70 | 77.3 | 127.8 |
 
-With the whole divider (schematic) after these changes:
+With the whole divider (schematic core, with the first 5.4 and 5.7 um tail-gate MIMs) after the input repair:
 
 | Run | Figure |
 |---|---|
@@ -31,7 +27,7 @@ With the whole divider (schematic) after these changes:
 | `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.6` | settle 5.28 ns |
 | `signoff sim signoff/saldiv.toml sensitivity --corner ss_1v62_85` | 92.5 mVpp |
 
-The mismatch samples, the band bench, the tails bench and the low-resistor configuration were not run after these changes.
+The CI run since then covers every row with the final sizes.
 
 ## Fixed
 
