@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R5
      - open
      - The latch pair is wider than the tracking pair (12 um against 8 um) and its tail carries more (546 uA mean against 435 uA in the tt divide run), the opposite of the small, low-biased latch pair of the technique. At 300 mVpp the tracking tail still carries about 0.26 mA at the hold extreme, so the latch must out-pull it.
-     - None yet. The speed margin is large (the schematic divides from 3 to 7 GHz at tt at 300 mVpp), so the cost is current and tail-gate load rather than a row. Every width, finger count and length of the drawn core is a named value at the top of ``layout/saldiv_core.tcl``, so a resize is an edit of numbers. The model is to show the latch width that holds against the depth of the tail-gate clock.
+     - None yet. The speed margin is large (in runs of the band bench with ``--at fin`` on the first cut's schematic, it divided from 3 to 7 GHz at tt at 300 mVpp), so the cost is current and tail-gate load rather than a row. Every width, finger count and length of the drawn core is a named value at the top of ``layout/saldiv_core.tcl``, so a resize is an edit of numbers. The model is to show the latch width that holds against the depth of the tail-gate clock.
      - ``latch_hold`` in every configuration, on the extracted core. The model's sizing figure is not built yet (``bench.model`` on ``signoff/pending``).
    * - R6
      - serious

@@ -41,7 +41,7 @@ Every row is met at every crossing. The mismatch samples, the sensitivity bisect
 
 ## What failed on the way
 
-- The buffer's latch-tail clock at 300 mVpp fell to 96.9 mV at ss_1v62_85_rlow and 99.5 mV at ff_1v62_85_rlow, before the input repair, because low loads, heat and the passives' low corner take the gain and the coupling down together. The tail-gate MIMs grew from 5.4 and 5.7 um to 6.0 and 6.3 um squares. The case is kept as rows of `signoff/saldiv_lowres.toml`, which now runs the buffer bench at ss 1.62 V 85 C with low resistors.
+- The buffer's latch-tail clock at 300 mVpp fell to 96.9 mV at ss_1v62_85_rlow and 99.5 mV at ff_1v62_85_rlow, before the input repair, because low loads, heat and the passives' low corner take the gain and the coupling down together. The tail-gate MIMs grew from 5.4 and 5.7 um to 6.0 and 6.3 um squares. The case is kept as rows of `signoff/saldiv_lowres.toml`, which now runs the buffer bench at ss 1.62 V 85 C with low resistors, with its clock amplitude and tail headroom rows.
 - The same mend with four more buffer tail fingers left 49.8 mV of tail headroom at ss_1v62_85_rlow, so the tail stays at 44 fingers.
 - `c2c_off` reads 25 to 53 uV at the hot crossings with fast PMOS, from the leakage of the last inverter's PMOS while EN holds the outputs low. signoff took such a value for a figure printed without its unit prefix and refused it, so the converter bench lists `off_mv` in its `as_printed`.
 - Tails at L = 0.4 um, tried against the phase error over mismatch, held only 89 mV at sf_1v62_85_rlow. They were not kept (see the latch's design-failure notes).
