@@ -20,7 +20,7 @@ The master tracks while the clock in phase with VINP is high and gives I, and th
 
 ## Results
 
-The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spec/table.md`, `.ci/run` on a clean clone of the commit that drew the core, 28.1 minutes), with the status column saying which netlist made each figure. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
+The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spec/table.md`, `.ci/run` on a clean clone with an empty HOME, 25.9 minutes), with the status column saying which netlist made each figure. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,6 +73,7 @@ At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
 | divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 2 |  | ss_1v62_85_rlow fin=4960000000.0 | 2 | 2 | met, extracted core |
 | single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 106.7 | mV | ss_1v62_85_rlow vin=0.3 | 106.7 | 234.74 | met, schematic |
 | single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 102.75 | mV | ss_1v62_85_rlow vin=0.3 | 102.75 | 226.25 | met, schematic |
+| Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 56.603 | mV | ss_1v62_85_rlow vin=0.3 | 56.603 | 77.197 | met, schematic |
 
 The drawn core alone (`signoff/saldiv_core.toml`, DRC, LVS and extraction passed, area 718.65 um2), at tt, ss 1.62 V 85 C and ff 1.98 V -40 C:
 
@@ -140,16 +141,16 @@ Both targets install the Python packages of `requirements.txt` first, netlist th
 
 | Bench | Kind | What it runs | Time of one run at tt |
 |---|---|---|---|
-| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 30 ns at 1 ps | 95 to 231 s (each of the 40 mismatch samples 95 to 112 s) |
-| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz, EN at 2 ns, 30 ns | 144 to 150 s for each frequency |
-| sensitivity | command | bisection on drive at 4.96 GHz, up to 8 runs of 25 ns | 313 s (2 runs, since the floor of 40 mVpp divides); 1031 to 1037 s for 8 runs at the other corners |
+| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 30 ns at 1 ps | 96 to 221 s (185 s at tt at the nominal drive, while the most runs shared the cores) |
+| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz, EN at 2 ns, 30 ns | 114 to 121 s for each frequency |
+| sensitivity | command | bisection on drive at 4.96 GHz, up to 8 runs of 25 ns | 243 s (2 runs, since the floor of 40 mVpp divides); 867 to 883 s for 8 runs at ss 1.62 V 85 C, ff 1.98 V -40 C and with low resistors |
 | hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 4 s |
-| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side | 286 s |
+| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side | 250 to 295 s |
 | bias | deck | bias block with the buffer's gate networks as load | 2 s |
 | buffer | deck | buffer on the bias block with the latch tails as load, at 300 mVpp, 600 mVpp and 1.2 Vpp | 3 to 4 s for each drive |
 | c2c | deck | one converter into the mixer load | 4 s |
 
-Every bench that holds the core simulates the core's extraction. The times are the wall time of each single-threaded run in the last CI run, taken from the run folders' file times while the runs shared the 8 cores. The whole CI run took 28.1 minutes. The three configurations run side by side, so up to about twelve runs shared the cores and a run's wall time can be up to about twice its CPU time. The longest chains are the sensitivity bisections at ss 1.62 V 85 C, ff 1.98 V -40 C and with low resistors, about 17 minutes each. The 30 ns divide and band runs leave room for a 20 ns settling figure with eight lock cycles after it.
+Every bench that holds the core simulates the core's extraction. The times are the wall time of each single-threaded run in the last CI run, taken from the run folders' file times while the runs shared the 8 cores. The whole CI run took 25.9 minutes. The three configurations run side by side, so up to about twelve runs shared the cores and a run's wall time can be up to about twice its CPU time. The longest chains are the sensitivity bisections at ss 1.62 V 85 C, ff 1.98 V -40 C and with low resistors, about 15 minutes each. The 30 ns divide and band runs leave room for a 20 ns settling figure with eight lock cycles after it.
 
 The measurements of the divide and band benches are in `saldiv/measure.py`, and the bisection in `saldiv/sim.py`. Both have tests in `tests/`.
 
