@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/saldiv_core.spice
 LAYOUT := build/layout/saldiv_core.gds
 REQUIREMENTS := build/requirements.done
 
-.PHONY: all netlists layout layout-png requirements crossed typical unit signoff test clean $(SIGNOFF_RUNS)
+.PHONY: all netlists layout layout-png requirements crossed typical sweep plots unit signoff test clean $(SIGNOFF_RUNS)
 
 all: netlists layout
 
@@ -55,6 +55,18 @@ $(REQUIREMENTS): requirements.txt
 crossed: netlists layout $(REQUIREMENTS)
 	signoff sim crossed/saldiv_crossed.toml bias c2c hold buffer divide --samples 0 --out build/crossed
 
+# SENSITIVITY SWEEP
+# transistor bisections and the model from 3 to 6 GHz at tt and ss_1v62_85, outside CI; the CSV is committed
+sweep: netlists layout $(REQUIREMENTS)
+	$(PYTHON) -m saldiv.sweep --out doc/sensitivity_sweep.csv --runs build/sweep
+
+# DATASHEET PLOTS
+# generated PNGs, committed; VALUES is a CI run's values file, LO_RUN a divide run at tt
+VALUES ?= build/signoff/saldiv/spec/values.csv
+LO_RUN ?= build/signoff/saldiv/spec/divide/tt
+plots: $(REQUIREMENTS)
+	$(PYTHON) -m saldiv.plots --values $(VALUES) --sweep doc/sensitivity_sweep.csv --lo-run $(LO_RUN) --out doc
+
 # DIVIDER AT TYPICAL
 typical: netlists layout $(REQUIREMENTS)
 	signoff sim signoff/saldiv.toml divide --corner tt --samples 0
@@ -63,14 +75,19 @@ typical: netlists layout $(REQUIREMENTS)
 unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, and any failure fails the target. They run side by side, so the
-# sensitivity bisections, which are serial, overlap with the other benches.
+# Every configuration runs, and any failure fails the target. They run side by side with 7, 1 and
+# 1 cores, so the serial bisections of the sensitivity and model benches are not slowed by runs
+# that would otherwise crowd eight cores three times over.
+JOBS_saldiv := 7
+JOBS_saldiv_lowres := 1
+JOBS_saldiv_core := 1
+
 signoff: netlists layout $(REQUIREMENTS)
 	$(MAKE) --no-print-directory -k -j$(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
 	@echo "== signoff run signoff/$*.toml"
-	signoff run signoff/$*.toml
+	signoff run -j $(or $(JOBS_$*),1) signoff/$*.toml
 
 test: unit signoff
 

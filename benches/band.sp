@@ -6,6 +6,6 @@
 .include ../build/netlist/saldiv_c2c.spice
 .include ../spice/saldiv.spice
 
-.param vdd=1.8 vin=0.3 fin=4.96e9 ten=2n tstop=30n
+.param vdd=1.8 vin=0.3 fin=4.96e9 ten=2n tstop=25n
 .include saldiv_bench.inc
 .end

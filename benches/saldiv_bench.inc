@@ -1,6 +1,8 @@
 * SUPPLY, REFERENCE, ENABLE
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+* the reference has its own supply, so the VDD pin's current is the divider's alone
+vref_supply vdd_ref 0 {vdd}
+iref vdd_ref iref 10u
 ven en 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 
 * VCO THROUGH 100 OHM DIFFERENTIAL
@@ -13,16 +15,7 @@ rsource_n vco_n vinn 50
 
 xdut vdd 0 iref en vinp vinn loip loin loqp loqn saldiv
 
-* MIXER SWITCH QUADS
-vmix mix 0 0.6
-xmi1 mix loip mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmi2 mix loin mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmi3 mix loin mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmi4 mix loip mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmq1 mix loqp mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmq2 mix loqn mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmq3 mix loqn mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmq4 mix loqp mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include mixer_load.inc
 
 * NOISE AT THE MASTER OUTPUTS
 * ngspice devices are silent in transient, so EN would leave the core at its balanced point.
@@ -30,10 +23,11 @@ xmq4 mix loqp mix 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20
 inoise xdut.ip xdut.in dc 0 trrandom(2 10p 0 1u 0)
 
 * RUN
-* lo.txt and stimulus.txt are read by saldiv.measure
+* lo.txt, lines.txt, stimulus.txt and vdd.txt are read by saldiv.measure
 .csparam fin_hz={fin}
 .csparam enable_s={ten}
 .csparam stop_s={tstop}
+.csparam vdd_v={vdd}
 .control
 set num_threads=1
 save v(loip) v(loin) v(loqp) v(loqn) i(vdd)
@@ -44,5 +38,7 @@ let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata lo.txt lo_i lo_q supply
+wrdata lines.txt v(loip) v(loin) v(loqp) v(loqn)
 echo "$&fin_hz $&enable_s" > stimulus.txt
+echo "$&vdd_v" > vdd.txt
 .endc

@@ -42,9 +42,9 @@ inoise_high ip_high in_high dc 0 trrandom(2 10p 0 1u 0)
 .control
 set num_threads=1
 save i(vcore_low) i(vcore_high)
-tran 1p 30n
-meas tran core_low avg i(vcore_low) from=10n to=30n
-meas tran core_high avg i(vcore_high) from=10n to=30n
+tran 1p 22n
+meas tran core_low avg i(vcore_low) from=10n to=22n
+meas tran core_high avg i(vcore_high) from=10n to=22n
 let itail_low_ma = -1000 * core_low
 let itail_high_ma = -1000 * core_high
 let tail_spread_pct = 100 * (itail_high_ma - itail_low_ma) / (itail_high_ma + itail_low_ma)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core, and R7 and R8 from the model and the noise bench. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - serious
      - A latch pair sized for 0.3 mA in a load set for a 300 mV tracked swing holds only I_L R = 75 mV with a loop gain gm_L R of 0.4 to 0.7, so the held state decays and the divider turns dynamic.
      - Hold budgeted as gm_L R >= 1.5 and I_L R >= 200 mV with the tail gates at their hold extremes. In the first cut the latch pair had to grow to 12 um, wider than the tracking pair, and the latch tail to 9 fingers against 7 for the tracking tail (see ``doc/failures/saldiv_latch.md``).
-     - ``latch_hold`` row of ``signoff/saldiv.toml`` at every corner; band row at 4.80 GHz. The 3 to 6 GHz sweep is not built yet.
+     - ``latch_hold`` row of ``signoff/saldiv.toml`` at every corner; band row at 4.80 GHz; ``make sweep`` from 3 to 6 GHz at tt and ss 1.62 V 85 C (at 3.00 GHz, the low end, the extracted core divides on 85.9 mVpp at tt and 80.5 mVpp at ss 1.62 V 85 C).
    * - DR2
      - serious
      - The clock sets the tail current. At nominal drive the peak tail current is 2.8 to 4 times the quiescent one, so loads sized at the sensitivity drive push the tracking device out of saturation and the core current grows to 5 to 8 mA.
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - serious
      - A mismatch sigma of 1.2 degrees fails the 20-sample row with 22 to 83% chance, depending on the systematic error.
      - Systematic error at most 0.5 degree at tt and 1.0 elsewhere, sigma at most 0.8 degree, split over buffer offset, tail offset and c2c delay. Phase is taken on the fundamental, as the mean of rising and falling edge delays.
-     - ``phase_error_mismatch`` (20 samples at tt) and ``phase_error_mismatch_300mv``; ``phase_error`` at every corner.
+     - ``phase_error_mismatch`` (20 samples at tt) and ``phase_error_mismatch_300mv``; ``phase_error`` at every corner. The model's sigma from the kit's threshold mismatch of the core's tails and pairs is 0.47 degree at 600 mVpp at tt (``model_phase_sigma``, at most 0.8); the converters are not in the model.
    * - DR5
      - serious
      - A cascoded reference diode cannot copy the tail's drain voltage, so DIBL moves the tail current by a factor of 1.7 to 3 with VDD.
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - minor
      - The sensitivity aim counted the clock differentially, which put only +-64 mV on each tail gate.
      - Tail-gate amplitudes are stated single-ended. A buffer gain of 2 gives +-128 mV at 300 mVpp.
-     - ``sensitivity`` row; the buffer's block bench.
+     - ``sensitivity`` row; the buffer's block bench; ``model_clock_amplitude_300mv``, the tracking-tail clock that the model fits with the core as load (118.9 mV at tt and 110.4 mV at ss 1.62 V 85 C at 300 mVpp).
    * - DR9
      - minor
      - The note on pin amplitude had the inequality reversed.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - minor
      - The CPU budget was low, because every run loads the kit and the model bench runs its own transistor bisection.
      - Budgets restated, and the CPU time of each bench is recorded.
-     - CPU times in the README.
+     - CPU times of each bench at tt in the README.
    * - R1
      - serious
      - Phase, duty and settling were checked only at 600 mVpp and 1.2 Vpp. At 300 mVpp the tail-gate clock slope falls from 7.5 to 4.0 mV/ps, so the tail and buffer offset terms grow to about 0.86 and 0.92 degree and sigma to about 1.3 degrees, and growth from the balanced state is slowest.
@@ -83,12 +83,22 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The buffer bench held VCM at 1.10 V from a stand-in, 70 mV below what the bias block gives at ss, and that made most of the shortfall. The bench now takes VCM and every line from ``saldiv_bias``, and the tail keeps 104 mV or more at the four corners and both ends of the drive (CI run, schematic buffer), and 57 mV at the worst crossed corner, ss 1.62 V 85 C with low resistors.
      - ``buffer_tail_headroom`` row of the buffer bench at every corner, at 300 mVpp and 1.2 Vpp.
    * - R5
-     - open
+     - minor
      - The latch pair is wider than the tracking pair (12 um against 8 um) and its tail carries more (546 uA mean against 435 uA in the tt divide run), the opposite of the small, low-biased latch pair of the technique. At 300 mVpp the tracking tail still carries about 0.26 mA at the hold extreme, so the latch must out-pull it.
-     - None yet. The speed margin is large (in runs of the band bench with ``--at fin`` on the first cut's schematic, it divided from 3 to 7 GHz at tt at 300 mVpp), so the cost is current and tail-gate load rather than a row. Every width, finger count and length of the drawn core is a named value at the top of ``layout/saldiv_core.tcl``, so a resize is an edit of numbers. The model is to show the latch width that holds against the depth of the tail-gate clock.
-     - ``latch_hold`` in every configuration, on the extracted core. The model's sizing figure is not built yet (``bench.model`` on ``signoff/pending``).
+     - Kept as drawn. The model finds the least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold (the hold bench's case), with the tracking pair steered fully against the held state. It gives 5.5 um at tt and 6.6 um at ss 1.62 V 85 C (``model_fit`` runs with ``signoff sim``), against the drawn 12 um. The datasheet gives the width against the depth of the tail-gate clock. The drawn 12 um pair keeps the hold rows' margin on the extracted core at the slow, hot, low-resistor die, where the transistors hold 281 mV against the 200 mV row, so it was not narrowed.
+     - ``model_latch_width`` in ``signoff/saldiv.toml`` and ``signoff/saldiv_lowres.toml``; ``latch_hold`` in every configuration, on the extracted core.
    * - R6
      - serious
      - With the core extracted, the worst of the 20 mismatch samples at 300 mVpp was 3.42 degrees (tt). Removing the mismatch of one group at a time from that sample showed the core's tails and the converters each worth about 1.8 degrees. A tail biased near threshold turns its threshold offset into a current offset, so master and slave switch at different times. The plan counted only the shift against the clock slope.
      - Open. Tails at L = 0.4 um met the row (2.92 degrees) but lost the latch hold on a hot die with low resistors (89 mV at sf 1.62 V 85 C), so they were not kept. The tails stay at L = 0.25 um, and the tail-gate MIMs grew (6.0 and 6.3 um squares), which steepens the clock a little. The three attempts are in the latch's design-failure notes (phase error over mismatch after extraction). The 300 mVpp row is on ``signoff/pending`` with its figure.
      - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``, extracted core.
+   * - R7
+     - serious
+     - The model, fitted from block benches on the extracted core, puts the sensitivity at 4.96 GHz 2.5 to 5.3 dB below the transistors', over the 2 dB of ``model_agreement``. Driven by ideal sine sources on its four tail gates, the extracted core locks at 4 mV and not 3 mV of tail-gate amplitude at tt, where the model needs 3.2 mV, so the latch model holds. In the whole divider the threshold is about 5 mV of buffer drive, while the core's own switching moves its tail gates by 36 to 51 mV peak to peak through the buffer's outputs and the bias resistors. With only 400 ohm in series with each ideal source the core needed 6 mV.
+     - Open. The model's node capacitance comes from the core's free run and its clock from a bench with the latch outputs held, which leaves the kick on the tail gates out. A kick term regressed from the free-running divider made the agreement worse. The three attempts are in the model's design-failure notes.
+     - ``model_agreement`` (on ``signoff/pending`` with its best figure); ``make sweep`` sets the model's curve beside the transistors' from 3 to 6 GHz.
+   * - R8
+     - minor
+     - The noise bench's floor is an estimate from ``.noise`` at the frozen master crossing, which counts the band from 3 MHz up as white. Its own spectra show the density at 3 MHz about four times the white level, from MOS flicker noise. Taken at that density, the floor would be about -148 dBc/Hz at tt and -147 dBc/Hz at ss 1.62 V 85 C, worked out from the spectra that the bench saves, not printed by it.
+     - None needed for the stretch row, which both readings meet. The datasheet gives both, with the parts of the circuit that the estimate leaves out.
+     - ``noise_floor`` (stretch) and ``noise_load_resistors``, which shows that the poly loads make noise in that run.

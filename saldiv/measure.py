@@ -13,6 +13,10 @@ LOCK_CYCLES = 8            # valid output cycles that declare lock
 PERIOD_TOLERANCE = 0.02    # of the ideal output period
 PHASE_TOLERANCE_DEG = 20.0 # I to Q delay around 90 degrees while locking
 MEASURED_CYCLES = 4        # whole output cycles at the end of the run
+LINES = ("loip", "loin", "loqp", "loqn")
+LEVEL_BINS = 100           # histogram of a line's voltage for its low and high levels
+START_UP = 1e-9            # left out of the supply current before enable
+EN_GUARD = 0.1e-9          # left out of it just before EN rises
 
 
 class MeasureError(Exception):
@@ -27,8 +31,13 @@ class Waveforms:
     supply: np.ndarray   # current out of the VDD pin, positive
 
 
-def read(path):
-    """Read a wrdata file with one time column and the columns time, lo_i, lo_q, supply."""
+@dataclass
+class Lines:
+    time: np.ndarray
+    voltage: dict        # single-ended voltage of each of LINES
+
+
+def _table(path, columns):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -43,14 +52,25 @@ def read(path):
         table = np.array([[float(word) for word in line] for line in lines])
     except ValueError:
         raise MeasureError(f"{path} has a line that is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 3:
-        raise MeasureError(f"{path} must hold 4 columns and at least 3 rows, not {table.shape}")
+    if table.ndim != 2 or table.shape[1] != columns or len(table) < 3:
+        raise MeasureError(f"{path} must hold {columns} columns and at least 3 rows, not {table.shape}")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return Waveforms(time, table[:, 1], table[:, 2], table[:, 3])
+    return table
+
+
+def read(path):
+    """Read a wrdata file with one time column and the columns time, lo_i, lo_q, supply."""
+    table = _table(path, 4)
+    return Waveforms(table[:, 0], table[:, 1], table[:, 2], table[:, 3])
+
+
+def read_lines(path):
+    """Read a wrdata file with the columns time, LOIP, LOIN, LOQP, LOQN."""
+    table = _table(path, 1 + len(LINES))
+    return Lines(table[:, 0], {name: table[:, 1 + index] for index, name in enumerate(LINES)})
 
 
 def _is_number(word):
@@ -180,7 +200,98 @@ def settle_ns(waves, fin, enable_at):
     return 1e9 * (rises_i[first] - enable_at)
 
 
-def divide_figures(waves, fin, enable_at):
+def state_levels(time, value):
+    """Low and high levels of a two-level waveform, the time-weighted mode of each half of its range.
+
+    The extremes are not used because each LO line kicks about 0.1 V past its rail just before
+    it switches, which would widen the swing by a tenth.
+    """
+    weights = np.gradient(time)
+    counts, edges = np.histogram(value, bins=LEVEL_BINS, weights=weights)
+    half = LEVEL_BINS // 2
+    levels = []
+    for start, stop in ((0, half), (half, LEVEL_BINS)):
+        mode = start + int(np.argmax(counts[start:stop]))
+        if not counts[mode] > 0:
+            raise MeasureError("the waveform has no level in one half of its range")
+        inside = (value >= edges[mode]) & (value <= edges[mode + 1])
+        levels.append(float(np.average(value[inside], weights=weights[inside])))
+    return levels
+
+
+def edge_times(time, value, vdd, cycles=MEASURED_CYCLES):
+    """Mean 10-90 % rise and fall times of one line over its last whole cycles at vdd/2.
+
+    The 10 and 90 % points are taken from the line's own low and high levels over those cycles.
+    """
+    middle = value - vdd / 2
+    all_rises = crossings(time, middle, "rise")
+    all_falls = crossings(time, middle, "fall")
+    rises = _last_cycles(all_rises, cycles, "the line")
+    falls = all_falls[(all_falls > rises[0]) & (all_falls < rises[-1])]
+    if len(falls) != cycles:
+        raise MeasureError(f"the line falls {len(falls)} times in its last {cycles} cycles")
+
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    low, high = state_levels(time[inside], value[inside])
+    if not low < vdd / 2 < high:
+        raise MeasureError(f"the line's levels {low:.3g} and {high:.3g} V do not straddle vdd/2")
+    ten = low + 0.1 * (high - low)
+    ninety = low + 0.9 * (high - low)
+
+    # each edge's 10 and 90 % points must lie between the mid crossings on either side of it
+    low_up, low_down = crossings(time, value - ten, "rise"), crossings(time, value - ten, "fall")
+    high_up, high_down = crossings(time, value - ninety, "rise"), crossings(time, value - ninety, "fall")
+    rise_times = [_span(low_up, high_up, moment, all_falls) for moment in rises[:-1]]
+    fall_times = [_span(high_down, low_down, moment, all_rises) for moment in falls]
+    return float(np.mean(rise_times)), float(np.mean(fall_times))
+
+
+def _span(starts, ends, moment, others):
+    """From the last start before moment to the first end after it, within the opposite mid crossings."""
+    earlier, later = others[others < moment], others[others > moment]
+    floor = earlier[-1] if len(earlier) else -np.inf
+    ceiling = later[0] if len(later) else np.inf
+    starts = starts[(starts > floor) & (starts <= moment)]
+    ends = ends[(ends >= moment) & (ends < ceiling)]
+    if not len(starts) or not len(ends):
+        raise MeasureError(f"the edge at {moment:.4g} s does not reach both its 10 and 90 % levels")
+    return ends[0] - starts[-1]
+
+
+def line_figures(lines, vdd, cycles=MEASURED_CYCLES):
+    """Worst edges and the spread of single-ended duty at vdd/2 over the four LO lines."""
+    rise, fall, duty = [], [], []
+    for name in LINES:
+        try:
+            edges = edge_times(lines.time, lines.voltage[name], vdd, cycles)
+            duty.append(duty_pct(lines.time, lines.voltage[name] - vdd / 2, cycles))
+        except MeasureError as error:
+            raise MeasureError(f"{name.upper()}: {error}") from None
+        rise.append(edges[0])
+        fall.append(edges[1])
+    return {
+        "rise_ps": 1e12 * max(rise),
+        "fall_ps": 1e12 * max(fall),
+        "duty_se_min_pct": min(duty),
+        "duty_se_max_pct": max(duty),
+    }
+
+
+def idd_en_low_na(waves, enable_at):
+    """Mean supply current from the end of the start-up to just before EN rises."""
+    end = enable_at - EN_GUARD
+    if end <= START_UP:
+        raise MeasureError(f"enable at {enable_at:.3g} s leaves no time with EN low after the start-up")
+    if waves.time[0] > START_UP or waves.time[-1] < end:
+        raise MeasureError("the waveforms do not cover the time with EN low")
+    inside = (waves.time > START_UP) & (waves.time < end)
+    time = np.concatenate([[START_UP], waves.time[inside], [end]])
+    current = np.interp(time, waves.time, waves.supply)
+    return 1e9 * float(np.trapezoid(current, time) / (end - START_UP))
+
+
+def divide_figures(waves, fin, enable_at, lines, vdd):
     figures = {
         "ratio": ratio(waves, fin),
         "settle_ns": settle_ns(waves, fin, enable_at),
@@ -189,6 +300,8 @@ def divide_figures(waves, fin, enable_at):
         "duty_q_pct": duty_pct(waves.time, waves.lo_q),
         "idd_ma": mean_supply_ma(waves),
     }
+    figures.update(line_figures(lines, vdd))
+    figures["idd_en_low_na"] = idd_en_low_na(waves, enable_at)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
@@ -210,10 +323,25 @@ def read_stimulus(path):
     return fin, enable_at
 
 
+def read_vdd(path):
+    """The supply voltage that the bench used, one number."""
+    try:
+        words = open(path).read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    try:
+        (vdd,) = (float(word) for word in words)
+    except ValueError:
+        raise MeasureError(f"{path} must hold one number, the supply voltage") from None
+    if not 0 < vdd < 10:
+        raise MeasureError(f"{path} holds a supply of {vdd} V")
+    return vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding lo.txt and stimulus.txt (default: $SIGNOFF_DIR)")
+                        help="run folder holding the bench's files (default: $SIGNOFF_DIR)")
     parser.add_argument("--only", choices=["ratio", "divide"], default="divide")
     args = parser.parse_args(argv)
     try:
@@ -225,7 +353,9 @@ def main(argv=None):
         if args.only == "ratio":
             figures = {"ratio": ratio(waves, fin)}
         else:
-            figures = divide_figures(waves, fin, enable_at)
+            lines = read_lines(folder / "lines.txt")
+            vdd = read_vdd(folder / "vdd.txt")
+            figures = divide_figures(waves, fin, enable_at, lines, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

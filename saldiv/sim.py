@@ -35,25 +35,27 @@ class Corner:
             raise SimulationError(f"{missing.args[0]} is not set; run this through signoff") from None
 
 
-def deck(corner, params):
+def deck(corner, params, bench=BENCH):
     lines = [
         "* saldiv divider run",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {TOP}",
         ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
-        f".include {BENCH}",
+        f".include {bench}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run_divider(corner, name, params, timeout=900):
-    """Simulate the whole divider once and return its waveforms and stimulus."""
+def run_deck(corner, name, params, bench=BENCH, timeout=900):
+    """Run one deck of the whole divider in its own folder, and return the folder."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck(corner, params))
+    (folder / "run.sp").write_text(deck(corner, params, bench))
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=timeout)
@@ -62,6 +64,12 @@ def run_divider(corner, name, params, timeout=900):
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in done.stderr.lower():
         raise SimulationError(f"{name}: ngspice failed, see {folder / 'run.log'}")
+    return folder
+
+
+def run_divider(corner, name, params, timeout=900):
+    """Simulate the whole divider once and return its waveforms and stimulus."""
+    folder = run_deck(corner, name, params, BENCH, timeout)
     try:
         return measure.read(folder / "lo.txt"), measure.read_stimulus(folder / "stimulus.txt")
     except measure.MeasureError as error:

@@ -10,6 +10,7 @@ CASES = Path(__file__).parent / "cases"
 FIN = 4.96e9
 PERIOD = 2 / FIN                 # output period, 403 ps
 STEP = 1e-12
+VDD = 1.8
 
 
 def square(time, period, delay=0.0, duty=0.5, rise=20e-12):
@@ -164,6 +165,129 @@ def test_settle_fails_at_the_wrong_ratio():
         measure.settle_ns(slow, FIN, enable_at=5e-9)
 
 
+# SINGLE-ENDED LINES
+
+def trapezoid(time, period=PERIOD, delay=0.3e-9, duty=0.5, rise=40e-12, fall=30e-12, low=0.0, high=VDD):
+    """A line with linear edges of the given 10-90 % times, crossing its mid level duty apart."""
+    ramp_up, ramp_down = rise / 0.8, fall / 0.8
+    times, levels = [], []
+    for cycle in range(-1, int(time[-1] / period) + 2):
+        up = delay + cycle * period
+        down = up + duty * period
+        times += [up - ramp_up / 2, up + ramp_up / 2, down - ramp_down / 2, down + ramp_down / 2]
+        levels += [low, high, high, low]
+    return np.interp(time, times, levels)
+
+
+def lines(stop=4e-9, duties=(0.5,) * 4, rises=(40e-12,) * 4, falls=(30e-12,) * 4, **shape):
+    time = np.arange(0, stop, STEP)
+    delays = [0.3e-9 + share * PERIOD for share in (0, 0.5, 0.25, 0.75)]
+    voltage = {name: trapezoid(time, delay=delay, duty=duty, rise=rise, fall=fall, **shape)
+               for name, delay, duty, rise, fall in zip(measure.LINES, delays, duties, rises, falls)}
+    return measure.Lines(time, voltage)
+
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 24e-12), (24e-12, 40e-12)])
+def test_edge_times_known_answer_in_either_order(rise, fall):
+    time = np.arange(0, 4e-9, STEP)
+    found = measure.edge_times(time, trapezoid(time, rise=rise, fall=fall), VDD)
+    assert found == pytest.approx((rise, fall), abs=0.3e-12)
+
+
+def test_edge_times_take_the_line_own_levels():
+    time = np.arange(0, 4e-9, STEP)
+    narrow = trapezoid(time, rise=40e-12, fall=24e-12, low=0.1, high=1.7)
+    assert measure.edge_times(time, narrow, VDD) == pytest.approx((40e-12, 24e-12), abs=0.3e-12)
+
+
+def test_edge_times_ignore_a_kick_past_the_rail():
+    time = np.arange(0, 4e-9, STEP)
+    line = trapezoid(time, rise=40e-12, fall=24e-12)
+    phase = np.mod(time - 0.3e-9, PERIOD)
+    before_fall = PERIOD / 2 - 15e-12 - 20e-12
+    kick = 0.1 * np.clip(1 - np.abs(phase - before_fall) / 10e-12, 0, None)
+    assert measure.edge_times(time, line + kick, VDD) == pytest.approx((40e-12, 24e-12), abs=0.3e-12)
+
+
+def test_levels_weigh_each_sample_by_its_time_step():
+    coarse = np.arange(0, 4e-9, 10e-12)
+    centres = 0.3e-9 + np.arange(-1, 11)[:, None] * PERIOD
+    rises = centres + np.linspace(-25e-12, 25e-12, 5001)
+    falls = centres + PERIOD / 2 + np.linspace(-18.75e-12, 18.75e-12, 3751)
+    time = np.union1d(coarse, np.concatenate([rises.ravel(), falls.ravel()]))
+    time = time[(time >= 0) & (time < 4e-9)]
+    line = trapezoid(time)
+    assert measure.state_levels(time, line) == pytest.approx((0.0, VDD), abs=1e-3)
+    assert measure.edge_times(time, line, VDD) == pytest.approx((40e-12, 30e-12), abs=0.3e-12)
+
+
+def test_edge_times_fail_on_an_edge_that_stops_short():
+    time = np.arange(0, 4e-9, STEP)
+    line = trapezoid(time)
+    runt = (time > 3.05e-9) & (time < 3.4e-9)
+    with pytest.raises(MeasureError):
+        measure.edge_times(time, np.where(runt, np.minimum(line, 0.85 * VDD), line), VDD)
+
+
+def test_single_ended_duty_is_taken_at_half_the_supply():
+    ramp = 100e-12
+    low_swing = lines(rises=(0.8 * ramp,) * 4, falls=(0.8 * ramp,) * 4, high=1.2)
+    expected = 100 * (0.5 - 0.25 * 2 * ramp / PERIOD)
+    figures = measure.line_figures(low_swing, VDD)
+    assert figures["duty_se_min_pct"] == pytest.approx(expected, abs=0.2)
+    assert figures["duty_se_max_pct"] == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_figures_pick_the_worst_of_four_in_either_order(order):
+    rises = (40e-12, 44e-12, 48e-12, 56e-12)[::order]
+    falls = (30e-12, 26e-12, 22e-12, 20e-12)[::order]
+    duties = (0.46, 0.49, 0.51, 0.53)[::order]
+    figures = measure.line_figures(lines(duties=duties, rises=rises, falls=falls), VDD)
+    assert figures["rise_ps"] == pytest.approx(56.0, abs=0.3)
+    assert figures["fall_ps"] == pytest.approx(30.0, abs=0.3)
+    assert figures["duty_se_min_pct"] == pytest.approx(46.0, abs=0.2)
+    assert figures["duty_se_max_pct"] == pytest.approx(53.0, abs=0.2)
+
+
+def test_line_figures_fail_on_too_few_cycles():
+    with pytest.raises(MeasureError):
+        measure.line_figures(lines(stop=1.8e-9), VDD)
+
+
+def test_line_figures_fail_when_a_line_stays_below_half_the_supply():
+    stuck = lines()
+    stuck.voltage["loqn"] = 0.8 * np.clip(stuck.voltage["loqn"] / VDD, 0, 1)
+    with pytest.raises(MeasureError, match="LOQN"):
+        measure.line_figures(stuck, VDD)
+
+
+# SUPPLY WITH EN LOW
+
+def test_current_with_en_low_leaves_out_start_up_and_enable():
+    time = np.arange(0, 8e-9, STEP)
+    supply = np.select([time < 0.6e-9, time < 5e-9], [2e-3, 12e-6], 7e-3)
+    run = Waveforms(time, time * 0, time * 0, supply)
+    assert measure.idd_en_low_na(run, 5e-9) == pytest.approx(12000.0, rel=1e-3)
+
+
+def test_current_with_en_low_is_weighted_by_time():
+    coarse = np.arange(0, 2.95e-9, 50e-12)
+    fine = np.arange(2.95e-9, 6e-9, STEP)
+    time = np.concatenate([coarse, [2.95e-9 - 1e-15], fine])
+    supply = np.where(time < 2.95e-9, 10e-6, 30e-6)
+    run = Waveforms(time, time * 0, time * 0, supply)
+    assert measure.idd_en_low_na(run, 5e-9) == pytest.approx(20000.0, abs=50)
+
+
+@pytest.mark.parametrize("enable_at, start", [(0.8e-9, 0.0), (5e-9, 1.5e-9), (9e-9, 0.0)])
+def test_current_with_en_low_fails_without_its_window(enable_at, start):
+    time = np.arange(start, 8e-9, STEP)
+    run = Waveforms(time, time * 0, time * 0, np.full_like(time, 10e-6))
+    with pytest.raises(MeasureError):
+        measure.idd_en_low_na(run, enable_at)
+
+
 # FILES
 
 def write(path, run):
@@ -171,15 +295,74 @@ def write(path, run):
     np.savetxt(path, table, header="time lo_i lo_q supply", comments="")
 
 
+def write_lines(folder, run, vdd=VDD):
+    table = np.column_stack([run.time] + [run.voltage[name] for name in measure.LINES])
+    np.savetxt(folder / "lines.txt", table, header="time v(loip) v(loin) v(loqp) v(loqn)", comments="")
+    (folder / "vdd.txt").write_text(f"{vdd}\n")
+
+
 def test_command_prints_every_figure(tmp_path, capsys):
-    write(tmp_path / "lo.txt", waves(stop=20e-9, start=6e-9, supply=0.004))
+    run = waves(stop=20e-9, start=6e-9)
+    run.supply = np.where(run.time < 5e-9, 15e-6, 0.004)
+    write(tmp_path / "lo.txt", run)
+    write_lines(tmp_path, lines(stop=20e-9, rises=(40e-12, 50e-12, 40e-12, 40e-12)))
     (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
     assert measure.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"ratio", "settle_ns", "phase_error_deg", "duty_i_pct", "duty_q_pct", "idd_ma"}
+    assert set(printed) == {"ratio", "settle_ns", "phase_error_deg", "duty_i_pct", "duty_q_pct", "idd_ma",
+                            "rise_ps", "fall_ps", "duty_se_min_pct", "duty_se_max_pct", "idd_en_low_na"}
     assert float(printed["ratio"]) == pytest.approx(2.0, abs=1e-3)
     assert float(printed["idd_ma"]) == pytest.approx(4.0, rel=1e-3)
     assert 1.0 < float(printed["settle_ns"]) < 1.5
+    assert float(printed["rise_ps"]) == pytest.approx(50.0, abs=0.3)
+    assert float(printed["fall_ps"]) == pytest.approx(30.0, abs=0.3)
+    assert float(printed["idd_en_low_na"]) == pytest.approx(15000.0, rel=1e-3)
+
+
+def test_command_measures_duty_at_the_bench_supply(tmp_path, capsys):
+    write(tmp_path / "lo.txt", waves(stop=20e-9))
+    ramp = 100e-12
+    write_lines(tmp_path, lines(stop=20e-9, rises=(0.8 * ramp,) * 4, falls=(0.8 * ramp,) * 4, high=1.62),
+                vdd=1.62)
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
+    assert measure.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["duty_se_min_pct"]) == pytest.approx(50.0, abs=0.2)
+
+
+@pytest.mark.parametrize("missing", ["lines.txt", "vdd.txt"])
+def test_command_fails_without_a_line_file(tmp_path, missing):
+    write(tmp_path / "lo.txt", waves(stop=20e-9))
+    write_lines(tmp_path, lines(stop=20e-9))
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
+    (tmp_path / missing).unlink()
+    assert measure.main([str(tmp_path)]) == 1
+
+
+def test_ratio_needs_no_line_files(tmp_path, capsys):
+    write(tmp_path / "lo.txt", waves(stop=20e-9))
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 2e-9\n")
+    assert measure.main([str(tmp_path), "--only", "ratio"]) == 0
+
+
+@pytest.mark.parametrize("name", ["lines_garbled.txt", "lines_four_columns.txt", "empty.txt", "missing.txt"])
+def test_bad_line_files_fail(name, tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_lines(CASES / name)
+    write(tmp_path / "lo.txt", waves(stop=20e-9))
+    write_lines(tmp_path, lines(stop=20e-9))
+    (tmp_path / "lines.txt").unlink()
+    if (CASES / name).exists():
+        (tmp_path / "lines.txt").write_text((CASES / name).read_text())
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
+    assert measure.main([str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("text", ["", "1.8 1.8\n", "1,8\n", "-1.8\n", "nan\n"])
+def test_bad_supply_fails(tmp_path, text):
+    (tmp_path / "vdd.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_vdd(tmp_path / "vdd.txt")
 
 
 def test_command_takes_the_frequency_from_the_bench(tmp_path, capsys):
@@ -212,5 +395,6 @@ def test_bad_files_fail(name, tmp_path):
         measure.read(CASES / name)
     if (CASES / name).exists():
         (tmp_path / "lo.txt").write_text((CASES / name).read_text())
+    write_lines(tmp_path, lines(stop=20e-9))
     (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
     assert measure.main([str(tmp_path)]) == 1

@@ -1,0 +1,106 @@
+"""Datasheet table of every row at every corner, from a CI run's values and the configuration."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_1v62_m40", "ss_1v62_85", "ff_1v98_m40")
+SOURCE = {
+    "divide": "extracted", "band": "extracted", "sensitivity": "extracted", "hold": "extracted",
+    "tails": "extracted", "noise": "extracted, .noise estimate", "model": "model and extracted",
+    "model_fit": "model", "bias": "schematic", "buffer": "schematic", "c2c": "schematic",
+}
+WHERE = re.compile(r"^(?P<corner>\w+?)(?: (?P<at>\w+=[^ ]+))?(?: sample (?P<sample>\d+))?$")
+
+
+class TableError(Exception):
+    pass
+
+
+def read_rows(config):
+    """Rows of a configuration by name, those of the files it includes first."""
+    files, path = [], Path(config)
+    while path is not None:
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"cannot read {path}: {error}") from None
+        files.insert(0, data)
+        path = ROOT / data["include"] if "include" in data else None
+    return {row["name"]: row for data in files for row in data.get("spec", [])}
+
+
+def read_values(path):
+    """Values by (row, corner, at), the worst over samples kept as the largest distance from the limit."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise TableError(f"{path} is not a values file with row, where, value, unit and netlist")
+    values = {}
+    for record in records:
+        found = WHERE.match(record["where"].strip())
+        if not found:
+            raise TableError(f"{path}: cannot read where {record['where']!r}")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise TableError(f"{path}: {record['value']!r} is not a number") from None
+        key = (record["row"], found.group("corner"), found.group("at") or "")
+        values.setdefault(key, []).append(value)
+    return values
+
+
+def worst(row, values):
+    """The value furthest past or nearest to the row's limit."""
+    if "max" in row and "min" not in row:
+        return max(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    middle = (row["min"] + row["max"]) / 2
+    return max(values, key=lambda value: abs(value - middle))
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}"
+
+
+def table(rows, values):
+    heading = "| Row | Drive or frequency | Limit | " + " | ".join(CORNERS) + " | Unit | From |"
+    lines = [heading, "|" + "---|" * (len(CORNERS) + 5)]
+    for name, row in rows.items():
+        variants = sorted({at for (row_name, _, at) in values if row_name == name})
+        for at in variants or [""]:
+            cells = []
+            for corner in CORNERS:
+                found = values.get((name, corner, at))
+                cells.append(f"{worst(row, found):.4g}" if found else "")
+            bench = row["figure"].split(".")[0]
+            lines.append(f"| {name} | {at} | {limit_text(row)} | " + " | ".join(cells)
+                         + f" | {row.get('unit', '')} | {SOURCE.get(bench, bench)} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of a CI run")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "saldiv.toml"))
+    args = parser.parse_args(argv)
+    try:
+        print(table(read_rows(args.config), read_values(args.values)), end="")
+    except TableError as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from saldiv import tables  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("values", [[1.2, 2.8, 0.4], [2.8, 0.4, 1.2]])
+def test_worst_of_a_maximum_is_the_largest(values):
+    assert tables.worst({"max": 3}, values) == 2.8
+
+
+@pytest.mark.parametrize("values", [[454.0, 509.0], [509.0, 454.0]])
+def test_worst_of_a_minimum_is_the_smallest(values):
+    assert tables.worst({"min": 200}, values) == 454.0
+
+
+@pytest.mark.parametrize("values", [[50.2, 49.1], [49.1, 50.2]])
+def test_worst_of_a_window_is_furthest_from_its_middle(values):
+    assert tables.worst({"min": 47, "max": 53}, values) == 49.1
+
+
+def test_values_keep_corners_drives_and_samples_apart():
+    values = tables.read_values(CASES / "tables_values.csv")
+    assert values[("phase_error_mismatch", "tt", "")] == [1.2, 2.8, 0.4]
+    assert values[("band", "tt", "fin=4800000000.0")] == [2.0001]
+    assert values[("phase_error", "ss_1v62_85", "")] == [0.15]
+
+
+def test_table_has_a_cell_per_corner():
+    rows = {"phase_error_mismatch": {"name": "phase_error_mismatch", "figure": "divide.phase_error_deg", "max": 3,
+                                     "unit": "deg"}}
+    text = tables.table(rows, tables.read_values(CASES / "tables_values.csv"))
+    assert "| phase_error_mismatch |  | <= 3 | 2.8 |  |  |  | deg | extracted |" in text
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.read_values(CASES / "tables_bad_where.csv")
+    with pytest.raises(tables.TableError):
+        tables.read_values(CASES / "garbled.txt")
+    with pytest.raises(tables.TableError):
+        tables.read_values(tmp_path / "absent.csv")

@@ -137,6 +137,14 @@ make test
 
 Both targets install the Python packages of `requirements.txt` first, netlist the schematics and draw the core. `.ci/run` checks that the tools are there and runs `make test` from a clean tree.
 
+## Model, noise estimate and sweep
+
+`saldiv/model.py` is a behavioural model of the divider. Each latch is a tracking amplifier (gain R I_T / V_T, time constant R C) while its tracking tail conducts and a regenerative stage (tau_r = C / (I_L / V_L - 1/R)) while its latch tail conducts. The tail currents follow an EKV fit against their gate voltages, and the gates follow the buffer's fitted limiting gain against drive and frequency. The model integrates the master-slave loop over the input cycles and finds the least drive at which it divides. `benches/model.py` fits it at each corner from two block benches on the extracted core (`benches/model_clock.inc` and `benches/model_pairs.inc`, see `saldiv/fit.py`), then runs its own transistor bisection at 4.96 GHz from the model's prediction. The bench `model_fit` is the same command without the transistor runs, for the model's own rows: its sensitivity, the fitted tracking-tail clock at 300 mVpp, the I/Q phase sigma from the kit's mismatch of the core's tails and pairs, and the least latch-pair width that holds (the review's R5).
+
+`benches/noise.py` estimates the additive phase-noise floor from `.noise` at the frozen master crossing. It is an estimate, because ngspice has no periodic noise analysis, and it leaves out the buffer's, the bias block's, the slave's and the converters' noise. It also prints the share of the output noise from the poly load resistors, which a row holds above 1 %.
+
+`make sweep` runs the model bench from 3 to 6 GHz in 250 MHz steps at tt and ss 1.62 V 85 C, outside CI, and writes `doc/sensitivity_sweep.csv` with every point, failures too. `make plots` makes the datasheet's PNGs from a CI run's values, the sweep and a divide run. The datasheet is `doc/datasheet.md`.
+
 ## Benches
 
 | Bench | Kind | What it runs | Time of one run at tt |
@@ -160,6 +168,7 @@ The measurements of the divide and band benches are in `saldiv/measure.py`, and 
 |---|---|---|
 | `tests/faults/master_latch_clock_in_phase.patch` | the master's latch-tail capacitor taken from the buffer output that drives its tracking tail | `clock_antiphase_master` of the buffer bench |
 | `tests/faults/master_inputs_swapped.patch` | the master's input risers reach the wrong slave tracks in the layout script, so the loop loses its inversion | LVS of `signoff/saldiv_core.toml` |
+| `tests/faults/tracking_mims_tenth.patch` | the buffer's tracking-tail coupling capacitors drawn 0.6 um square instead of 6.0 um | `model_clock_amplitude_300mv`, the tracking-tail clock that the model fits (6.4 mV against at least 100 mV at tt in a `signoff sim` run of the patched copy) |
 
 ## Crossed corners
 

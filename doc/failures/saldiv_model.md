@@ -1,0 +1,35 @@
+# saldiv model design failures
+
+The model (`saldiv/model.py`) integrates the master and slave latches as tracking amplifiers and regenerative stages whose tail currents follow their tail-gate clocks. `benches/model.py` fits its parameters at each corner from two block benches. They run on the extracted core, with the schematic bias, buffer and converters:
+- `benches/model_clock.inc` gives the tail-gate clocks against drive and frequency, with the latch outputs held. It also gives the whole divider's free-running period with no drive.
+- `benches/model_pairs.inc` gives the tail and pair currents from DC sweeps and the tracking pole from an AC run.
+
+The row model_agreement compares the model's least dividing drive at 4.96 GHz with a transistor bisection that the same bench runs. It stays on `signoff/pending`. Four attempts are recorded below, and the last one is kept.
+
+## Agreement at 4.96 GHz
+
+With the kept model, the model bench at tt gave 11.03 mVpp against 11.68 mVpp for the transistors (0.5 dB, `signoff sim signoff/saldiv.toml model --corner tt`). At ss 1.62 V 85 C the model_fit bench gave 47.6 mVpp, against 71.28 mVpp from the transistor search of the second attempt (3.5 dB). The sweep (`make sweep`, `doc/sensitivity_sweep.csv`) puts the model 0 to 2.0 dB below the transistors from 3.00 to 5.00 GHz at tt and 3.0 to 6.0 dB below from 5.25 to 6.00 GHz. At ss 1.62 V 85 C it is 0 to 4.0 dB below over the whole range. It is furthest off just above the dip, where the curve is steepest (4.61 against 9.20 mVpp at 5.25 GHz, tt).
+
+## First attempt: node capacitance from the tracking AC run
+
+The node capacitance came from the pole of the master's tracking gain, measured with the latch tail off (65.7 fF a side at tt). With no clock the model then ran free at 2.70 GHz, against 2.56 GHz for the transistors. Its sensitivity was 21.62 mVpp at tt, against 11.48 mVpp for the transistors (5.5 dB, `signoff sim ... model --corner tt`). At ss 1.62 V 85 C it was 32.0 mVpp, where the transistors failed at 64 mVpp and divided at 90 mVpp (development decks). Near the free-running frequency the sensitivity falls steeply, so a 5 % error in that frequency costs several dB. The cause is the latch pair's capacitance while it conducts, which the AC run cannot see.
+
+## Second attempt: capacitance from the core's free run
+
+With no clock the model's loop is autonomous, so its period scales exactly with the node capacitance. The capacitance was scaled so that the model's free-running period matched that of the extracted core, with its tail gates held at their DC levels by sources. In the same step the clock fit changed. It had taken the peak-to-peak swing of the tail gates with the core running. But a running core kicks its own tail gates, by 36 mV (tracking) and 51 mV (latch) peak to peak at tt with no drive at all (development deck). So the fit now holds the latch outputs, so that the tail gates carry the buffer's drive alone, and takes the fundamental by least squares.
+
+The model then sat below the transistors: 6.21 against 11.48 mVpp at tt (5.3 dB) and 53.45 against 71.28 mVpp at ss 1.62 V 85 C (2.5 dB), from `signoff sim` runs of the model bench. A sweep of that version at tt put the model 1.5 to 3.0 dB low from 3.00 to 4.75 GHz and 1.0 to 2.5 dB low from 5.25 to 6.00 GHz. The gap was largest at 4.96 GHz, on the steep side of the dip near the free-running frequency.
+
+## Third attempt: kickback on the tail gates
+
+Development decks located the remaining gap. The extracted core was driven by ideal sine sources on its four tail gates, at the fitted levels, and locked at 4 mV of tail-gate amplitude but not at 3 mV (tt). The model with the same ideal clocks locks at 3.2 mV, so the latch model agrees with the core within about 2 dB. With 400 ohm in series with each ideal source the core needed 6 mV instead of 4 mV, although its gates then moved by only 3 mV peak to peak. In the whole divider the core's own kick reaches the gates through the buffer's outputs, which swing 35 mV in common mode, as well as through each tail's own drain, so no single tail node explains it.
+
+The attempt added a kick term to each tail gate. It was proportional to the magnitudes of the master and slave outputs, with the coefficients regressed from a free run of the whole divider. They explained 73 % of the tracking gate's swing and 84 % of the latch gate's. The model's sensitivity at tt fell to 5.4 mVpp, further from the transistors (6.6 dB), so the term was not kept. A regression on all four tail-node voltages explained 95 to 98 % of the gates' swing, but its coefficients alternate in sign between strongly correlated nodes, so it does not identify the network either.
+
+## Fourth attempt, kept: capacitance from the whole divider's free run
+
+The free run moved into the clock bench, where the whole divider runs with the buffer in place, no drive and its latch outputs let go. This free-running frequency includes the buffer's loading and kick, and is 1 % above the core's with ideal gate sources (2.571 against 2.546 GHz at tt). It put the model at 11.03 against 11.48 mVpp at tt (0.4 dB) and 47.6 against 71.28 mVpp at ss 1.62 V 85 C (3.5 dB), from `signoff sim` runs of the model_fit bench against the transistor figures above.
+
+## Where this leaves the model
+
+The model follows the transistors' free-running frequency, tracking gain and time constant, clock fits and the shape of the sensitivity curve. Away from its minimum it asks for less drive than the transistors, by a factor of about 1.2 to 1.5. The 400 ohm case suggests why: the core's kick on its own tail gates, through the impedance of the gate networks, pulls the divider toward its own frequency, and the model has no gate network. A fix needs the tail-gate networks (the buffer's outputs, the coupling capacitors and the bias resistors) in the model, driven by modelled tail-node voltages. That is not built.
