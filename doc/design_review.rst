@@ -94,9 +94,9 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``, extracted core.
    * - R7
      - serious
-     - The model, fitted from block benches on the extracted core, puts the sensitivity at 4.96 GHz 2.5 to 5.3 dB below the transistors', over the 2 dB of ``model_agreement``. Driven by ideal sine sources on its four tail gates, the extracted core locks at 4 mV and not 3 mV of tail-gate amplitude at tt, where the model needs 3.2 mV, so the latch model holds. In the whole divider the threshold is about 5 mV of buffer drive, while the core's own switching moves its tail gates by 36 to 51 mV peak to peak through the buffer's outputs and the bias resistors. With only 400 ohm in series with each ideal source the core needed 6 mV.
-     - Open. The model's node capacitance comes from the core's free run and its clock from a bench with the latch outputs held, which leaves the kick on the tail gates out. A kick term regressed from the free-running divider made the agreement worse. The three attempts are in the model's design-failure notes.
-     - ``model_agreement`` (on ``signoff/pending`` with its best figure); ``make sweep`` sets the model's curve beside the transistors' from 3 to 6 GHz.
+     - The model, fitted from block benches on the extracted core, meets the 2 dB of ``model_agreement`` at tt (0.5 dB) and ff 1.98 V -40 C (1.0 dB) but not at ss 1.62 V 85 C (3.0 dB) or ss 1.62 V -40 C (14 dB), where it asks for less drive than the transistors (CI run). Driven by ideal sine sources on its four tail gates, the extracted core locks at 4 mV and not 3 mV of tail-gate amplitude at tt, where the model needs 3.2 mV, so the latch model holds. In the whole divider the core's own switching moves its tail gates by 36 to 51 mV peak to peak through the buffer's outputs and the bias resistors, ten times the drive at the threshold. With only 400 ohm in series with each ideal source the core needed 6 mV. At ss 1.62 V -40 C the transistor runs from 27.7 to 58.6 mVpp also divide with a period ripple of about 2 ps, which takes the four-cycle ratio of the bisection's check just outside 1.999 to 2.001 in a 25 ns run.
+     - Open. The model's node capacitance comes from the whole divider's free run and its clock from a bench with the latch outputs held, which leaves the kick on the tail gates out. A kick term regressed from the free-running divider made the agreement worse. The four attempts are in the model's design-failure notes.
+     - ``model_agreement`` (on ``signoff/pending`` with its figures); ``make sweep`` sets the model's curve beside the transistors' from 3 to 6 GHz.
    * - R8
      - minor
      - The noise bench's floor is an estimate from ``.noise`` at the frozen master crossing, which counts the band from 3 MHz up as white. Its own spectra show the density at 3 MHz about four times the white level, from MOS flicker noise. Taken at that density, the floor would be about -148 dBc/Hz at tt and -147 dBc/Hz at ss 1.62 V 85 C, worked out from the spectra that the bench saves, not printed by it.

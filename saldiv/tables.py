@@ -14,7 +14,7 @@ SOURCE = {
     "tails": "extracted", "noise": "extracted, .noise estimate", "model": "model and extracted",
     "model_fit": "model", "bias": "schematic", "buffer": "schematic", "c2c": "schematic",
 }
-WHERE = re.compile(r"^(?P<corner>\w+?)(?: (?P<at>\w+=[^ ]+))?(?: sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>\w+?)(?P<at>(?: \w+=[^ ]+)*)(?: sample (?P<sample>\d+))?$")
 
 
 class TableError(Exception):
@@ -52,7 +52,7 @@ def read_values(path):
             value = float(record["value"])
         except ValueError:
             raise TableError(f"{path}: {record['value']!r} is not a number") from None
-        key = (record["row"], found.group("corner"), found.group("at") or "")
+        key = (record["row"], found.group("corner"), found.group("at").strip())
         values.setdefault(key, []).append(value)
     return values
 
@@ -73,6 +73,23 @@ def limit_text(row):
     return f"<= {row['max']:g}" if "max" in row else f">= {row['min']:g}"
 
 
+def at_text(at):
+    """Sweep settings as read: input frequency in GHz, drive in mVpp, times in ns."""
+    words = []
+    for item in at.split():
+        name, value = item.split("=", 1)
+        number = float(value)
+        if name == "fin":
+            words.append(f"{number / 1e9:.2f} GHz")
+        elif name == "vin":
+            words.append(f"{1000 * number:g} mVpp")
+        elif name in ("ten", "tstop"):
+            words.append(f"{'EN at' if name == 'ten' else 'run'} {1e9 * number:g} ns")
+        else:
+            words.append(item)
+    return ", ".join(words)
+
+
 def table(rows, values):
     heading = "| Row | Drive or frequency | Limit | " + " | ".join(CORNERS) + " | Unit | From |"
     lines = [heading, "|" + "---|" * (len(CORNERS) + 5)]
@@ -82,9 +99,9 @@ def table(rows, values):
             cells = []
             for corner in CORNERS:
                 found = values.get((name, corner, at))
-                cells.append(f"{worst(row, found):.4g}" if found else "")
+                cells.append(f"{worst(row, found):.5g}" if found else "")
             bench = row["figure"].split(".")[0]
-            lines.append(f"| {name} | {at} | {limit_text(row)} | " + " | ".join(cells)
+            lines.append(f"| {name} | {at_text(at)} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {row.get('unit', '')} | {SOURCE.get(bench, bench)} |")
     return "\n".join(lines) + "\n"
 

@@ -31,6 +31,7 @@ def test_values_keep_corners_drives_and_samples_apart():
     assert values[("phase_error_mismatch", "tt", "")] == [1.2, 2.8, 0.4]
     assert values[("band", "tt", "fin=4800000000.0")] == [2.0001]
     assert values[("phase_error", "ss_1v62_85", "")] == [0.15]
+    assert values[("phase_error_mismatch_300mv", "tt", "ten=2e-09 tstop=1.8e-08 vin=0.3")] == [3.37, 0.5]
 
 
 def test_table_has_a_cell_per_corner():
@@ -38,6 +39,11 @@ def test_table_has_a_cell_per_corner():
                                      "unit": "deg"}}
     text = tables.table(rows, tables.read_values(CASES / "tables_values.csv"))
     assert "| phase_error_mismatch |  | <= 3 | 2.8 |  |  |  | deg | extracted |" in text
+
+
+def test_sweep_settings_read_in_their_units():
+    assert tables.at_text("ten=2e-09 tstop=1.8e-08 vin=0.3") == "EN at 2 ns, run 18 ns, 300 mVpp"
+    assert tables.at_text("fin=4880000000.0") == "4.88 GHz"
 
 
 def test_garbled_or_missing_values_fail(tmp_path):

@@ -13,15 +13,15 @@ C {ipin.sym} -400 -400 0 0 {name=p6 lab=INN}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=LOP}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=LON}
 T {INPUT PAIR} -200 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RL1 W=1 L=3.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RL1 W=1 L=4.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -570 0 0 {name=l2 lab=DN}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -600 0 0 {name=RL2 W=1 L=3.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -600 0 0 {name=RL2 W=1 L=4.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -630 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} 200 -570 0 0 {name=l5 lab=DP}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=VSS}
-T {RL about 1.5k, 0.7 V full swing} 260 -640 0 0 0.2 0.2 {}
+T {RL about 1.9k, 0.9 V full swing} 260 -640 0 0 0.2 0.2 {}
 C {capa.sym} 400 -600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 -630 0 0 {name=l7 lab=DN}
 C {lab_pin.sym} 400 -570 0 0 {name=l8 lab=VSS}
@@ -95,8 +95,8 @@ C {lab_pin.sym} 1320 -310 0 0 {name=l48 lab=FP}
 C {lab_pin.sym} 1320 -370 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1280 -340 0 0 {name=l50 lab=EN}
 C {lab_pin.sym} 1320 -340 0 0 {name=l51 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -660 0 0 {name=MP2P W=8.8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.276 as=2.552 pd=9.38 ps=18.76 nrd=0.033 nrs=0.033 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -660 0 0 {name=MP2P W=11.2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.624 as=3.248 pd=11.78 ps=23.56 nrd=0.0259 nrs=0.0259 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1570 -630 0 0 {name=l52 lab=BP}
 C {lab_pin.sym} 1570 -690 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1530 -660 0 0 {name=l54 lab=AP}
@@ -107,8 +107,8 @@ C {lab_pin.sym} 1570 -530 0 0 {name=l56 lab=BP}
 C {lab_pin.sym} 1570 -470 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 1530 -500 0 0 {name=l58 lab=AP}
 C {lab_pin.sym} 1570 -500 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -660 0 0 {name=MP3P W=6.6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.957 as=1.914 pd=7.18 ps=14.36 nrd=0.0439 nrs=0.0439 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -660 0 0 {name=MP3P W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 -630 0 0 {name=l60 lab=CP}
 C {lab_pin.sym} 1820 -690 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1780 -660 0 0 {name=l62 lab=BP}
@@ -119,14 +119,14 @@ C {lab_pin.sym} 1820 -530 0 0 {name=l64 lab=CP}
 C {lab_pin.sym} 1820 -470 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1780 -500 0 0 {name=l66 lab=BP}
 C {lab_pin.sym} 1820 -500 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 -660 0 0 {name=MP4P W=9 L=0.15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 -660 0 0 {name=MP4P W=12 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2070 -630 0 0 {name=l68 lab=LOP}
 C {lab_pin.sym} 2070 -690 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 2030 -660 0 0 {name=l70 lab=CP}
 C {lab_pin.sym} 2070 -660 0 0 {name=l71 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 -500 0 0 {name=MN4P W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 -500 0 0 {name=MN4P W=6.8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.986 as=1.972 pd=7.38 ps=14.76 nrd=0.0426 nrs=0.0426 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2070 -530 0 0 {name=l72 lab=LOP}
 C {lab_pin.sym} 2070 -470 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 2030 -500 0 0 {name=l74 lab=CP}
@@ -137,6 +137,11 @@ T {First inverter is wide because its bias current} 1020 -260 0 0 0.2 0.2 {}
 T {sets the delay spread between I and Q copies.} 1020 -240 0 0 0.2 0.2 {}
 T {F is pulled to VDD while EN is low to avoid a floating stack node.} 1020 -220 0 0 0.2 0.2 {}
 T {same stage count on both sides} 1550 -740 0 0 0.2 0.2 {}
+T {MP2 is wide for its ratio. At ss -40 C the first stage swings only} 1480 -420 0 0 0.2 0.2 {}
+T {about 0.6 V, and a balanced inverter on it pulls down harder than} 1480 -400 0 0 0.2 0.2 {}
+T {it pulls up, which took the line duty at VDD/2 to 38 %.} 1480 -380 0 0 0.2 0.2 {}
+T {MP3 and MN4 centre the line duty at the warm corners} 1760 -340 0 0 0.2 0.2 {}
+T {12 um for a 60 ps rise at ss -40 C} 2000 -740 0 0 0.2 0.2 {}
 T {LON SIDE} 700 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=CCN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 70 0 0 {name=l76 lab=GN}
@@ -175,8 +180,8 @@ C {lab_pin.sym} 1320 390 0 0 {name=l97 lab=FN}
 C {lab_pin.sym} 1320 330 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 1280 360 0 0 {name=l99 lab=EN}
 C {lab_pin.sym} 1320 360 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 40 0 0 {name=MP2N W=8.8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.276 as=2.552 pd=9.38 ps=18.76 nrd=0.033 nrs=0.033 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 40 0 0 {name=MP2N W=11.2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.624 as=3.248 pd=11.78 ps=23.56 nrd=0.0259 nrs=0.0259 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1570 70 0 0 {name=l101 lab=BN}
 C {lab_pin.sym} 1570 10 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 1530 40 0 0 {name=l103 lab=AN}
@@ -187,8 +192,8 @@ C {lab_pin.sym} 1570 170 0 0 {name=l105 lab=BN}
 C {lab_pin.sym} 1570 230 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1530 200 0 0 {name=l107 lab=AN}
 C {lab_pin.sym} 1570 200 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 40 0 0 {name=MP3N W=6.6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.957 as=1.914 pd=7.18 ps=14.36 nrd=0.0439 nrs=0.0439 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 40 0 0 {name=MP3N W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 70 0 0 {name=l109 lab=CN}
 C {lab_pin.sym} 1820 10 0 0 {name=l110 lab=VDD}
 C {lab_pin.sym} 1780 40 0 0 {name=l111 lab=BN}
@@ -199,14 +204,14 @@ C {lab_pin.sym} 1820 170 0 0 {name=l113 lab=CN}
 C {lab_pin.sym} 1820 230 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 1780 200 0 0 {name=l115 lab=BN}
 C {lab_pin.sym} 1820 200 0 0 {name=l116 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 40 0 0 {name=MP4N W=9 L=0.15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 40 0 0 {name=MP4N W=12 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2070 70 0 0 {name=l117 lab=LON}
 C {lab_pin.sym} 2070 10 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 2030 40 0 0 {name=l119 lab=CN}
 C {lab_pin.sym} 2070 40 0 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 200 0 0 {name=MN4N W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 200 0 0 {name=MN4N W=6.8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.986 as=1.972 pd=7.38 ps=14.76 nrd=0.0426 nrs=0.0426 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2070 170 0 0 {name=l121 lab=LON}
 C {lab_pin.sym} 2070 230 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 2030 200 0 0 {name=l123 lab=CN}

@@ -18,6 +18,8 @@ VINN --->| saldiv_buffer |------------>| saldiv_core          |-------->| saldiv
 
 The master tracks while the clock in phase with VINP is high and gives I, and the slave copies it half an input period later and gives Q, so I leads Q by 90 degrees from either stored state.
 
+The datasheet, with the results at every corner, the sensitivity from 3 to 6 GHz, the LO waveforms, the mismatch spread, the noise estimate and the sizing of the latch pair, is `doc/datasheet.md`.
+
 ## Results
 
 The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spec/table.md`, `.ci/run` on a clean clone with an empty HOME, 25.9 minutes), with the status column saying which netlist made each figure. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
@@ -147,20 +149,23 @@ Both targets install the Python packages of `requirements.txt` first, netlist th
 
 ## Benches
 
-| Bench | Kind | What it runs | Time of one run at tt |
+| Bench | Kind | What it runs | CPU time at tt |
 |---|---|---|---|
-| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 30 ns at 1 ps | 96 to 221 s (185 s at tt at the nominal drive, while the most runs shared the cores) |
-| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz, EN at 2 ns, 30 ns | 114 to 121 s for each frequency |
-| sensitivity | command | bisection on drive at 4.96 GHz, up to 8 runs of 25 ns | 243 s (2 runs, since the floor of 40 mVpp divides); 867 to 883 s for 8 runs at ss 1.62 V 85 C, ff 1.98 V -40 C and with low resistors |
+| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 30 ns at 1 ps; at 300 mVpp in the mismatch row, EN at 2 ns and 18 ns | 188 s for three drives |
+| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz, EN at 2 ns, 25 ns | 139 s for three frequencies |
+| sensitivity | command | bisection on drive at 4.96 GHz, up to 8 runs of 25 ns | 109 s (2 runs, since the floor of 40 mVpp divides) |
+| model | command | the two fit benches, the model, and a transistor bisection from the model's prediction | 221 s (3 transistor runs) |
+| model_fit | command | the two fit benches and the model alone | 73 s |
+| noise | command | a transient to the master crossing, the frozen operating point and `.noise` | 22 s |
 | hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 4 s |
-| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side | 250 to 295 s |
-| bias | deck | bias block with the buffer's gate networks as load | 2 s |
-| buffer | deck | buffer on the bias block with the latch tails as load, at 300 mVpp, 600 mVpp and 1.2 Vpp | 3 to 4 s for each drive |
-| c2c | deck | one converter into the mixer load | 4 s |
+| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side, 22 ns | 125 s |
+| bias | deck | bias block with the buffer's gate networks as load | 3 s |
+| buffer | deck | buffer on the bias block with the latch tails as load, at 300 mVpp, 600 mVpp and 1.2 Vpp | 9 s |
+| c2c | deck | one converter into the mixer load | 6 s |
 
-Every bench that holds the core simulates the core's extraction. The times are the wall time of each single-threaded run in the last CI run, taken from the run folders' file times while the runs shared the 8 cores. The whole CI run took 25.9 minutes. The three configurations run side by side, so up to about twelve runs shared the cores and a run's wall time can be up to about twice its CPU time. The longest chains are the sensitivity bisections at ss 1.62 V 85 C, ff 1.98 V -40 C and with low resistors, about 15 minutes each. The 30 ns divide and band runs leave room for a 20 ns settling figure with eight lock cycles after it.
+Every bench that holds the core simulates the core's extraction. The CPU times are user plus system time of `signoff sim signoff/saldiv.toml BENCH --corner tt --samples 0 -j 1`, one bench at a time, taken with `/usr/bin/time` on the commit that added the model. Transistor runs take longer at the slow corners (61 s against 53 s for one divide run at ss 1.62 V 85 C), and the bisections take more runs there. The divide bench's 30 ns leave room for a 20 ns settling figure with eight lock cycles after it, and the shorter runs elsewhere judge only a locked divider.
 
-The measurements of the divide and band benches are in `saldiv/measure.py`, and the bisection in `saldiv/sim.py`. Both have tests in `tests/`.
+The measurements of the divide and band benches are in `saldiv/measure.py`, the bisection in `saldiv/sim.py`, the model's fits in `saldiv/fit.py` and the noise conversion in `saldiv/noise.py`. Each has tests in `tests/`.
 
 ## Planted faults
 

@@ -8,7 +8,18 @@ The row model_agreement compares the model's least dividing drive at 4.96 GHz wi
 
 ## Agreement at 4.96 GHz
 
-With the kept model, the model bench at tt gave 11.03 mVpp against 11.68 mVpp for the transistors (0.5 dB, `signoff sim signoff/saldiv.toml model --corner tt`). At ss 1.62 V 85 C the model_fit bench gave 47.6 mVpp, against 71.28 mVpp from the transistor search of the second attempt (3.5 dB). The sweep (`make sweep`, `doc/sensitivity_sweep.csv`) puts the model 0 to 2.0 dB below the transistors from 3.00 to 5.00 GHz at tt and 3.0 to 6.0 dB below from 5.25 to 6.00 GHz. At ss 1.62 V 85 C it is 0 to 4.0 dB below over the whole range. It is furthest off just above the dip, where the curve is steepest (4.61 against 9.20 mVpp at 5.25 GHz, tt).
+The CI run of the kept model (the fourth attempt below) gave these figures. The transistor figure is the least drive seen to divide, within 0.5 dB of the highest drive seen to fail below it.
+
+| Corner | Model (mVpp) | Transistors (mVpp) | Fails at (mVpp) | Error (dB) |
+|---|---|---|---|---|
+| tt | 11.03 | 11.68 | 11.03 | 0.5 |
+| ss 1.62 V -40 C | 12.38 | 62.07 | 58.60 | 14 |
+| ss 1.62 V 85 C | 47.6 | 67.24 | 63.48 | 3.0 |
+| ff 1.98 V -40 C | 44.55 | 49.99 | 47.19 | 1.0 |
+
+At ss 1.62 V -40 C the transistor runs at 27.7, 43.9, 55.3 and 58.6 mVpp settled within 8.4 ns and divided with a period ripple of about 2 ps, which left the ratio over the last four output cycles at 1.9988 to 2.0016, just outside the 1.999 to 2.001 that the bisection's check asks for within its 25 ns run. The 12.4 mVpp run did not lock. So that figure marks where the ripple has died down, not where division starts. At ss 1.62 V 85 C, too, the check is fragile near the edge: the attempt-2 run failed at 67.29 mVpp where this one divided at 67.24 mVpp.
+
+The sweep (`make sweep`, `doc/sensitivity_sweep.csv`) puts the model 0 to 2.0 dB below the transistors from 3.00 to 5.00 GHz at tt and 3.0 to 6.0 dB below from 5.25 to 6.00 GHz. At ss 1.62 V 85 C it is 0 to 4.0 dB below over the whole range. It is furthest off just above the dip, where the curve is steepest (4.61 against 9.20 mVpp at 5.25 GHz, tt).
 
 ## First attempt: node capacitance from the tracking AC run
 
@@ -28,7 +39,7 @@ The attempt added a kick term to each tail gate. It was proportional to the magn
 
 ## Fourth attempt, kept: capacitance from the whole divider's free run
 
-The free run moved into the clock bench, where the whole divider runs with the buffer in place, no drive and its latch outputs let go. This free-running frequency includes the buffer's loading and kick, and is 1 % above the core's with ideal gate sources (2.571 against 2.546 GHz at tt). It put the model at 11.03 against 11.48 mVpp at tt (0.4 dB) and 47.6 against 71.28 mVpp at ss 1.62 V 85 C (3.5 dB), from `signoff sim` runs of the model_fit bench against the transistor figures above.
+The free run moved into the clock bench, where the whole divider runs with the buffer in place, no drive and its latch outputs let go. This free-running frequency includes the buffer's loading and kick, and is 1 % above the core's with ideal gate sources (2.571 against 2.546 GHz at tt). Before the CI run it put the model at 11.03 against 11.48 mVpp at tt (0.4 dB) and 47.6 against 71.28 mVpp at ss 1.62 V 85 C (3.5 dB), from `signoff sim` runs of the model_fit bench against the transistor figures of the earlier attempts.
 
 ## Where this leaves the model
 
