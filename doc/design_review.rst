@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core, and R7 and R8 from the model and the noise bench. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core, R7 and R8 from the model and the noise bench, and R9 from the LO figures of the divide bench. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R5
      - minor
      - The latch pair is wider than the tracking pair (12 um against 8 um) and its tail carries more (546 uA mean against 435 uA in the tt divide run), the opposite of the small, low-biased latch pair of the technique. At 300 mVpp the tracking tail still carries about 0.26 mA at the hold extreme, so the latch must out-pull it.
-     - Kept as drawn. The model finds the least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold (the hold bench's case), with the tracking pair steered fully against the held state. It gives 5.5 um at tt and 6.6 um at ss 1.62 V 85 C (``model_fit`` runs with ``signoff sim``), against the drawn 12 um. The datasheet gives the width against the depth of the tail-gate clock. The drawn 12 um pair keeps the hold rows' margin on the extracted core at the slow, hot, low-resistor die, where the transistors hold 281 mV against the 200 mV row, so it was not narrowed.
+     - Kept as drawn. The model finds the least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold (the hold bench's case), with the tracking pair steered fully against the held state. It gives 5.5 um at tt, 6.6 um at ss 1.62 V 85 C and 12.9 um on the slow, hot die with low resistors (CI run), against the drawn 12 um. The datasheet gives the width against the depth of the tail-gate clock. On that die the transistors hold 281 mV against the 200 mV row with the drawn pair, so the model's bound, which takes the tracking pair as steered fully, is the more pessimistic one. The pair was neither narrowed nor widened, and the model's row there is on ``signoff/pending``.
      - ``model_latch_width`` in ``signoff/saldiv.toml`` and ``signoff/saldiv_lowres.toml``; ``latch_hold`` in every configuration, on the extracted core.
    * - R6
      - serious
@@ -94,7 +94,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``, extracted core.
    * - R7
      - serious
-     - The model, fitted from block benches on the extracted core, meets the 2 dB of ``model_agreement`` at tt (0.5 dB) and ff 1.98 V -40 C (1.0 dB) but not at ss 1.62 V 85 C (3.0 dB) or ss 1.62 V -40 C (14 dB), where it asks for less drive than the transistors (CI run). Driven by ideal sine sources on its four tail gates, the extracted core locks at 4 mV and not 3 mV of tail-gate amplitude at tt, where the model needs 3.2 mV, so the latch model holds. In the whole divider the core's own switching moves its tail gates by 36 to 51 mV peak to peak through the buffer's outputs and the bias resistors, ten times the drive at the threshold. With only 400 ohm in series with each ideal source the core needed 6 mV. At ss 1.62 V -40 C the transistor runs from 27.7 to 58.6 mVpp also divide with a period ripple of about 2 ps, which takes the four-cycle ratio of the bisection's check just outside 1.999 to 2.001 in a 25 ns run.
+     - The model, fitted from block benches on the extracted core, meets the 2 dB of ``model_agreement`` at tt (2.0 dB) and ff 1.98 V -40 C (1.0 dB) but not at ss 1.62 V 85 C (3.5 dB) or ss 1.62 V -40 C (4.5 dB), where it asks for less drive than the transistors (CI run). Driven by ideal sine sources on its four tail gates, the extracted core locks at 4 mV and not 3 mV of tail-gate amplitude at tt, where the model needs 3.2 mV, so the latch model holds. In the whole divider the core's own switching moves its tail gates by 36 to 51 mV peak to peak through the buffer's outputs and the bias resistors, ten times the drive at the threshold. With only 400 ohm in series with each ideal source the core needed 6 mV.
      - Open. The model's node capacitance comes from the whole divider's free run and its clock from a bench with the latch outputs held, which leaves the kick on the tail gates out. A kick term regressed from the free-running divider made the agreement worse. The four attempts are in the model's design-failure notes.
      - ``model_agreement`` (on ``signoff/pending`` with its figures); ``make sweep`` sets the model's curve beside the transistors' from 3 to 6 GHz.
    * - R8
@@ -102,3 +102,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The noise bench's floor is an estimate from ``.noise`` at the frozen master crossing, which counts the band from 3 MHz up as white. Its own spectra show the density at 3 MHz about four times the white level, from MOS flicker noise. Taken at that density, the floor would be about -148 dBc/Hz at tt and -147 dBc/Hz at ss 1.62 V 85 C, worked out from the spectra that the bench saves, not printed by it.
      - None needed for the stretch row, which both readings meet. The datasheet gives both, with the parts of the circuit that the estimate leaves out.
      - ``noise_floor`` (stretch) and ``noise_load_resistors``, which shows that the poly loads make noise in that run.
+   * - R9
+     - serious
+     - The LO lines' single-ended duty at VDD/2, which is what each mixer switch sees, was 38 % at ss 1.62 V -40 C (CI run), so both switches of a pair were off together for a quarter of the period, while the differential duty rows read 50 %. The converter's first stage swings only about 0.6 V there, and a balanced second inverter pulls down harder than it pulls up on so small a swing.
+     - The second inverter's pull-up grew from 8.8 to 11.2 um and the converter's loads from 1.5 to 1.9 kohm, with the later stages rebalanced. At 600 mVpp every line is within 50.0 to 51.6 % at all four corners (CI run). At 300 mVpp the same corner is at 55.7 %, still over the row, which is on ``signoff/pending``. Each converter now draws 1.78 mA at tt, over its 1.7 mA share.
+     - ``lo_duty_single_ended_low`` and ``_high`` at 600 mVpp and their ``_ends`` rows at 300 mVpp and 1.2 Vpp; ``lo_rise`` and ``lo_fall``.

@@ -22,37 +22,45 @@ The datasheet, with the results at every corner, the sensitivity from 3 to 6 GHz
 
 ## Results
 
-The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spec/table.md`, `.ci/run` on a clean clone with an empty HOME, 25.9 minutes), with the status column saying which netlist made each figure. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps.
+The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spec/table.md`, `.ci/run` on a clean clone of the commit that changed the converters, with an empty HOME, 22.7 minutes on 8 cores), with the status column saying where each figure comes from. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Model" rows come from the model fitted at the corner from block benches on the extracted core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps. The datasheet gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met, extracted core |
 | input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 1.9997 |  | ss_1v62_m40 | 1.9997 | 2.0001 | met, extracted core |
 | least differential drive that divides at 4.96 GHz, latches extracted | at most 300 | 75 | mVpp | ss_1v62_85 | 40 | 75 | met, extracted core |
-| divides at 300 mVpp across 4.80 to 4.96 GHz, latches extracted | at least 1.999, at most 2.001 | 2.0002 |  | ss_1v62_m40 fin=4880000000.0 | 1.9999 | 2.0002 | met, extracted core |
-| I/Q phase error, untrimmed, latches extracted | at most 2 | 0.15024 | deg | ss_1v62_m40 | 0.082899 | 0.15024 | met, extracted core |
-| worst I/Q phase error of 20 mismatch samples, untrimmed, latches extracted | at most 3 | 2.8243 | deg | tt sample 5 | 0.037942 | 2.8243 | met, extracted core |
-| I duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.035 | % | ss_1v62_m40 | 49.998 | 50.035 | met, extracted core |
-| Q duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 49.952 | % | ss_1v62_m40 | 49.952 | 50.011 | met, extracted core |
-| from EN to outputs at half the input frequency with I leading Q | at most 20 | 6.5053 | ns | ss_1v62_m40 | 3.4505 | 6.5053 | met, extracted core |
-| mean VDD current, 4.96 GHz, nominal drive, mixer load | at most 12 | 7.3471 | mA | tt | 7.3471 | 7.3471 | met, extracted core |
-| model against transistors, sensitivity at 4.96 GHz, magnitude of the difference | at most 2 |  | dB |  |  |  | not measured |
-| additive phase-noise floor at 3 MHz offset, an estimate from .noise | at most -145 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| highest input frequency at which the model divides at nominal drive | at least 5.5 |  | GHz |  |  |  | not measured (stretch) |
+| divides at 300 mVpp across 4.80 to 4.96 GHz, latches extracted | at least 1.999, at most 2.001 | 1.9995 |  | ss_1v62_m40 fin=4800000000.0 | 1.9995 | 2.0002 | met, extracted core |
+| I/Q phase error, untrimmed, latches extracted | at most 2 | 0.14813 | deg | ss_1v62_m40 | 0.082693 | 0.14813 | met, extracted core |
+| worst I/Q phase error of 20 mismatch samples, untrimmed, latches extracted | at most 3 | 2.7965 | deg | tt sample 5 | 0.19623 | 2.7965 | met, extracted core |
+| I duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.031 | % | ss_1v62_m40 | 49.998 | 50.031 | met, extracted core |
+| Q duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 49.974 | % | ss_1v62_m40 | 49.974 | 50.011 | met, extracted core |
+| from EN to outputs at half the input frequency with I leading Q | at most 20 | 6.4962 | ns | ss_1v62_m40 | 3.4513 | 6.4962 | met, extracted core |
+| mean VDD current, 4.96 GHz, nominal drive, mixer load | at most 12 | 7.6107 | mA | tt | 7.6107 | 7.6107 | met, extracted core |
+| model against transistors, sensitivity at 4.96 GHz, magnitude of the difference | at most 2 | 4.5 | dB | ss_1v62_m40 | 1 | 4.5 | missed, model against the extracted core |
+| additive phase-noise floor at 3 MHz offset, an estimate from .noise | at most -145 | -155.97 | dBc/Hz | ss_1v62_85 | -159.95 | -155.97 | met, extracted core, .noise estimate (stretch) |
+| highest input frequency at which the model divides at nominal drive | at least 5.5 | 7.91 | GHz | ss_1v62_85 | 7.91 | 11.76 | met, model against the extracted core (stretch) |
 | held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 454.44 | mV | ss_1v62_85 | 454.44 | 524.05 | met, extracted core |
 | input over output frequency at 1.2 Vpp drive | at least 1.999, at most 2.001 | 1.9998 |  | ss_1v62_m40 vin=1.2 | 1.9998 | 2.0001 | met, extracted core |
-| I/Q phase error at 1.2 Vpp drive | at most 2 | 0.12238 | deg | ss_1v62_85 vin=1.2 | 0.067247 | 0.12238 | met, extracted core |
-| I duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 50.034 | % | ss_1v62_m40 vin=1.2 | 49.998 | 50.034 | met, extracted core |
-| Q duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 49.955 | % | ss_1v62_m40 vin=1.2 | 49.955 | 50.012 | met, extracted core |
-| mean VDD current at 1.2 Vpp drive | at most 12 | 7.5683 | mA | tt vin=1.2 | 7.5683 | 7.5683 | met, extracted core |
-| I/Q phase error at 300 mVpp drive | at most 2 | 0.22802 | deg | ss_1v62_m40 vin=0.3 | 0.093881 | 0.22802 | met, extracted core |
-| worst I/Q phase error of 20 mismatch samples at 300 mVpp drive | at most 3 | 3.3355 | deg | tt vin=0.3 sample 5 | 0.019932 | 3.3355 | missed, extracted core (pending) |
-| I duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.049 | % | ss_1v62_m40 vin=0.3 | 49.998 | 50.049 | met, extracted core |
-| Q duty cycle at 300 mVpp drive | at least 47, at most 53 | 49.957 | % | ss_1v62_m40 vin=0.3 | 49.957 | 50.007 | met, extracted core |
-| from EN to outputs at half the input frequency with I leading Q, 300 mVpp drive | at most 20 | 6.5011 | ns | ss_1v62_m40 vin=0.3 | 3.8568 | 6.5011 | met, extracted core |
-| clocked mean tail current at 1.98 V against 1.62 V, half the difference over the mean | at least -20, at most 20 | 10.522 | % | ff_1v98_m40 | 8.7419 | 10.522 | met, extracted core |
+| I/Q phase error at 1.2 Vpp drive | at most 2 | 0.12126 | deg | ss_1v62_85 vin=1.2 | 0.067238 | 0.12126 | met, extracted core |
+| I duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 50.03 | % | ss_1v62_m40 vin=1.2 | 49.998 | 50.03 | met, extracted core |
+| Q duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 49.978 | % | ss_1v62_m40 vin=1.2 | 49.978 | 50.012 | met, extracted core |
+| mean VDD current at 1.2 Vpp drive | at most 12 | 7.8325 | mA | tt vin=1.2 | 7.8325 | 7.8325 | met, extracted core |
+| I/Q phase error at 300 mVpp drive | at most 2 | 0.24138 | deg | ss_1v62_m40 vin=0.3 | 0.093545 | 0.24138 | met, extracted core |
+| worst I/Q phase error of 20 mismatch samples at 300 mVpp drive | at most 3 | 3.3439 | deg | tt ten=2e-09 tstop=1.8e-08 vin=0.3 sample 5 | 0.13559 | 3.3439 | missed, extracted core |
+| I duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.047 | % | ss_1v62_m40 vin=0.3 | 49.998 | 50.047 | met, extracted core |
+| Q duty cycle at 300 mVpp drive | at least 47, at most 53 | 49.973 | % | ss_1v62_m40 vin=0.3 | 49.973 | 50.007 | met, extracted core |
+| from EN to outputs at half the input frequency with I leading Q, 300 mVpp drive | at most 20 | 5.8014 | ns | ss_1v62_85 vin=0.3 | 3.8578 | 5.8014 | met, extracted core |
+| slowest 10-90 % rise of the four LO lines into the switch quads, a fifth of the output period | at most 80 | 59.266 | ps | ss_1v62_m40 | 40.075 | 59.266 | met, extracted core |
+| slowest 10-90 % fall of the four LO lines into the switch quads, a fifth of the output period | at most 80 | 34.921 | ps | ss_1v62_85 | 21.182 | 34.921 | met, extracted core |
+| least single-ended duty at VDD/2 of the four LO lines | at least 47 | 50.047 | % | ss_1v62_85 | 50.047 | 51.574 | met, extracted core |
+| greatest single-ended duty at VDD/2 of the four LO lines, which sets how long both switches of a pair are on | at most 53 | 51.583 | % | ff_1v98_m40 | 50.068 | 51.583 | met, extracted core |
+| least single-ended duty at VDD/2 of the four LO lines, at both ends of the drive range | at least 47 | 49.373 | % | ss_1v62_m40 vin=1.2 | 49.373 | 55.559 | met, extracted core |
+| greatest single-ended duty at VDD/2 of the four LO lines, at both ends of the drive range | at most 53 | 55.697 | % | ss_1v62_m40 vin=0.3 | 49.432 | 55.697 | missed, extracted core |
+| mean VDD current with EN low, 1.0 to 4.9 ns, the reference on its own supply | at most 1000 | 27.181 | nA | ss_1v62_85 | -0.43743 | 27.181 | met, extracted core |
+| clocked mean tail current at 1.98 V against 1.62 V, half the difference over the mean | at least -20, at most 20 | 10.524 | % | ff_1v98_m40 | 8.7475 | 10.524 | met, extracted core |
 | slowest bias line from EN to within 1% of its final value, with the tail-gate networks as load | at most 5 | 3.6663 | ns | ss_1v62_85 | 2.5495 | 3.6663 | met, schematic |
 | highest bias line while EN is low | at most 50 | 2.3211e-05 | mV | ss_1v62_85 | 4.4489e-06 | 2.3211e-05 | met, schematic |
+| IREF pin voltage with 10 uA in, which leaves 0.32 V for a PMOS reference source at 1.62 V | at most 1300 | 1172 | mV | ss_1v62_85 | 1073.2 | 1172 | met, schematic |
 | single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 117.26 | mV | ss_1v62_85 vin=0.3 | 117.26 | 255.04 | met, schematic |
 | single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 113.56 | mV | ss_1v62_85 vin=0.3 | 113.56 | 246.31 | met, schematic |
 | small-signal differential gain at 4.96 GHz | at least 2 | 2.3639 |  | ss_1v62_85 | 2.3639 | 3.1486 | met, schematic |
@@ -61,18 +69,22 @@ The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spe
 | differential input resistance at VINP and VINN, 4.96 GHz, small signal at the operating point | at least 2 | 2.6974 | kohm | ff_1v98_m40 | 2.6974 | 21.887 | met, schematic |
 | differential input capacitance at VINP and VINN, 4.96 GHz, small signal at the operating point | at most 150 | 77.348 | fF | ff_1v98_m40 | 73.718 | 77.348 | met, schematic |
 | Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 103.82 | mV | tt vin=0.3 | 103.82 | 159.68 | met, schematic |
-| differential duty cycle of one converter into the mixer load, from a square CML input | at least 47, at most 53 | 50 | % | ss_1v62_m40 | 50 | 50 | met, schematic |
-| highest LO output while EN is low | at most 50 | 0.0023849 | mV | ss_1v62_85 | 0.00074535 | 0.0023849 | met, schematic |
-
-The worst of the 20 mismatch samples at 300 mVpp misses its row by 0.34 degree and is on `signoff/pending` (see the design review, R6). The model and noise rows are not built yet.
+| differential duty cycle of one converter into the mixer load, from a square CML input | at least 47, at most 53 | 50 | % | tt | 50 | 50 | met, schematic |
+| highest LO output while EN is low | at most 50 | 0.0021042 | mV | ss_1v62_85 | 0.00074737 | 0.0021042 | met, schematic |
+| least drive at which the model divides at 4.96 GHz | at most 300 | 48.67 | mVpp | ss_1v62_85 | 8.747 | 48.67 | met, model fitted on the extracted core |
+| fundamental of the tracking-tail clock that the model fits at 300 mVpp, 4.96 GHz, the buffer loaded by the core | at least 100 | 110.4 | mV | ss_1v62_85 | 110.4 | 123.8 | met, model fitted on the extracted core |
+| I/Q phase sigma of the core's tail and pair offsets from the kit's mismatch, 600 mVpp, the converters left out | at most 0.8 | 0.506 | deg | ss_1v62_m40 | 0.4539 | 0.506 | met, model fitted on the extracted core |
+| least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold, against the drawn 12 um | at most 12 | 6.641 | um | ss_1v62_85 | 2.98 | 6.641 | met, model fitted on the extracted core |
+| share of the output noise power at the frozen master crossing from the load resistors, which shows that the poly resistors make noise | at least 1 | 26.221 | % | ff_1v98_m40 | 26.221 | 32.191 | met, extracted core, .noise estimate |
 
 At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold, against the drawn 12 um | at most 12 | 12.87 | um | ss_1v62_85_rlow | 12.87 | 12.87 | missed, model fitted on the extracted core |
 | held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 281.29 | mV | ss_1v62_85_rlow | 281.29 | 281.29 | met, extracted core |
 | least differential drive that divides at 4.96 GHz | at most 300 | 57.5 | mVpp | ss_1v62_85_rlow | 57.5 | 57.5 | met, extracted core |
-| divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 2 |  | ss_1v62_85_rlow fin=4960000000.0 | 2 | 2 | met, extracted core |
+| divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 1.9997 |  | ss_1v62_85_rlow fin=4960000000.0 | 1.9997 | 2 | met, extracted core |
 | single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 106.7 | mV | ss_1v62_85_rlow vin=0.3 | 106.7 | 234.74 | met, schematic |
 | single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 102.75 | mV | ss_1v62_85_rlow vin=0.3 | 102.75 | 226.25 | met, schematic |
 | Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 56.603 | mV | ss_1v62_85_rlow vin=0.3 | 56.603 | 77.197 | met, schematic |
@@ -82,6 +94,14 @@ The drawn core alone (`signoff/saldiv_core.toml`, DRC, LVS and extraction passed
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 472.39 | mV | ss_1v62_85 | 472.39 | 508.64 | met, extracted core |
+
+`signoff run` ended SIGNOFF PASS for the core and SIGNOFF OPEN for the other two configurations: every row that missed is on `signoff/pending`, with its reason.
+- model_agreement: the model asks for 3.5 dB (ss 1.62 V 85 C) and 4.5 dB (ss 1.62 V -40 C) less drive than the transistors, over the 2 dB of the row, and meets it at tt (2.0 dB) and ff 1.98 V -40 C (1.0 dB). Four attempts are recorded (design review R7).
+- phase_error_mismatch_300mv: 3.34 degrees, over 3 (R6).
+- lo_duty_single_ended_high_ends: 55.7 % at ss 1.62 V -40 C and 300 mVpp, over 53 (R9).
+- model_latch_width on the low-resistor die: the model's pessimistic bound asks for 12.87 um against the drawn 12 um, where the transistors hold 281 mV (R5).
+
+Both planted faults of `signoff/saldiv.toml` and the layout fault of `signoff/saldiv_core.toml` were caught.
 
 ## Ports
 
@@ -177,4 +197,4 @@ The measurements of the divide and band benches are in `saldiv/measure.py`, the 
 
 ## Crossed corners
 
-`make crossed` runs the block benches and the divider, outside CI, at the crossings of supply, temperature, process and passives that the locked corners leave out (`crossed/saldiv_crossed.toml`). In the last run every row was met at every crossing, and `doc/crossed_corners.md` keeps the worst figures and the failures that the crossings found on the way.
+`make crossed` runs the block benches and the divider, outside CI, at the crossings of supply, temperature, process and passives that the locked corners leave out (`crossed/saldiv_crossed.toml`). In the last run every row was met at every crossing, and `doc/crossed_corners.md` keeps the worst figures and the failures that the crossings found on the way. That run predates the model, the LO edge figures and the converters' stronger pull-up, and was not repeated after them.

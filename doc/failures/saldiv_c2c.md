@@ -49,4 +49,4 @@ Divide bench at 600 mVpp with the new converters (the low-resistor case is a dev
 
 The fix leans on the small-signal behaviour of the second inverter, so the single-ended duty still moves with the shape of the core's output at ss 1.62 V -40 C. At that corner it reads 49.4 % at 1.2 Vpp and 55.6 % at 300 mVpp (37.6 % and 41.6 % before). Note that at 300 mVpp both switches of a pair then conduct together for about 6 % of the period. At tt, ss 1.62 V 85 C and ff 1.98 V -40 C the lines stay within 49.8 to 51.7 % at both drives.
 
-The converter's own bench draws 1.78 mA at tt (1.64 mA before), because the wider inverters switch more capacitance. The first stage and the tail are unchanged, and the bench delay moved from 138.7 to 141.3 ps at tt. The I/Q mismatch run was not repeated.
+The converter's own bench draws 1.78 mA at tt (1.64 mA before), because the wider inverters switch more capacitance. The first stage and the tail are unchanged, and the bench delay moved from 138.7 to 141.3 ps at tt. The converter's own 24-seed mismatch run was not repeated. The divider's 20-sample rows in the CI run that followed gave 2.80 degrees at 600 mVpp and 3.34 degrees at 300 mVpp, against 2.82 and 3.37 degrees in the run before the change.

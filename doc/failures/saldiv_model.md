@@ -8,16 +8,16 @@ The row model_agreement compares the model's least dividing drive at 4.96 GHz wi
 
 ## Agreement at 4.96 GHz
 
-The CI run of the kept model (the fourth attempt below) gave these figures. The transistor figure is the least drive seen to divide, within 0.5 dB of the highest drive seen to fail below it.
+The CI run of the kept model (the fourth attempt below), with the final converters, gave these figures. The transistor figure is the least drive seen to divide, within 0.5 dB of the highest drive seen to fail below it.
 
 | Corner | Model (mVpp) | Transistors (mVpp) | Fails at (mVpp) | Error (dB) |
 |---|---|---|---|---|
-| tt | 11.03 | 11.68 | 11.03 | 0.5 |
-| ss 1.62 V -40 C | 12.38 | 62.07 | 58.60 | 14 |
-| ss 1.62 V 85 C | 47.6 | 67.24 | 63.48 | 3.0 |
-| ff 1.98 V -40 C | 44.55 | 49.99 | 47.19 | 1.0 |
+| tt | 8.75 | 11.01 | 10.40 | 2.0 |
+| ss 1.62 V -40 C | 12.73 | 21.37 | 20.18 | 4.5 |
+| ss 1.62 V 85 C | 48.67 | 72.82 | 68.74 | 3.5 |
+| ff 1.98 V -40 C | 44.31 | 49.72 | 46.93 | 1.0 |
 
-At ss 1.62 V -40 C the transistor runs at 27.7, 43.9, 55.3 and 58.6 mVpp settled within 8.4 ns and divided with a period ripple of about 2 ps, which left the ratio over the last four output cycles at 1.9988 to 2.0016, just outside the 1.999 to 2.001 that the bisection's check asks for within its 25 ns run. The 12.4 mVpp run did not lock. So that figure marks where the ripple has died down, not where division starts. At ss 1.62 V 85 C, too, the check is fragile near the edge: the attempt-2 run failed at 67.29 mVpp where this one divided at 67.24 mVpp.
+The CI run before the converters changed gave 0.5, 14, 3.0 and 1.0 dB. Its 14 dB at ss 1.62 V -40 C came from the bisection's check. The transistor runs at 27.7, 43.9, 55.3 and 58.6 mVpp settled within 8.4 ns and divided with a period ripple of about 2 ps, which left the ratio over the last four output cycles at 1.9988 to 2.0016, just outside the 1.999 to 2.001 that the check asks for within its 25 ns run, so that bisection ended at 62.07 mVpp. With the final converters the same corner divides from 21.37 mVpp up in every run of the bisection. The check is fragile near the edge at ss 1.62 V 85 C too: one run failed at 67.29 mVpp where another divided at 67.24 mVpp.
 
 The sweep (`make sweep`, `doc/sensitivity_sweep.csv`) puts the model 0 to 2.0 dB below the transistors from 3.00 to 5.00 GHz at tt and 3.0 to 6.0 dB below from 5.25 to 6.00 GHz. At ss 1.62 V 85 C it is 0 to 4.0 dB below over the whole range. It is furthest off just above the dip, where the curve is steepest (4.61 against 9.20 mVpp at 5.25 GHz, tt).
 
