@@ -75,9 +75,8 @@ typical: netlists layout $(REQUIREMENTS)
 unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, and any failure fails the target. They run side by side with 7, 1 and
-# 1 cores, so the serial bisections of the sensitivity and model benches are not slowed by runs
-# that would otherwise crowd eight cores three times over.
+# Every configuration runs, and any failure fails the target. They run side by side, with 7, 1 and
+# 1 cores, so that the three together ask for about the eight cores the machine has.
 JOBS_saldiv := 7
 JOBS_saldiv_lowres := 1
 JOBS_saldiv_core := 1
