@@ -11,7 +11,6 @@ The estimate leaves out:
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -149,14 +148,9 @@ print all > totals.txt
 
 def run(folder, name, text, outputs):
     """Run one deck in folder and fail unless ngspice ends cleanly and writes every output."""
-    (folder / ".spiceinit").write_text(sim.SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stderr.lower():
-        raise sim.SimulationError(f"{name}: ngspice failed, see {folder / name}.log")
+    sim.run_ngspice(folder, name, text)
     for output in outputs:
         if not (folder / output).is_file():
             raise sim.SimulationError(f"{name}: ngspice wrote no {output}, see {folder / name}.log")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit, least_squares
 
-from saldiv.model import BOLTZMANN_OVER_Q, Clock, Latch, Pair, Tail
+from saldiv.model import BOLTZMANN_OVER_Q, Clock, Latch, Pair, Tail, zero_crossings
 
 LEAST_TAIL = 20e-6       # A, tail current below which a pair's scale is not fitted
 AC_DROP_DB = 12.0        # the single-pole fit uses the tracking gain down to this far below its DC value
@@ -154,9 +154,7 @@ def free_run_period(folder, settle=2e-9):
     time, master = table[:, 0], table[:, 1]
     if np.any(np.diff(time) <= 0):
         raise FitError("the free run's time does not increase")
-    sign = np.signbit(master)
-    index = np.nonzero(sign[:-1] != sign[1:])[0]
-    where = time[index] + (time[index + 1] - time[index]) * master[index] / (master[index] - master[index + 1])
+    where, _ = zero_crossings(time, master)
     where = where[where >= settle]
     if len(where) < 5:
         raise FitError("the core does not run free, so its period is not known")

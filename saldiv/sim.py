@@ -48,22 +48,27 @@ def deck(corner, params, bench=BENCH):
     return "\n".join(lines) + "\n"
 
 
+def run_ngspice(folder, name, text, timeout=900):
+    """Write the deck name.sp in folder and run it, failing unless ngspice ends cleanly in time."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder.name}/{name}: ngspice ran past {timeout} s") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stderr.lower():
+        raise SimulationError(f"{folder.name}/{name}: ngspice failed, see {folder / name}.log")
+
+
 def run_deck(corner, name, params, bench=BENCH, timeout=900):
     """Run one deck of the whole divider in its own folder, and return the folder."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
         old.unlink()
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck(corner, params, bench))
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stderr.lower():
-        raise SimulationError(f"{name}: ngspice failed, see {folder / 'run.log'}")
+    run_ngspice(folder, "run", deck(corner, params, bench), timeout)
     return folder
 
 
