@@ -28,7 +28,7 @@ The spread is set by the tail current and by the drive of the first two inverter
 
 ## Second inverter rectified a small first-stage swing
 
-In the divide bench (4.96 GHz, 600 mVpp, extracted core with these converters) the single-ended duty of every LO line at VDD/2 was 52.1 % at tt, 51.3 % at ss 1.62 V 85 C and 52.4 % at ff 1.98 V -40 C, but 38.3 % at ss 1.62 V -40 C, where the lines rose in 80.5 ps. The differential duty stayed at 50.0 %, so both switches of a pair were off together for about a quarter of the period.
+In the divide bench of the CI run before this change (4.96 GHz, 600 mVpp, extracted core with these converters) the single-ended duty of every LO line at VDD/2 was 52.1 % at tt, 51.3 % at ss 1.62 V 85 C and 52.4 % at ff 1.98 V -40 C, but 38.3 % at ss 1.62 V -40 C, where the lines rose in 80.5 ps. The differential duty stayed at 50.0 %, so both switches of a pair were off together for about a quarter of the period.
 
 We first suspected that the NAND, which self-biases at its own threshold, and the second inverter switch at different levels. A DC sweep at ss 1.62 V -40 C put the two thresholds at 0.716 V and 0.720 V, which rules that out. The inner nets of the I converter in the divide run showed the cause. At that corner the first-stage output swung only from 0.45 to 0.97 V around its bias of 0.71 V, so the second inverter amplified rather than switched. Its NMOS, close to threshold, gained current faster above the bias than its PMOS did below it, and the second-stage output settled low (mean 0.61 V, 38 % above VDD/2). The later stages passed this on. At the warm corners the first stage swings more than 1.3 V and the effect is small.
 
@@ -37,7 +37,7 @@ Fix:
 - MP2 goes from 8.8 to 11.2 um, so the second inverter pulls up about as hard as it pulls down on that swing.
 - MP3 goes from 6.6 to 8 um and MN4 from 4 to 6.8 um, which bring the warm corners back towards 50 %. MP4 goes from 9 to 12 um for the rise.
 
-Divide bench at 600 mVpp with the new converters (the low-resistor case is a development deck made from the divide bench with the low resistor and capacitor models, because that configuration has no divide bench):
+Divide bench at 600 mVpp with the new converters, from `signoff sim signoff/saldiv.toml divide --corner C --samples 0` on the extracted core (the low-resistor case is a development deck made from the divide bench with the low resistor and capacitor models, because that configuration has no divide bench):
 
 | Corner | Duty at VDD/2, least | Greatest | Rise | Fall | Supply |
 |---|---|---|---|---|---|
