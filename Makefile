@@ -61,11 +61,13 @@ sweep: netlists layout $(REQUIREMENTS)
 	$(PYTHON) -m saldiv.sweep --out doc/sensitivity_sweep.csv --runs build/sweep
 
 # DATASHEET PLOTS
-# generated PNGs, committed; VALUES is a CI run's values file, LO_RUN a divide run at tt
+# generated PNGs, committed; VALUES is a CI run's values file, LO_RUN a divide run at tt, and the
+# footers name the runs, e.g. RUN="make test at 1a2b3c4" SWEEP_RUN="make sweep at 5d6e7f8"
 VALUES ?= build/signoff/saldiv/spec/values.csv
 LO_RUN ?= build/signoff/saldiv/spec/divide/tt
 plots: $(REQUIREMENTS)
-	$(PYTHON) -m saldiv.plots --values $(VALUES) --sweep doc/sensitivity_sweep.csv --lo-run $(LO_RUN) --out doc
+	$(PYTHON) -m saldiv.plots --values $(VALUES) --sweep doc/sensitivity_sweep.csv --lo-run $(LO_RUN) \
+		--run "$(RUN)" --sweep-run "$(SWEEP_RUN)" --out doc
 
 # DIVIDER AT TYPICAL
 typical: netlists layout $(REQUIREMENTS)

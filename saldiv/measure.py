@@ -37,7 +37,7 @@ class Lines:
     voltage: dict        # single-ended voltage of each of LINES
 
 
-def _table(path, columns):
+def waveform_table(path, columns):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -63,13 +63,13 @@ def _table(path, columns):
 
 def read(path):
     """Read a wrdata file with one time column and the columns time, lo_i, lo_q, supply."""
-    table = _table(path, 4)
+    table = waveform_table(path, 4)
     return Waveforms(table[:, 0], table[:, 1], table[:, 2], table[:, 3])
 
 
 def read_lines(path):
     """Read a wrdata file with the columns time, LOIP, LOIN, LOQP, LOQN."""
-    table = _table(path, 1 + len(LINES))
+    table = waveform_table(path, 1 + len(LINES))
     return Lines(table[:, 0], {name: table[:, 1 + index] for index, name in enumerate(LINES)})
 
 
@@ -342,7 +342,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding the bench's files (default: $SIGNOFF_DIR)")
-    parser.add_argument("--only", choices=["ratio", "divide"], default="divide")
+    parser.add_argument("--only", choices=["ratio", "en_low", "divide"], default="divide")
     args = parser.parse_args(argv)
     try:
         if not args.folder:
@@ -352,6 +352,8 @@ def main(argv=None):
         waves = read(folder / "lo.txt")
         if args.only == "ratio":
             figures = {"ratio": ratio(waves, fin)}
+        elif args.only == "en_low":
+            figures = {"idd_en_low_na": idd_en_low_na(waves, enable_at)}
         else:
             lines = read_lines(folder / "lines.txt")
             vdd = read_vdd(folder / "vdd.txt")

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -13,6 +14,7 @@ SOURCE = {
     "divide": "extracted", "band": "extracted", "sensitivity": "extracted", "hold": "extracted",
     "tails": "extracted", "noise": "extracted, .noise estimate", "model": "model and extracted",
     "model_fit": "model", "bias": "schematic", "buffer": "schematic", "c2c": "schematic",
+    "pushing": "extracted",
 }
 WHERE = re.compile(r"^(?P<corner>\w+?)(?P<at>(?: \w+=[^ ]+)*)(?: sample (?P<sample>\d+))?$")
 
@@ -67,6 +69,55 @@ def worst(row, values):
     return max(values, key=lambda value: abs(value - middle))
 
 
+def read_samples(path):
+    """Mismatch samples by (row, corner, at), each a list of (sample, value) in file order."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise TableError(f"{path} is not a values file with row, where, value, unit and netlist")
+    samples = {}
+    for record in records:
+        found = WHERE.match(record["where"].strip())
+        if not found:
+            raise TableError(f"{path}: cannot read where {record['where']!r}")
+        if found.group("sample") is None:
+            continue
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise TableError(f"{path}: {record['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{path}: {record['row']} holds {value}")
+        key = (record["row"], found.group("corner"), found.group("at").strip())
+        samples.setdefault(key, []).append((int(found.group("sample")), value))
+    return samples
+
+
+def sample_summary(samples):
+    """Count, worst sample and its value, and the rms of each sampled row. The worst is the largest,
+    since every sampled row is a phase error with a lone maximum."""
+    summary = {}
+    for key, pairs in samples.items():
+        numbers = [number for number, _ in pairs]
+        if len(set(numbers)) != len(numbers):
+            raise TableError(f"{key[0]} at {key[1]} holds a sample twice")
+        worst_sample, worst_value = max(pairs, key=lambda pair: pair[1])
+        rms = math.sqrt(sum(value * value for _, value in pairs) / len(pairs))
+        summary[key] = {"count": len(pairs), "worst_sample": worst_sample, "worst": worst_value, "rms": rms}
+    return summary
+
+
+def samples_table(summary):
+    lines = ["| Row | Drive or frequency | Corner | Samples | Worst | Worst sample | rms |", "|---|---|---|---|---|---|---|"]
+    for (name, corner, at), item in sorted(summary.items()):
+        lines.append(f"| {name} | {at_text(at)} | {corner} | {item['count']} | {item['worst']:.3g} | "
+                     f"{item['worst_sample']} | {item['rms']:.3g} |")
+    return "\n".join(lines) + "\n"
+
+
 def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -110,9 +161,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a CI run")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "saldiv.toml"))
+    parser.add_argument("--samples", action="store_true", help="the worst sample and the rms of each sampled row")
     args = parser.parse_args(argv)
     try:
-        print(table(read_rows(args.config), read_values(args.values)), end="")
+        if args.samples:
+            summary = sample_summary(read_samples(args.values))
+            if not summary:
+                raise TableError(f"{args.values} holds no samples")
+            print(samples_table(summary), end="")
+        else:
+            print(table(read_rows(args.config), read_values(args.values)), end="")
     except TableError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

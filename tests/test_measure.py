@@ -398,3 +398,32 @@ def test_bad_files_fail(name, tmp_path):
     write_lines(tmp_path, lines(stop=20e-9))
     (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
     assert measure.main([str(tmp_path)]) == 1
+
+
+# EN-LOW RUN
+
+def short_off_run(stop=5.2e-9, current=400e-9):
+    time = np.arange(0, stop, STEP)
+    flat = np.full_like(time, -1.0)
+    return Waveforms(time, flat, flat, np.full_like(time, current))
+
+
+def test_en_low_run_prints_its_current_alone(tmp_path, capsys):
+    write(tmp_path / "lo.txt", short_off_run())
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
+    assert measure.main([str(tmp_path), "--only", "en_low"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"idd_en_low_na"}
+    assert float(printed["idd_en_low_na"]) == pytest.approx(400.0, rel=1e-3)
+
+
+def test_en_low_run_fails_when_it_stops_before_enable(tmp_path):
+    write(tmp_path / "lo.txt", short_off_run(stop=3e-9))
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
+    assert measure.main([str(tmp_path), "--only", "en_low"]) == 1
+
+
+def test_en_low_run_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "lo.txt").write_text((CASES / "garbled.txt").read_text())
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 5e-9\n")
+    assert measure.main([str(tmp_path), "--only", "en_low"]) == 1

@@ -11,6 +11,7 @@ VALUES = CASES / "plots_values.csv"
 SWEEP = CASES / "plots_sweep.csv"
 LO_RUN = CASES / "plots_lo_run"
 NAMES = {"--values": "phase_mismatch.png", "--sweep": "sensitivity_sweep.png", "--lo-run": "lo_waveforms.png"}
+RUNS = ["--run", "make test at 603c60e", "--sweep-run", "make sweep at f725cc4"]
 
 
 def pngs(folder):
@@ -22,24 +23,37 @@ def pngs(folder):
 def test_hand_written_case_makes_every_plot(tmp_path):
     out = tmp_path / "doc"
     assert plots.main(["--values", str(VALUES), "--sweep", str(SWEEP), "--lo-run", str(LO_RUN),
-                       "--out", str(out)]) == 0
+                       "--out", str(out)] + RUNS) == 0
     assert pngs(out) == sorted(NAMES.values())
-    for source, name in zip((VALUES, SWEEP, LO_RUN), NAMES.values()):
+    for run, name in zip(("make test at 603c60e", "make sweep at f725cc4", "make test at 603c60e"), NAMES.values()):
         image = Image.open(out / name)
         assert image.size == (640, 400)
         assert (out / name).stat().st_size < 100_000
         assert image.info["Software"] == "saldiv/plots.py"
-        assert str(source) in image.info["Description"]
+        assert run in image.info["Description"]
+        assert str(CASES) not in image.info["Description"]
 
 
 @pytest.mark.parametrize("option, source", [("--values", VALUES), ("--sweep", SWEEP), ("--lo-run", LO_RUN)])
 def test_only_the_given_input_is_plotted(tmp_path, option, source):
-    assert plots.main([option, str(source), "--out", str(tmp_path)]) == 0
+    assert plots.main([option, str(source), "--out", str(tmp_path)] + RUNS) == 0
     assert pngs(tmp_path) == [NAMES[option]]
 
 
+@pytest.mark.parametrize("option, source, runs", [
+    ("--values", VALUES, []),
+    ("--lo-run", LO_RUN, ["--sweep-run", "make sweep at f725cc4"]),
+    ("--sweep", SWEEP, ["--run", "make test at 603c60e"]),
+    ("--values", VALUES, ["--run", "build/signoff/saldiv"]),
+    ("--values", VALUES, ["--run", "make test"]),
+])
+def test_a_plot_without_its_run_named_fails(tmp_path, option, source, runs):
+    assert plots.main([option, str(source), "--out", str(tmp_path)] + runs) == 1
+    assert pngs(tmp_path) == []
+
+
 def test_no_input_fails(tmp_path):
-    assert plots.main(["--out", str(tmp_path)]) == 1
+    assert plots.main(["--out", str(tmp_path)] + RUNS) == 1
     assert pngs(tmp_path) == []
 
 
@@ -87,7 +101,7 @@ def test_lo_run_keeps_the_last_two_output_periods():
                                   "plots_values_twice.csv", "plots_values_short.csv", "plots_values_no_sigma.csv",
                                   "plots_values_fields.csv", "empty.txt", "missing.csv"])
 def test_bad_values_fail(tmp_path, name):
-    assert plots.main(["--values", str(CASES / name), "--out", str(tmp_path)]) == 1
+    assert plots.main(["--values", str(CASES / name), "--out", str(tmp_path)] + RUNS) == 1
     assert pngs(tmp_path) == []
 
 
@@ -96,7 +110,7 @@ def test_bad_values_fail(tmp_path, name):
                                   "plots_sweep_met_without_drive.csv", "plots_sweep_met_without_model.csv",
                                   "empty.txt", "missing.csv"])
 def test_bad_sweep_fails(tmp_path, name):
-    assert plots.main(["--sweep", str(CASES / name), "--out", str(tmp_path)]) == 1
+    assert plots.main(["--sweep", str(CASES / name), "--out", str(tmp_path)] + RUNS) == 1
     assert pngs(tmp_path) == []
 
 
@@ -110,7 +124,7 @@ def lo_copy(tmp_path):
 def test_lo_run_without_a_file_fails(tmp_path, missing):
     folder = lo_copy(tmp_path)
     (folder / missing).unlink()
-    assert plots.main(["--lo-run", str(folder), "--out", str(tmp_path / "doc")]) == 1
+    assert plots.main(["--lo-run", str(folder), "--out", str(tmp_path / "doc")] + RUNS) == 1
     assert pngs(tmp_path / "doc") == []
 
 
@@ -118,20 +132,20 @@ def test_lo_run_without_a_file_fails(tmp_path, missing):
 def test_lo_run_with_garbled_lines_fails(tmp_path, name):
     folder = lo_copy(tmp_path)
     shutil.copy(CASES / name, folder / "lines.txt")
-    assert plots.main(["--lo-run", str(folder), "--out", str(tmp_path / "doc")]) == 1
+    assert plots.main(["--lo-run", str(folder), "--out", str(tmp_path / "doc")] + RUNS) == 1
 
 
 def test_lo_run_that_is_missing_fails(tmp_path):
-    assert plots.main(["--lo-run", str(tmp_path / "nowhere"), "--out", str(tmp_path / "doc")]) == 1
+    assert plots.main(["--lo-run", str(tmp_path / "nowhere"), "--out", str(tmp_path / "doc")] + RUNS) == 1
 
 
 def test_lo_run_that_does_not_switch_fails(tmp_path):
     folder = lo_copy(tmp_path)
     (folder / "vdd.txt").write_text("3.9\n")
-    assert plots.main(["--lo-run", str(folder), "--out", str(tmp_path / "doc")]) == 1
+    assert plots.main(["--lo-run", str(folder), "--out", str(tmp_path / "doc")] + RUNS) == 1
 
 
 def test_one_bad_input_leaves_no_plots(tmp_path):
     assert plots.main(["--values", str(VALUES), "--sweep", str(CASES / "plots_sweep_text.csv"),
-                       "--out", str(tmp_path)]) == 1
+                       "--out", str(tmp_path)] + RUNS) == 1
     assert pngs(tmp_path) == []

@@ -53,3 +53,33 @@ def test_garbled_or_missing_values_fail(tmp_path):
         tables.read_values(CASES / "garbled.txt")
     with pytest.raises(tables.TableError):
         tables.read_values(tmp_path / "absent.csv")
+
+
+# MISMATCH SAMPLES
+
+def test_samples_keep_their_numbers():
+    samples = tables.read_samples(CASES / "tables_values.csv")
+    assert samples[("phase_error_mismatch", "tt", "")] == [(1, 1.2), (2, 2.8), (3, 0.4)]
+    assert ("phase_error", "tt", "") not in samples
+
+
+@pytest.mark.parametrize("pairs", [[(1, 1.2), (2, 2.8), (3, 0.4)], [(3, 0.4), (2, 2.8), (1, 1.2)]])
+def test_summary_gives_the_worst_sample_and_the_rms(pairs):
+    summary = tables.sample_summary({("phase_error_mismatch", "tt", ""): pairs})
+    item = summary[("phase_error_mismatch", "tt", "")]
+    assert (item["count"], item["worst_sample"], item["worst"]) == (3, 2, 2.8)
+    # sqrt((1.44 + 7.84 + 0.16) / 3)
+    assert item["rms"] == pytest.approx(1.7739, abs=1e-4)
+
+
+def test_samples_table_prints_each_sampled_row(capsys):
+    assert tables.main([str(CASES / "tables_values.csv"), "--samples"]) == 0
+    text = capsys.readouterr().out
+    assert "| phase_error_mismatch |  | tt | 3 | 2.8 | 2 | 1.77 |" in text
+    assert "| phase_error_mismatch_300mv | EN at 2 ns, run 18 ns, 300 mVpp | tt | 2 | 3.37 | 1 | 2.41 |" in text
+
+
+@pytest.mark.parametrize("name", ["tables_sample_twice.csv", "tables_no_samples.csv", "tables_bad_where.csv",
+                                  "garbled.txt", "absent.csv"])
+def test_bad_samples_fail(name):
+    assert tables.main([str(CASES / name), "--samples"]) == 1
