@@ -104,6 +104,7 @@ end
 let duty_pct = 100*high/(8*period)
 let delay_ps = 1e12*(tout - tin)
 let skew_ps = 1e12*((tout - tin) - (toutf - tinf))
+let delay_mean_ps = 1e12*((tout - tin) + (toutf - tinf))/2
 let idd_ma = -1e3*idd
 let ioff_ua = -1e6*ioff
 let off_mv = 1e3*offp
@@ -114,6 +115,7 @@ let cin_ff = 1e15*q/(v2 - v1)
 echo "duty_pct = $&duty_pct"
 echo "delay_ps = $&delay_ps"
 echo "skew_ps = $&skew_ps"
+echo "delay_mean_ps = $&delay_mean_ps"
 echo "idd_ma = $&idd_ma"
 echo "ioff_ua = $&ioff_ua"
 echo "off_mv = $&off_mv"
