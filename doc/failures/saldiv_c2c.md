@@ -76,3 +76,7 @@ With EN low at ff 1.98 V 85 C and low resistors and capacitors, the whole divide
 ## Delay spread between I and Q copies
 
 The 20-sample run at tt (`signoff sim signoff/saldiv.toml c2c --corner tt --samples 20`) gives a sigma of 1.16 ps for the mean of the rising and falling delays. Most of it is the bench's own bias diode, whose mismatch moves the tail current and which the I and Q converters share in the divider. 5 % more bias current shortens the delay by 0.86 ps. Rerun with NB_C2C held at its nominal 0.920 V (development deck, the same 20 samples), the sigma is 0.47 ps, over the 0.28 ps share of the phase budget. The skew between rising and falling delays has a sigma of 0.50 ps and cancels in the mean phase.
+
+## Smaller core swing
+
+The present core swings each output by about 0.5 V at ss 1.62 V -40 C and 300 mVpp (1.0 Vpp differential). The block bench driven by square inputs with 80 ps edges (`--at vsw=V --at edge=80p`) divides and keeps 50.0 % differential duty down to 0.3 Vpp differential at the four corners. At ss 1.62 V -40 C the LO lines reach only 1.0 V at 0.3 Vpp and 1.42 V at 0.4 Vpp, and rise in 89 ps at 0.5 Vpp and 71 ps at 0.6 Vpp (development deck made from the block bench). A core that swings less than about 0.6 Vpp differential at that corner will therefore need more gain in the converter's pair.
