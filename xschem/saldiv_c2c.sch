@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 -430 0 0 {name=l15 lab=DP}
 C {lab_pin.sym} 220 -370 0 0 {name=l16 lab=TAIL}
 C {lab_pin.sym} 180 -400 0 0 {name=l17 lab=INN}
 C {lab_pin.sym} 220 -400 0 0 {name=l18 lab=VSS}
-T {W kept small for the latch load, about 9 fF per side.} -20 -340 0 0 0.2 0.2 {}
+T {W kept small for the latch load, about 10 fF per side.} -20 -340 0 0 0.2 0.2 {}
 T {One instance a side, so mismatch is drawn on the whole width.} -20 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MT W=24 L=0.25 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad=3.48 as=4.06 pd=27.48 ps=32.06 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0}
@@ -157,8 +157,8 @@ T {RF x CC is 0.74 ns at tt and 0.96 ns at ss 85 C} 870 -520 0 0 0.2 0.2 {}
 T {First stage is wide because it drives the driver directly} 1320 -240 0 0 0.2 0.2 {}
 T {and its bias current sets the delay spread between I and Q copies.} 1320 -220 0 0 0.2 0.2 {}
 T {F is pulled to VDD while EN is low to avoid a floating stack node.} 1320 -200 0 0 0.2 0.2 {}
-T {22.5 um with the header for a 10-90 % rise of 75 ps at ss -40 C.} 1860 -760 0 0 0.2 0.2 {}
-T {MND sets the single-ended duty at VDD/2, 49 to 51 % over the corners.} 1860 -740 0 0 0.2 0.2 {}
+T {22.5 um with the header for a 10-90 % rise of 76 ps at ss -40 C.} 1860 -760 0 0 0.2 0.2 {}
+T {MND sets the single-ended duty at VDD/2, 49.0 to 51.4 % over the corners.} 1860 -740 0 0 0.2 0.2 {}
 T {LON SIDE} 1000 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l84 lab=GN}

@@ -29,9 +29,9 @@ Fix: the three inverters were replaced by one driver a side, and the drivers' PM
 
 A two-stage converter with a 9-unit tail, a cross pair of 2 um on 3 units, a 7 um coupling MIM and a 14 um driver gave -81 ps/V and 1.48 mA in the block bench at tt. Behind the core it was too slow. The divide bench at ss 1.62 V -40 C and 600 mVpp gave a 95 ps rise and an 83 ps fall, and at ss 1.62 V 85 C the single-ended duty was 54.6 % (`signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.6`, and the same at ss_1v62_85). At ss -40 C the first stage self-biases near both thresholds, so its gain at 2.48 GHz is about 2. At 300 mVpp its output swung only 0.15 to 1.23 V, and the driver followed that slow edge. More swing from the pair is not free, because RL and the coupled gate capacitance settle in about 140 ps (at tt the drains swung 0.4 V of their 0.9 V IR drop), and a larger RL runs the pair out of headroom at 1.62 V.
 
-We tried a third CMOS stage (half the first stage, NAND with EN). At ss -40 C it amplified the small swing of the first stage instead of switching, like the second inverter of the first converter, and the divide bench gave 70 % single-ended duty at all three drives. A wider PMOS in that stage held its output high. A second AC-coupled, self-biased stage did not reach the rails at ss -40 C either. Both were dropped.
+We tried a third CMOS stage (half the first stage, NAND with EN). At ss -40 C it amplified the small swing of the first stage instead of switching, like the second inverter of the first converter, and the divide bench gave 70 % single-ended duty at all three drives. A wider PMOS in that stage held its output high (development deck). A second AC-coupled, self-biased stage did not reach the rails at ss -40 C either. Both were dropped.
 
-Fix: the gain was added in the CML part, whose delay does not move with the supply. The cross-coupled pair MX1 and MX2 (loop gain below one, no hysteresis in a DC sweep at the four corners), the tail going from 8 to 12 units, the first stage widened from 17/8/16 um to 24/12/24 um and the driver sized on the divide bench took the ss -40 C rise to 75 ps. The block bench alone is not a guide here. Its 40 ps input edges gave a 67 ps rise at ss -40 C for a converter that rose in 95 ps behind the core.
+Fix: the gain was added in the CML part, whose delay does not move with the supply. The cross-coupled pair MX1 and MX2 (loop gain below one, no hysteresis in a DC sweep at the four corners), the tail going from 8 to 12 units, the first stage widened from 17/8/16 um to 24/12/24 um and the driver sized on the divide bench took the ss -40 C rise to 76 ps at worst. The block bench alone is not a guide here. Its 40 ps input edges gave a 67 ps rise at ss -40 C for a converter that rose in 95 ps behind the core.
 
 ## Driver ratio against corners
 
@@ -58,7 +58,7 @@ Block bench, from `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 --
 | ss, 1.62 V, 85 C | 150.2 ps | -134 ps/V | 1.74 mA | 9.8 fF |
 | ff, 1.98 V, -40 C | 76.6 ps | -57 ps/V | 2.51 mA | 9.8 fF |
 
-The first converter gave 141.3 ps, -132 ps/V and 1.78 mA at tt in the same bench. In the whole divider at tt and 600 mVpp the LO I edge, taken against the VCO's zero crossing and folded modulo one input period, moves by -102 ps/V between 1.80 and 1.85 V (`signoff sim signoff/saldiv.toml divide --corner tt --samples 0 --at vdd=1.8,1.85`, extracted core). That is just over the 100 ps/V budget, and well short of the 80 ps/V aimed at for the converter. The differential duty is 50.0 % and the parked outputs stay below 0.06 mV at every corner.
+The first converter gave 141.3 ps, -132 ps/V and 1.78 mA at tt in the same bench. In the whole divider at tt and 600 mVpp the LO I edge, taken against the VCO's zero crossing and folded modulo one input period, moves by -102 ps/V between 1.80 and 1.85 V (`signoff sim signoff/saldiv.toml divide --corner tt --samples 0 --at vdd=1.8,1.85`, extracted core). The converter's own -85 ps/V misses the 80 ps/V aimed at, and the divider's -102 ps/V is just over its 100 ps/V budget. The differential duty is 50.0 % and the parked outputs stay below 0.06 mV at every corner.
 
 Divide bench, from `signoff sim signoff/saldiv.toml divide --corner C --samples 0 --at vin=0.3,0.6,1.2` with the extracted core. Each figure is the worst over the three drives and the four LO lines.
 
@@ -79,4 +79,4 @@ The 20-sample run at tt (`signoff sim signoff/saldiv.toml c2c --corner tt --samp
 
 ## Smaller core swing
 
-The present core swings each output by about 0.5 V at ss 1.62 V -40 C and 300 mVpp (1.0 Vpp differential). The block bench driven by square inputs with 80 ps edges (`--at vsw=V --at edge=80p`) divides and keeps 50.0 % differential duty down to 0.3 Vpp differential at the four corners. At ss 1.62 V -40 C the LO lines reach only 1.0 V at 0.3 Vpp and 1.42 V at 0.4 Vpp, and rise in 89 ps at 0.5 Vpp and 71 ps at 0.6 Vpp (development deck made from the block bench). A core that swings less than about 0.6 Vpp differential at that corner will therefore need more gain in the converter's pair.
+The present core swings each output by about 0.5 V at ss 1.62 V -40 C and 300 mVpp (1.0 Vpp differential). The block bench driven by square inputs with 80 ps edges (`--at vsw=V --at edge=80p`) switches and keeps 50.0 % differential duty down to 0.3 Vpp differential at the four corners. At ss 1.62 V -40 C the LO lines reach only 1.0 V at 0.3 Vpp and 1.42 V at 0.4 Vpp, and rise in 89 ps at 0.5 Vpp and 71 ps at 0.6 Vpp (development deck made from the block bench). A core that swings less than about 0.6 Vpp differential at that corner will therefore need more gain in the converter's pair.
