@@ -8,6 +8,11 @@
 .param fin=4.96e9
 .csparam fin={fin}
 
+* latch tail stand-ins, sized as the core's tails
+.param ltail=0.25
+.param wtrk=14 nftrk=7
+.param wlat=18 nflat=9
+
 * SUPPLIES AND BIAS
 * VCM and the lines come from saldiv_bias, because the tail headroom follows VCM across the corners.
 * EN is high from the start. The input time constant is about 35 ns, so every figure is taken
@@ -29,10 +34,18 @@ x1 vdd 0 vinp vinn vcm nb_buf vb_trk vb_lat cktm cklm ckts ckls saldiv_buffer
 
 * LATCH TAIL STAND-INS
 vtail tdrain 0 0.6
-xtm tdrain cktm 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xts tdrain ckts 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xlm tdrain cklm 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xls tdrain ckls 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xtm tdrain cktm 0 0 sky130_fd_pr__nfet_01v8 L={ltail} W={wtrk} nf={nftrk}
++ ad={0.29*wtrk*(nftrk+1)/(2*nftrk)} as={0.29*wtrk*(nftrk+1)/(2*nftrk)}
++ pd={(nftrk+1)*(wtrk/nftrk+0.29)} ps={(nftrk+1)*(wtrk/nftrk+0.29)}
+xts tdrain ckts 0 0 sky130_fd_pr__nfet_01v8 L={ltail} W={wtrk} nf={nftrk}
++ ad={0.29*wtrk*(nftrk+1)/(2*nftrk)} as={0.29*wtrk*(nftrk+1)/(2*nftrk)}
++ pd={(nftrk+1)*(wtrk/nftrk+0.29)} ps={(nftrk+1)*(wtrk/nftrk+0.29)}
+xlm tdrain cklm 0 0 sky130_fd_pr__nfet_01v8 L={ltail} W={wlat} nf={nflat}
++ ad={0.29*wlat*(nflat+1)/(2*nflat)} as={0.29*wlat*(nflat+1)/(2*nflat)}
++ pd={(nflat+1)*(wlat/nflat+0.29)} ps={(nflat+1)*(wlat/nflat+0.29)}
+xls tdrain ckls 0 0 sky130_fd_pr__nfet_01v8 L={ltail} W={wlat} nf={nflat}
++ ad={0.29*wlat*(nflat+1)/(2*nflat)} as={0.29*wlat*(nflat+1)/(2*nflat)}
++ pd={(nflat+1)*(wlat/nflat+0.29)} ps={(nflat+1)*(wlat/nflat+0.29)}
 cwtm cktm 0 5f
 cwts ckts 0 5f
 cwlm cklm 0 5f
@@ -41,17 +54,19 @@ cwls ckls 0 5f
 .control
 set num_threads=1
 set rndseed=1
-save v(vdd) v(cktm) v(cklm) v(ckts) v(ckls) v(x1.clk) v(x1.clkb) v(x1.tail) v(vinp) v(vinn) vvdd#branch vsrcp#branch vsrcn#branch
-save @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vdd) v(cktm) v(cklm) v(ckts) v(ckls) v(x1.clk) v(x1.clkb) v(x1.tail_in) v(x1.tail_lim)
+save v(vinp) v(vinn) vvdd#branch vsrcp#branch vsrcn#branch
+save @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 
 * SMALL SIGNAL AT FIN
 op
 if v(x1.clk) > v(vdd) - 0.1
-  echo error: buffer pair is off at the operating point
+  echo error: limiting pair is off at the operating point
   quit 1
 end
 ac lin 1 $&fin $&fin
 let vdiff = v(vinp) - v(vinn)
+* gain to the limiting pair's outputs, which drive the tail-gate MIMs
 let gain = mag(v(x1.clk) - v(x1.clkb)) / mag(vdiff)
 * differential input admittance at the pins
 let yin = (i(vsrcn) - i(vsrcp)) / 2 / vdiff
@@ -67,46 +82,55 @@ tran 1p $&tstop 0 1p
 let tstart = 3e-9
 let tend = tstart + 20 / fin
 let vd = v(x1.clk) - v(x1.clkb)
-* The tail device is probed by name, which holds for the schematic netlist only.
-let margin = v(x1.tail) - @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+* Tail devices are probed by name, which holds for the schematic netlist only.
+let margin1 = v(x1.tail_in) - @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let margin2 = v(x1.tail_lim) - @m.x1.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 let fail = 0
 
-let trkmax = -99
-let trkmin = 99
-let latmax = -99
-let latmin = 99
-let marginmin = 99
+let margin1min = 99
+let margin2min = 99
 let iavg = 1
-meas tran trkmax max v(cktm) from=$&tstart to=$&tend
-meas tran trkmin min v(cktm) from=$&tstart to=$&tend
-meas tran latmax max v(cklm) from=$&tstart to=$&tend
-meas tran latmin min v(cklm) from=$&tstart to=$&tend
-meas tran marginmin min margin from=$&tstart to=$&tend
+meas tran margin1min min margin1 from=$&tstart to=$&tend
+meas tran margin2min min margin2 from=$&tstart to=$&tend
 meas tran iavg avg vvdd#branch from=$&tstart to=$&tend
-if trkmax = -99 | trkmin = 99 | latmax = -99 | latmin = 99 | marginmin = 99 | iavg = 1
+if margin1min = 99 | margin2min = 99 | iavg = 1
   let fail = 1
 end
 
-* duty of CLK above CLKB over ten cycles
-let high = 0
-let period = 0
-let tfrom = tstart
-let cycle = 0
-while cycle < 10
-  let trise = -1
-  let tfall = -1
-  let tnext = -1
-  meas tran trise when vd=0 rise=1 td=$&tfrom
-  meas tran tfall when vd=0 fall=1 td=$&trise
-  meas tran tnext when vd=0 rise=1 td=$&tfall
-  if trise < 0 | tfall < 0 | tnext < 0
-    let fail = 1
-    break
-  end
-  let high = high + tfall - trise
-  let period = period + tnext - trise
-  let tfrom = tfall
-  let cycle = cycle + 1
+* FUNDAMENTAL ON THE TAIL GATES
+* quadrature integrals over the 20 whole input cycles of the window
+let phase = 2 * pi * fin * time
+let sine = sin(phase)
+let cosine = cos(phase)
+let trkm_s = v(cktm) * sine
+let trkm_c = v(cktm) * cosine
+let latm_s = v(cklm) * sine
+let latm_c = v(cklm) * cosine
+let trks_s = v(ckts) * sine
+let trks_c = v(ckts) * cosine
+let lats_s = v(ckls) * sine
+let lats_c = v(ckls) * cosine
+let int_trkm_s = 99
+let int_trkm_c = 99
+let int_latm_s = 99
+let int_latm_c = 99
+let int_trks_s = 99
+let int_trks_c = 99
+let int_lats_s = 99
+let int_lats_c = 99
+meas tran int_trkm_s integ trkm_s from=$&tstart to=$&tend
+meas tran int_trkm_c integ trkm_c from=$&tstart to=$&tend
+meas tran int_latm_s integ latm_s from=$&tstart to=$&tend
+meas tran int_latm_c integ latm_c from=$&tstart to=$&tend
+meas tran int_trks_s integ trks_s from=$&tstart to=$&tend
+meas tran int_trks_c integ trks_c from=$&tstart to=$&tend
+meas tran int_lats_s integ lats_s from=$&tstart to=$&tend
+meas tran int_lats_c integ lats_c from=$&tstart to=$&tend
+if int_trkm_s = 99 | int_trkm_c = 99 | int_latm_s = 99 | int_latm_c = 99
+  let fail = 1
+end
+if int_trks_s = 99 | int_trks_c = 99 | int_lats_s = 99 | int_lats_c = 99
+  let fail = 1
 end
 
 * TAIL CLOCKS IN ANTIPHASE
@@ -145,12 +169,57 @@ if cov_m = 99 | cov_s = 99 | var_trkm <= 0 | var_latm <= 0 | var_trks <= 0 | var
   let fail = 1
 end
 
+* duty of CLK above CLKB over ten cycles
+let high = 0
+let period = 0
+let tfrom = tstart
+let cycle = 0
+while cycle < 10
+  let trise = -1
+  let tfall = -1
+  let tnext = -1
+  meas tran trise when vd=0 rise=1 td=$&tfrom
+  meas tran tfall when vd=0 fall=1 td=$&trise
+  meas tran tnext when vd=0 rise=1 td=$&tfall
+  if trise < 0 | tfall < 0 | tnext < 0
+    let fail = 1
+    break
+  end
+  let high = high + tfall - trise
+  let period = period + tnext - trise
+  let tfrom = tfall
+  let cycle = cycle + 1
+end
+
+* duty of the master's clock as its tail gates see it, past the MIMs
+let vg = trkm - latm
+let high_gate = 0
+let period_gate = 0
+let tfrom = tstart
+let cycle = 0
+while cycle < 10
+  let trise = -1
+  let tfall = -1
+  let tnext = -1
+  meas tran trise when vg=0 rise=1 td=$&tfrom
+  meas tran tfall when vg=0 fall=1 td=$&trise
+  meas tran tnext when vg=0 rise=1 td=$&tfall
+  if trise < 0 | tfall < 0 | tnext < 0
+    let fail = 1
+    break
+  end
+  let high_gate = high_gate + tfall - trise
+  let period_gate = period_gate + tnext - trise
+  let tfrom = tfall
+  let cycle = cycle + 1
+end
+
 * no clock, or crossings off the input period
 let vdmax = -99
 let vdmin = 99
 meas tran vdmax max vd from=$&tstart to=$&tend
 meas tran vdmin min vd from=$&tstart to=$&tend
-if vdmax - vdmin < 0.1 | abs(period * fin / 10 - 1) > 0.01
+if vdmax - vdmin < 0.1 | abs(period * fin / 10 - 1) > 0.01 | abs(period_gate * fin / 10 - 1) > 0.01
   let fail = 1
 end
 
@@ -159,15 +228,24 @@ if fail = 1
   quit 1
 end
 
-let amp_trk = (trkmax - trkmin) / 2 * 1000
-let amp_lat = (latmax - latmin) / 2 * 1000
-let headroom = marginmin * 1000
+let window = tend - tstart
+let amp_trk = 2 / window * sqrt(int_trkm_s^2 + int_trkm_c^2) * 1000
+let amp_lat = 2 / window * sqrt(int_latm_s^2 + int_latm_c^2) * 1000
+let amp_trk_slave = 2 / window * sqrt(int_trks_s^2 + int_trks_c^2) * 1000
+let amp_lat_slave = 2 / window * sqrt(int_lats_s^2 + int_lats_c^2) * 1000
+let headroom = margin1min * 1000
+if margin2min < margin1min
+  let headroom = margin2min * 1000
+end
 let corr_master = cov_m / sqrt(var_trkm * var_latm)
 let corr_slave = cov_s / sqrt(var_trks * var_lats)
 let duty = high / period * 100
+let duty_gate = high_gate / period_gate * 100
 let idd = -iavg * 1000
 echo "amp_trk_mv = $&amp_trk"
 echo "amp_lat_mv = $&amp_lat"
+echo "amp_trk_slave_mv = $&amp_trk_slave"
+echo "amp_lat_slave_mv = $&amp_lat_slave"
 echo "gain = $gain_text"
 echo "rin_kohm = $rin_text"
 echo "cin_ff = $cin_text"
@@ -175,6 +253,7 @@ echo "tail_headroom_mv = $&headroom"
 echo "clock_corr_master = $&corr_master"
 echo "clock_corr_slave = $&corr_slave"
 echo "duty_pct = $&duty"
+echo "duty_gate_pct = $&duty_gate"
 echo "idd_ma = $&idd"
 quit 0
 .endc

@@ -32,7 +32,7 @@ C {lab_pin.sym} -100 -280 0 1 {name=l8 lab=VCM}
 C {lab_pin.sym} -100 -220 0 1 {name=l9 lab=GN}
 C {lab_pin.sym} -120 -250 0 0 {name=l10 lab=VSS}
 T {Bottom plates (c1) face the drivers.} -300 -480 0 0 0.2 0.2 {}
-T {1 pF against 0.15 pF of gate} -300 -460 0 0 0.2 0.2 {}
+T {1 pF, large against the input pair's gate} -300 -460 0 0 0.2 0.2 {}
 T {30 kohm, off the VCO tank} -300 -180 0 0 0.2 0.2 {}
 T {The input time constant is about 35 ns. VCM is up while EN is low, so the network has settled before enable.} -300 -155 0 0 0.2 0.2 {}
 C {devices/capa.sym} 30 -400 0 0 {name=CW1 m=1 value=3f}
@@ -42,79 +42,146 @@ C {devices/capa.sym} 130 -400 0 0 {name=CW2 m=1 value=3f}
 C {lab_pin.sym} 130 -430 0 1 {name=l13 lab=GN}
 C {lab_pin.sym} 130 -370 0 1 {name=l14 lab=VSS}
 T {30 um each} 20 -470 0 0 0.2 0.2 {}
-T {LIMITING PAIR} 300 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -430 0 0 {name=R1 W=5.73 L=10 model=res_high_po spiceprefix=X mult=1}
+T {INPUT PAIR} 300 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 350 -430 0 0 {name=R1 W=2.85 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 350 -460 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 350 -400 0 1 {name=l16 lab=CLKB}
+C {lab_pin.sym} 350 -400 0 1 {name=l16 lab=MIDN}
 C {lab_pin.sym} 330 -430 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 550 -430 0 0 {name=R2 W=5.73 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 -430 0 0 {name=R2 W=2.85 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -460 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 550 -400 0 1 {name=l19 lab=CLK}
+C {lab_pin.sym} 550 -400 0 1 {name=l19 lab=MIDP}
 C {lab_pin.sym} 530 -430 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 330 -300 0 0 {name=M1 W=104 L=0.18 nf=26 mult=1 model=nfet_01v8 spiceprefix=X
-ad=15.08 as=16.24 pd=111.54 ps=120.12 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 350 -330 0 1 {name=l21 lab=CLKB}
+C {sky130_fd_pr/nfet_01v8.sym} 330 -300 0 0 {name=M1 W=36 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 350 -330 0 1 {name=l21 lab=MIDN}
 C {lab_pin.sym} 310 -300 0 0 {name=l22 lab=GP}
-C {lab_pin.sym} 350 -270 0 1 {name=l23 lab=TAIL}
+C {lab_pin.sym} 350 -270 0 1 {name=l23 lab=TAIL_IN}
 C {lab_pin.sym} 350 -300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 530 -300 0 0 {name=M2 W=104 L=0.18 nf=26 mult=1 model=nfet_01v8 spiceprefix=X
-ad=15.08 as=16.24 pd=111.54 ps=120.12 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 550 -330 0 1 {name=l25 lab=CLK}
+C {sky130_fd_pr/nfet_01v8.sym} 530 -300 0 0 {name=M2 W=36 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 550 -330 0 1 {name=l25 lab=MIDP}
 C {lab_pin.sym} 510 -300 0 0 {name=l26 lab=GN}
-C {lab_pin.sym} 550 -270 0 1 {name=l27 lab=TAIL}
+C {lab_pin.sym} 550 -270 0 1 {name=l27 lab=TAIL_IN}
 C {lab_pin.sym} 550 -300 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 430 -160 0 0 {name=M3 W=88 L=0.25 nf=44 mult=1 model=nfet_01v8 spiceprefix=X
-ad=12.76 as=13.34 pd=100.76 ps=105.34 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 -190 0 1 {name=l29 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 430 -160 0 0 {name=M3 W=36 L=0.25 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
+ad=5.22 as=5.8 pd=41.22 ps=45.8 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 450 -190 0 1 {name=l29 lab=TAIL_IN}
 C {lab_pin.sym} 410 -160 0 0 {name=l30 lab=NB_BUF}
 C {lab_pin.sym} 450 -130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 450 -160 0 1 {name=l32 lab=VSS}
-T {L = 0.18 doubles the output resistance of L = 0.15.} 620 -320 0 0 0.2 0.2 {}
-T {Width keeps TAIL above 0.2 V at ss -40 C.} 620 -295 0 0 0.2 0.2 {}
-T {44 NB_BUF fingers} 480 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 -430 0 0 {name=CW3 m=1 value=4f}
-C {lab_pin.sym} 700 -460 0 1 {name=l33 lab=CLK}
+T {Stays linear at 300 mVpp, so the MIMs after it block its offset.} 620 -320 0 0 0.2 0.2 {}
+T {Small enough to need no neutralization for the input resistance.} 620 -295 0 0 0.2 0.2 {}
+T {18 NB_BUF fingers} 480 -130 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 -430 0 0 {name=CW5 m=1 value=3f}
+C {lab_pin.sym} 700 -460 0 1 {name=l33 lab=MIDP}
 C {lab_pin.sym} 700 -400 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 800 -430 0 0 {name=CW4 m=1 value=4f}
-C {lab_pin.sym} 800 -460 0 1 {name=l35 lab=CLKB}
+C {devices/capa.sym} 800 -430 0 0 {name=CW6 m=1 value=3f}
+C {lab_pin.sym} 800 -460 0 1 {name=l35 lab=MIDN}
 C {lab_pin.sym} 800 -400 0 1 {name=l36 lab=VSS}
-T {40 um to the coupling caps} 680 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -200 0 0 {name=C7 model=cap_mim_m3_1 W=2.95 L=2.95 MF=1 spiceprefix=X}
-C {lab_pin.sym} 650 -230 0 1 {name=l57 lab=GP}
-C {lab_pin.sym} 650 -170 0 1 {name=l58 lab=CLK}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -200 0 0 {name=C8 model=cap_mim_m3_1 W=2.95 L=2.95 MF=1 spiceprefix=X}
-C {lab_pin.sym} 780 -230 0 1 {name=l59 lab=GN}
-C {lab_pin.sym} 780 -170 0 1 {name=l60 lab=CLKB}
-T {Cross-coupled caps cancel the Miller conductance of Cgd, which loaded the VCO.} 620 -270 0 0 0.2 0.2 {}
-T {Sized just under Cgd at ss, so the input resistance stays positive at every corner.} 620 -250 0 0 0.2 0.2 {}
-T {TAIL GATE COUPLING} 1000 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -400 0 0 {name=C3 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 -430 0 1 {name=l37 lab=CKTM}
-C {lab_pin.sym} 1050 -370 0 1 {name=l38 lab=CLK}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C4 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -430 0 1 {name=l39 lab=CKTS}
-C {lab_pin.sym} 1200 -370 0 1 {name=l40 lab=CLKB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -400 0 0 {name=C5 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1350 -430 0 1 {name=l41 lab=CKLM}
-C {lab_pin.sym} 1350 -370 0 1 {name=l42 lab=CLKB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=C6 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -430 0 1 {name=l43 lab=CKLS}
-C {lab_pin.sym} 1500 -370 0 1 {name=l44 lab=CLK}
-C {sky130_fd_pr/res_high_po.sym} 1050 -250 0 0 {name=R5 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1050 -280 0 1 {name=l45 lab=VB_TRK}
-C {lab_pin.sym} 1050 -220 0 1 {name=l46 lab=CKTM}
-C {lab_pin.sym} 1030 -250 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 -250 0 0 {name=R6 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -280 0 1 {name=l48 lab=VB_TRK}
-C {lab_pin.sym} 1200 -220 0 1 {name=l49 lab=CKTS}
-C {lab_pin.sym} 1180 -250 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1350 -250 0 0 {name=R7 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1350 -280 0 1 {name=l51 lab=VB_LAT}
-C {lab_pin.sym} 1350 -220 0 1 {name=l52 lab=CKLM}
-C {lab_pin.sym} 1330 -250 0 0 {name=l53 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 -250 0 0 {name=R8 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -280 0 1 {name=l54 lab=VB_LAT}
-C {lab_pin.sym} 1500 -220 0 1 {name=l55 lab=CKLS}
-C {lab_pin.sym} 1480 -250 0 0 {name=l56 lab=VSS}
-T {Tracking caps are the smaller, because the latch tail gate is the larger load.} 1000 -480 0 0 0.2 0.2 {}
-T {Corner above 240 MHz with the tail gate} 1000 -180 0 0 0.2 0.2 {}
+T {30 um to the coupling caps} 680 -500 0 0 0.2 0.2 {}
+T {INTERSTAGE COUPLING} 1000 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -400 0 0 {name=C9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1050 -430 0 1 {name=l37 lab=LIMP}
+C {lab_pin.sym} 1050 -370 0 1 {name=l38 lab=MIDP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -430 0 1 {name=l39 lab=LIMN}
+C {lab_pin.sym} 1200 -370 0 1 {name=l40 lab=MIDN}
+C {sky130_fd_pr/res_high_po.sym} 1050 -250 0 0 {name=R9 W=0.35 L=1.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1050 -280 0 1 {name=l41 lab=VB_LIM}
+C {lab_pin.sym} 1050 -220 0 1 {name=l42 lab=LIMP}
+C {lab_pin.sym} 1030 -250 0 0 {name=l43 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 -250 0 0 {name=R10 W=0.35 L=1.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -280 0 1 {name=l44 lab=VB_LIM}
+C {lab_pin.sym} 1200 -220 0 1 {name=l45 lab=LIMN}
+C {lab_pin.sym} 1180 -250 0 0 {name=l46 lab=VSS}
+T {250 fF, several times the limiting pair's gate} 1000 -480 0 0 0.2 0.2 {}
+T {About 0.9 ns with high resistors and MIMs at 85 C} 1000 -180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 -400 0 0 {name=CW7 m=1 value=3f}
+C {lab_pin.sym} 1300 -430 0 1 {name=l47 lab=LIMP}
+C {lab_pin.sym} 1300 -370 0 1 {name=l48 lab=VSS}
+C {devices/capa.sym} 1400 -400 0 0 {name=CW8 m=1 value=3f}
+C {lab_pin.sym} 1400 -430 0 1 {name=l49 lab=LIMN}
+C {lab_pin.sym} 1400 -370 0 1 {name=l50 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1050 -60 0 0 {name=R15 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1050 -90 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1050 -30 0 1 {name=l52 lab=VB_LIM}
+C {lab_pin.sym} 1030 -60 0 0 {name=l53 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 60 0 0 {name=M7 W=2 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1050 30 0 1 {name=l54 lab=VB_LIM}
+C {lab_pin.sym} 1010 60 0 0 {name=l55 lab=NB_BUF}
+C {lab_pin.sym} 1050 90 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1050 60 0 1 {name=l57 lab=VSS}
+C {devices/capa.sym} 1200 -60 0 0 {name=CW9 m=1 value=2f}
+C {lab_pin.sym} 1200 -90 0 1 {name=l58 lab=VB_LIM}
+C {lab_pin.sym} 1200 -30 0 1 {name=l59 lab=VSS}
+T {One NB_BUF finger holds the limiting gates 0.3 V under VDD.} 1100 20 0 0 0.2 0.2 {}
+T {Tied to VDD, not VCM, so the tail keeps its headroom on the slow hot die.} 1100 45 0 0 0.2 0.2 {}
+T {LIMITING PAIR} 1600 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1650 -430 0 0 {name=R11 W=2.85 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1650 -460 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 1650 -400 0 1 {name=l61 lab=CLKB}
+C {lab_pin.sym} 1630 -430 0 0 {name=l62 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1850 -430 0 0 {name=R12 W=2.85 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1850 -460 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 1850 -400 0 1 {name=l64 lab=CLK}
+C {lab_pin.sym} 1830 -430 0 0 {name=l65 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1630 -300 0 0 {name=M4 W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.06 as=4.64 pd=32.06 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1650 -330 0 1 {name=l66 lab=CLKB}
+C {lab_pin.sym} 1610 -300 0 0 {name=l67 lab=LIMP}
+C {lab_pin.sym} 1650 -270 0 1 {name=l68 lab=TAIL_LIM}
+C {lab_pin.sym} 1650 -300 0 1 {name=l69 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1830 -300 0 0 {name=M5 W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.06 as=4.64 pd=32.06 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1850 -330 0 1 {name=l70 lab=CLK}
+C {lab_pin.sym} 1810 -300 0 0 {name=l71 lab=LIMN}
+C {lab_pin.sym} 1850 -270 0 1 {name=l72 lab=TAIL_LIM}
+C {lab_pin.sym} 1850 -300 0 1 {name=l73 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 -160 0 0 {name=M6 W=56 L=0.25 nf=28 mult=1 model=nfet_01v8 spiceprefix=X
+ad=8.12 as=8.7 pd=64.12 ps=68.7 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1750 -190 0 1 {name=l74 lab=TAIL_LIM}
+C {lab_pin.sym} 1710 -160 0 0 {name=l75 lab=NB_BUF}
+C {lab_pin.sym} 1750 -130 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1750 -160 0 1 {name=l77 lab=VSS}
+T {The tail gates are most of its load, so its current sets the clock.} 1920 -320 0 0 0.2 0.2 {}
+T {L = 0.15 keeps the input and drain capacitance low.} 1920 -295 0 0 0.2 0.2 {}
+T {28 NB_BUF fingers} 1780 -130 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 -430 0 0 {name=CW3 m=1 value=6f}
+C {lab_pin.sym} 2000 -460 0 1 {name=l78 lab=CLK}
+C {lab_pin.sym} 2000 -400 0 1 {name=l79 lab=VSS}
+C {devices/capa.sym} 2100 -430 0 0 {name=CW4 m=1 value=6f}
+C {lab_pin.sym} 2100 -460 0 1 {name=l80 lab=CLKB}
+C {lab_pin.sym} 2100 -400 0 1 {name=l81 lab=VSS}
+T {60 um to the four tail-gate caps} 1980 -500 0 0 0.2 0.2 {}
+T {TAIL GATE COUPLING} 2300 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -400 0 0 {name=C3 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2350 -430 0 1 {name=l82 lab=CKTM}
+C {lab_pin.sym} 2350 -370 0 1 {name=l83 lab=CLK}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -400 0 0 {name=C4 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -430 0 1 {name=l84 lab=CKTS}
+C {lab_pin.sym} 2500 -370 0 1 {name=l85 lab=CLKB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -400 0 0 {name=C5 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2650 -430 0 1 {name=l86 lab=CKLM}
+C {lab_pin.sym} 2650 -370 0 1 {name=l87 lab=CLKB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=C6 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -430 0 1 {name=l88 lab=CKLS}
+C {lab_pin.sym} 2800 -370 0 1 {name=l89 lab=CLK}
+C {sky130_fd_pr/res_high_po.sym} 2350 -250 0 0 {name=R5 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2350 -280 0 1 {name=l90 lab=VB_TRK}
+C {lab_pin.sym} 2350 -220 0 1 {name=l91 lab=CKTM}
+C {lab_pin.sym} 2330 -250 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2500 -250 0 0 {name=R6 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2500 -280 0 1 {name=l93 lab=VB_TRK}
+C {lab_pin.sym} 2500 -220 0 1 {name=l94 lab=CKTS}
+C {lab_pin.sym} 2480 -250 0 0 {name=l95 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2650 -250 0 0 {name=R7 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2650 -280 0 1 {name=l96 lab=VB_LAT}
+C {lab_pin.sym} 2650 -220 0 1 {name=l97 lab=CKLM}
+C {lab_pin.sym} 2630 -250 0 0 {name=l98 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 -250 0 0 {name=R8 W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -280 0 1 {name=l99 lab=VB_LAT}
+C {lab_pin.sym} 2800 -220 0 1 {name=l100 lab=CKLS}
+C {lab_pin.sym} 2780 -250 0 0 {name=l101 lab=VSS}
+T {About three times the tail gate, and no larger, because the bias lines must charge them within 5 ns of EN.} 2300 -480 0 0 0.2 0.2 {}
+T {1.5 kohm, under 0.5 ns with 1.5 times the tail gates at 85 C} 2300 -180 0 0 0.2 0.2 {}

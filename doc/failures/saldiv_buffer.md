@@ -1,50 +1,70 @@
 # saldiv_buffer design failures
 
-Every figure in these notes comes from ngspice runs of the buffer's schematic netlist, not from a layout. The results table comes from the buffer bench in the last CI run, with the 6.0 and 6.3 um tail-gate MIMs. Figures marked as coming from a development deck were taken from copies of the buffer testbench with the stated change, and no bench repeats them.
+Every figure in these notes comes from ngspice runs of the buffer's schematic netlist, and the buffer bench holds no core. Figures from the divide bench say so, and the core in that bench is the extracted layout. Figures marked as coming from a development deck were taken from copies of the buffer or bias testbench with the stated change, run with the same `ngbehavior=hsa` setting as `signoff sim`, and no bench repeats them.
 
-The buffer is a resistor-loaded NMOS pair (L = 0.18 um, 104 um per side) on a 44-finger NB_BUF mirror. Each input is coupled by a 1 pF MIM and biased from VCM through 30 kohm of res_high_po. Two cross-coupled 19 fF MIMs (GP to CLK, GN to CLKB) cancel the Miller conductance of the pair. The outputs drive the four tail gates through MIMs of 6.0 um (tracking) and 6.3 um (latch) squares.
+The buffer has two resistor-loaded NMOS stages on NB_BUF mirror fingers. The input pair (36 um per side, L = 0.15 um, 18 fingers, 2.85 by 10 um loads) is AC coupled at its gates by 1 pF MIMs and biased from VCM through 30 kohm. It stays linear at 300 mVpp, and 11 um MIMs carry its outputs to the limiting pair, so its offset never reaches the clock. The limiting pair (28 um per side, L = 0.15 um, 28 fingers, 2.85 by 6.5 um loads) has its gates at VB_LIM through 0.35 by 1.4 um resistors. VB_LIM sits about 0.3 V under VDD, set by one more NB_BUF finger through 0.35 by 5 um of res_high_po. The limiting pair drives the four tail gates through MIMs of 7.0 um (tracking) and 8.0 um (latch) squares, and each gate sits at its bias line through 0.69 by 2 um of res_high_po (1.5 kohm at tt).
 
 ## Results
 
-The testbench takes VCM and the bias lines from `saldiv_bias`, holds EN high from the operating point, and drives the pins from a 50 ohm source on each side. Input resistance and capacitance are the differential admittance at VINP and VINN from an AC analysis at the operating point. Headroom is Vds - Vdsat of the tail device (BSIM's vdsat) at the lowest point of 20 input cycles.
+The testbench takes VCM and the bias lines from `saldiv_bias`, holds EN high from the operating point, and drives the pins from a 50 ohm source on each side. The stand-in latch tails are 14 um (tracking) and 18 um (latch) at L = 0.25 um. Clock figures are the fundamental on each tail gate over 20 input cycles. The slave's gates (CKTS, CKLS) agree with the master's within 0.1 mV in every run, so the table gives CKTM and CKLM. Headroom is the least Vds - Vdsat of the two buffer tails over the same cycles. The current is the buffer's own.
 
-| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Gain | Input R (kohm) | Input C (fF) | Headroom (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.3 | 127.4 | 123.0 | 2.76 | 4.74 | 74.6 | 103.8 |
-| tt | 1.2 | 255.0 | 246.3 | 2.76 | 4.74 | 74.6 | 124.3 |
-| ss 1.62 V -40 C | 0.3 | 132.1 | 127.8 | 2.80 | 20.96 | 75.4 | 137.7 |
-| ss 1.62 V -40 C | 1.2 | 240.3 | 232.9 | 2.80 | 20.96 | 75.4 | 159.7 |
-| ss 1.62 V 85 C | 0.3 | 117.3 | 113.6 | 2.36 | 21.89 | 73.7 | 106.1 |
-| ss 1.62 V 85 C | 1.2 | 234.7 | 227.7 | 2.36 | 21.89 | 73.7 | 121.9 |
-| ff 1.98 V -40 C | 0.3 | 132.9 | 127.8 | 3.15 | 2.70 | 77.3 | 108.9 |
-| ff 1.98 V -40 C | 1.2 | 244.7 | 235.6 | 3.15 | 2.70 | 77.3 | 127.8 |
+From `signoff sim signoff/saldiv.toml buffer --corner C --samples 0 --at vin=0.3,0.6,1.2` (the low-resistor corner from `signoff/saldiv_lowres.toml`), 4.96 GHz:
 
-With the whole divider (schematic core, with the first 5.4 and 5.7 um tail-gate MIMs) after the input repair:
+| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Headroom (mV) | Current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.3 | 163.6 | 166.3 | 124.4 | 2.41 |
+| tt | 0.6 | 210.5 | 213.9 | 125.6 | 2.43 |
+| tt | 1.2 | 227.4 | 231.1 | 135.5 | 2.45 |
+| ss 1.62 V -40 C | 0.3 | 169.8 | 172.0 | 139.2 | 2.17 |
+| ss 1.62 V -40 C | 0.6 | 205.2 | 207.8 | 140.8 | 2.19 |
+| ss 1.62 V -40 C | 1.2 | 218.8 | 221.6 | 152.2 | 2.21 |
+| ss 1.62 V 85 C | 0.3 | 147.9 | 149.8 | 101.8 | 2.31 |
+| ss 1.62 V 85 C | 0.6 | 202.9 | 205.5 | 95.2 | 2.33 |
+| ss 1.62 V 85 C | 1.2 | 224.1 | 227.0 | 82.0 | 2.36 |
+| ff 1.98 V -40 C | 0.3 | 174.5 | 178.3 | 144.2 | 2.46 |
+| ff 1.98 V -40 C | 0.6 | 205.3 | 209.8 | 145.1 | 2.47 |
+| ff 1.98 V -40 C | 1.2 | 216.6 | 221.3 | 153.6 | 2.50 |
+| ss 1.62 V 85 C, low R | 0.3 | 121.0 | 123.7 | 61.9 | 2.33 |
+| ss 1.62 V 85 C, low R | 0.6 | 171.9 | 175.7 | 63.9 | 2.35 |
+| ss 1.62 V 85 C, low R | 1.2 | 195.1 | 199.4 | 75.6 | 2.38 |
 
-| Run | Figure |
-|---|---|
-| `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.3` | settle 5.87 ns |
-| `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.6` | settle 5.28 ns |
-| `signoff sim signoff/saldiv.toml sensitivity --corner ss_1v62_85` | 92.5 mVpp |
+Small-signal figures at the operating point from the same runs. The gain is from the pins to the limiting pair's outputs.
 
-The CI run since then covers every row with the final sizes.
+| Corner | Gain | Input R (kohm) | Input C (fF) |
+|---|---|---|---|
+| tt | 3.72 | 4.05 | 27.5 |
+| ss 1.62 V -40 C | 4.07 | 4.02 | 27.8 |
+| ss 1.62 V 85 C | 3.08 | 4.41 | 26.4 |
+| ff 1.98 V -40 C | 4.63 | 3.58 | 29.3 |
+| ss 1.62 V 85 C, low R | 2.66 | 4.83 | 26.2 |
+
+At 4.80 GHz (`--at vin=0.3,1.2 --at fin=4.8e9`) every gate figure is 3 to 6 mV above the 4.96 GHz one, from 124.4 mV (low R, 300 mVpp) to 235.8 mV (tt, 1.2 Vpp). The master's tracking and latch clocks correlate at -0.980 to -0.997 in every run, and the slave's the same.
+
+The divider with this buffer, from `signoff sim signoff/saldiv.toml divide --corner C --samples 0 --at vin=0.3` on the extracted core:
+
+| Corner | Ratio | Settle (ns) | Phase error (deg) | Duty I, Q (%) | Divider current (mA) |
+|---|---|---|---|---|---|
+| tt | 2.0000 | 4.32 | 0.105 | 49.99, 50.00 | 8.11 |
+| ss 1.62 V 85 C | 2.0000 | 5.62 | 0.110 | 50.00, 50.00 | 7.16 |
+| ss 1.62 V -40 C | 1.9998 | 6.51 | 0.151 | 49.99, 49.97 | 6.53 |
 
 ## Fixed
 
-- **Gain 2.4 at tt.** The first pair used L = 0.15 um, whose output resistance (about 1.3 kohm) was only a few times the load. We moved to L = 0.18 um, which halves gds, and raised the load to 640 ohm.
-- **Tail-gate swing below 100 mV at 300 mVpp.** With the coupling set for 150 mV at 600 mVpp, the ff corner gave 82 mV at 300 mVpp because the pair is still linear at that drive. We raised the pair gain and the tail coupling ratio.
-- **VCM pumped to 1.77 V in the testbench.** A VCO common-mode step at enable pushed charge through the input caps into VCM, which hung on 20 kohm and took tens of ns to recover. The testbench now keeps the VCO common mode at its final level.
-- **The buffer loaded the VCO.** With the first design the pins presented 470 to 560 ohm and 83 to 99 fF differential at 4.96 GHz (development deck, AC at the operating point with the bias block). An LC tank at 5 GHz has a loss resistance of a few hundred ohm, so the divider took a large share of it. Most of the load was the 371 ohm bias resistors, sized for a 1 ns input time constant that this network does not need, because VCM is up while EN is low. We raised them to 30 kohm (W = 0.35 um, L = 30 um). The input time constant is now about 35 ns.
-- **Miller conductance after the bias fix.** With 30 kohm the input resistance only rose to 1.1 kohm differential at ss 85 C. The output pole of the pair sits near 2 GHz, so at 4.96 GHz its gain is mostly imaginary and Cgd (about 24 fF) turns into a conductance of about 450 ohm a side at the gate. Shrinking the coupling caps alone raises the resistance only with the square of the divider ratio, and 2 kohm would have cost more than a quarter of the gate drive. We added cross-coupled MIM neutralization caps. They are sized just under Cgd at ss, because the MIM moves 11% against the MOS overlap over the corners and an over-neutralized pair shows a negative input conductance. The worst corner is then ff with low MIM, at 2.65 kohm. The coupling caps went from 26 um to 22 um squares (1.37 pF to 0.98 pF).
-- **Gain lost to neutralization.** The neutralization caps load the outputs and took the gain at ss 85 C from 2.76 to 2.3 (development deck with the bias block). We added four tail fingers (40 to 44), which brings it back to 2.41 and the tt supply current to 2.13 to 2.22 mA. The drive at the pins also rose, because the input no longer loads the 50 ohm source, so the tail-gate swing at 300 mVpp is unchanged at ss 85 C and the swing at 1.2 Vpp fell by 10 to 25 mV.
-- **Tail mirror at its saturation edge.** The first testbench put VCM at 1.10 V through 20 kohm at every corner and fed the lines from ideal 60 uA sources. The bias block gives VCM = 1.17 V at both ss corners, 1.12 V at tt and 1.07 V at ff, so the testbench was 70 mV low at ss and 27 mV high at ff. Its window also started while the stand-in VCM was still recovering from the enable kick through the input caps (20 kohm and 2.8 pF), which held the gates about 28 mV low. Together these gave the 17 mV we read at ss 85 C and 300 mVpp. The testbench now takes VCM and every line from `saldiv_bias`, and the headroom is 104 mV or more at every corner and drive.
-- **Enable kick on the new input network.** When EN rises the pair's channel charge is drawn from the gates, and the 35 ns input time constant now sets the recovery. In a development deck at ss 1.62 V -40 C and 300 mVpp, with EN rising at 1 ns, VCM fell 33 mV (25 mV with the first network) and the gate common mode lagged it by about 15 mV. The headroom stayed above 100 mV, and the tail-gate swing had settled 6 ns after EN. The divider settles in 5.9 ns at that corner and drive.
-
-- **Tail-gate clock below 100 mV on a hot die with low resistors.** A run of the block benches at crossed corners (`make crossed`, schematic) found the latch-tail clock at 300 mVpp at 96.9 mV at ss 1.62 V 85 C and 99.5 mV at ff 1.62 V 85 C, both with low resistors, before the input repair. Low loads cut the gain by 12% and heat cuts gm by 10%, and the MIMs and 3.9 kohm gate resistors at their low corner cut the coupling by 5%. The input repair left the gain lower still. We grew the tail-gate MIMs from 5.4 and 5.7 um to 6.0 and 6.3 um squares, which gives 102.7 to 106.7 mV at 300 mVpp at the hot low-resistor crossings and at most 271 mV at 1.2 Vpp at the high-supply cold ones (buffer bench at the crossings, schematic). Four more tail fingers (48) gave a further 5 mV of clock but took the tail headroom at ss 1.62 V 85 C with low resistors to 49.8 mV, because the pair's larger Vgs pulls the tail node down, so the tail stays at 44 fingers. The case is kept as rows of `signoff/saldiv_lowres.toml`.
+- **Limiting gates biased from VCM.** The first two-stage design took the limiting pair's gate bias from VCM, as the input pair does. The limiting pair runs at a higher current density than the input pair, and at ss 1.62 V 85 C with low resistors VCM is at its lowest, so the limiting tail came out of saturation (development deck). A centre tap on the input stage's outputs was worse at ss 1.62 V 85 C, because high resistors pull that common mode down. We now bias the limiting gates from VB_LIM, a fixed drop under VDD from one NB_BUF finger, which gives 61.9 mV of headroom or more at every corner and drive.
+- **Interstage time constant.** The first interstage network used 0.35 by 8 um gate resistors (about 9 kohm), which with a 14 um MIM gave about 4 ns, against the 1 ns that every network starting at enable is held to. The MIM went to 11 um and the resistors to 0.35 by 1.4 um, about 0.9 ns with high resistors and MIMs at 85 C. Going from 1.6 to 1.4 um moved the clock by less than 1%.
+- **Bias lines slowed by the tail-gate MIMs.** To keep the clock on a wider tail, the tail-gate MIMs first grew to 11.5 and 13.4 um squares (0.27 and 0.37 pF) on 0.69 by 2 um resistors. The bias lines then have to charge four times the old capacitance from their 50 uA legs. A copy of the bias testbench with these loads and 47 buffer fingers settled in 8.6 ns at tt and 9.4 ns at ss 1.62 V -40 C, against 5 ns, where the old loads give 3.1 ns. The divider's settling at tt and 300 mVpp rose from 4.1 ns (divide bench, extracted core, with the old buffer) to 9.6 ns. The MIMs are now 7.0 and 8.0 um squares (0.10 and 0.13 pF), which brings that copy to 3.1 ns at tt, 4.2 ns at ss 1.62 V -40 C and 3.8 ns at ss 1.62 V 85 C with the MIMs' high corner, and the divider to 4.3 ns at tt. It cost 7% of the clock. The 0.69 by 2 um resistors (1.5 kohm at tt, 1.7 kohm at ss 85 C) stay, because longer ones settle the lines more slowly, and the tail-gate time constant is under 0.5 ns.
+- **Duty at the buffer's pins.** The 20 fixed-seed samples of `signoff sim signoff/saldiv.toml buffer --corner tt --samples 20 --at vin=0.3` give a sigma of 0.72% for duty_pct, the duty of CLK over CLKB (48.74 to 51.25 %). Most of it is a DC offset between CLK and CLKB from the limiting pair's loads and devices, which the tail-gate MIMs block. The bench now also prints duty_gate_pct, the duty of the master's tracking-gate clock over its latch-gate clock past the MIMs. Over the same samples its sigma is 0.041% (49.93 to 50.09 %), against the 0.28% that the buffer's share of the phase budget allows.
 
 ## Open
 
-- Tail headroom rests on VCM following the corner. With VCM held at 1.10 V at ss 1.62 V 85 C it would be 31 mV (development deck, ideal 60 uA lines). At ss 1.62 V 85 C with low resistors, where VCM is lower, it is 57 mV (development deck with the bias block).
-- The input offset is unchanged, since the pair was not resized. It was 1.6 mV (sigma at the gates, 40 seeds at tt), about 0.74 degree against a 300 mVpp input, above the 0.46 degree share. We did not rerun it.
-- At 3 GHz and 1.2 Vpp the tail-gate swing still exceeds 300 mV at tt (317 mV tracking, 307 mV latch). The other corners give 285 to 301 mV (`signoff sim ... buffer --at vin=1.2 --at fin=3e9`). The first design gave 336 mV at tt in the first testbench (development deck).
-- VCM and REF recover from that enable step over hundreds of ns, with either input network, because the gate charge is drawn through the IREF leg. In the same development deck VB_TRK is 0.9% under its final value 9 ns after EN (0.7% with the first network). With the gates cut from VCM, VCM does not move and VB_TRK is within 0.1% by then.
+- **Clock below 200 mV at 300 mVpp.** The plan's window of 200 to 300 mV on every tail gate holds at 600 mVpp and 1.2 Vpp at every corner but the low-resistor one (171.9 mV at 600 mVpp, 195.1 mV at 1.2 Vpp), and fails at 300 mVpp at every corner (121.0 to 178.3 mV). The top of the window has at least 64 mV to spare. The tail gates are most of the limiting pair's load (an estimated 85 fF a side with today's tails), so a 250 mV clock needs nearly all of its 1.5 mA tail switched. At 300 mVpp the input stage gives the limiting pair about 250 mV differential at tt and 214 mV at the low-resistor corner, short of its switching voltage, so the pair is only partly switched and the clock follows the drive. At the 2.5 mA limit we found no split that reaches 200 mV. With the earlier 11.5 and 13.4 um tail-gate MIMs, moving fingers between the stages (16 and 30, 18 and 28, 20 and 26), the limiting pair's width from 20 to 36 um, its loads from 5 to 8.5 um, the tail-gate MIMs up by 15% and the interstage MIM to 13 um each moved the 300 mVpp clock at the low-resistor corner by 4% at most (development decks). With the same MIMs, a third stage, a small limiting pair between the interstage MIMs and the driver pair, gave a flatter clock (162 to 193 mV at tt from 300 mVpp to 1.2 Vpp) but 111 mV at the low-resistor corner at the same 2.42 mA. Two stages at 3.23 mA gave 164 mV there.
+- **Tail gates 1.5 times today's.** From `signoff sim ... buffer --samples 0 --at wtrk=21 --at wlat=27` (tracking, latch in mV) the clock falls by 14 to 16%:
+
+| Corner | 300 mVpp | 1.2 Vpp |
+|---|---|---|
+| tt | 139.0, 141.2 | 190.6, 193.5 |
+| ss 1.62 V 85 C, low R | 104.2, 106.3 | 166.4, 169.8 |
+
+- **Supply current.** The buffer draws 2.43 mA at tt and 600 mVpp against its 2.5 mA. The whole divider draws 8.11 mA at tt and 300 mVpp, against 7.40 mA with the old buffer in the same run and the 7.2 mA aim. The buffer adds 0.30 mA and the core's clocked mean current rises with the larger clock.
+- The bias block's own testbench still loads its lines with the old tail-gate networks and 44 buffer fingers, so its settling row does not see the figures above.
+- The divider's phase over mismatch with this buffer (the 20-sample divide run) was not run.
