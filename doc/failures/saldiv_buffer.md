@@ -67,4 +67,4 @@ The divider with this buffer, from `signoff sim signoff/saldiv.toml divide --cor
 
 - **Supply current.** The buffer draws 2.43 mA at tt and 600 mVpp against its 2.5 mA. The whole divider draws 8.11 mA at tt and 300 mVpp, against 7.40 mA with the old buffer in the same run and the 7.2 mA aim. The buffer adds 0.30 mA and the core's clocked mean current rises with the larger clock.
 - The bias block's own testbench still loads its lines with the old tail-gate networks and 44 buffer fingers, so its settling row does not see the figures above.
-- The divider's phase over mismatch with this buffer (the 20-sample divide run) was not run.
+- **Phase over mismatch.** The 20 fixed-seed samples of `signoff sim signoff/saldiv.toml divide --corner tt --samples 20 --at vin=0.3 --at ten=2e-9 --at tstop=1.8e-8` (extracted core, with the core and converters of this revision's start) give a phase-error sigma of 0.86 degree and a worst sample of 3.26 degrees (sample 2), against the 3 degree row. The buffer's part, from the duty_gate_pct sigma at 1.8 degrees per percent, is about 0.07 degree, so the rest lies with the core's tails and pairs and the converters.
