@@ -13,24 +13,25 @@ iref vdd iref 10u
 xbias vdd_bias 0 iref en vb_trk vb_lat nb_buf nb_c2c vcm saldiv_bias
 
 * TRACKING TAILS
-* the buffer's gate networks: 3.9 kohm from the line, MIM to the clock, the latch's tail gate
-xrt1 vb_trk gt1 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
-xrt2 vb_trk gt2 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
-xmt1 tail gt1 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xmt2 tail gt2 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-ct1 gt1 0 99f
-ct2 gt2 0 99f
+* the buffer's gate networks: 1.5 kohm from the line, MIM to the clock (8 um square at the
+* high MIM corner), the latch's tail gate
+xrt1 vb_trk gt1 0 sky130_fd_pr__res_high_po W=0.69 L=2 mult=1 m=1
+xrt2 vb_trk gt2 0 sky130_fd_pr__res_high_po W=0.69 L=2 mult=1 m=1
+xmt1 tail gt1 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmt2 tail gt2 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+ct1 gt1 0 152f
+ct2 gt2 0 152f
 
 * LATCH TAILS
-xrl1 vb_lat gl1 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
-xrl2 vb_lat gl2 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
-xml1 tail gl1 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xml2 tail gl2 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-cl1 gl1 0 67f
-cl2 gl2 0 67f
+xrl1 vb_lat gl1 0 sky130_fd_pr__res_high_po W=0.69 L=2 mult=1 m=1
+xrl2 vb_lat gl2 0 sky130_fd_pr__res_high_po W=0.69 L=2 mult=1 m=1
+xml1 tail gl1 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xml2 tail gl2 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+cl1 gl1 0 152f
+cl2 gl2 0 152f
 
 * BUFFER AND CML-TO-CMOS TAILS
-xmb tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=88 nf=44 ad=12.76 as=13.34 pd=100.76 ps=105.34
+xmb tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=98 nf=49 ad=14.5 as=14.5 pd=114.5 ps=114.5
 xmc1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xmc2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 

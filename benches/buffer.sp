@@ -10,8 +10,8 @@
 
 * latch tail stand-ins, sized as the core's tails
 .param ltail=0.25
-.param wtrk=14 nftrk=7
-.param wlat=18 nflat=9
+.param wtrk=16 nftrk=8
+.param wlat=14 nflat=7
 
 * SUPPLIES AND BIAS
 * VCM and the lines come from saldiv_bias, because the tail headroom follows VCM across the corners.

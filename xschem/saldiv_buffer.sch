@@ -43,11 +43,11 @@ C {lab_pin.sym} 130 -430 0 1 {name=l13 lab=GN}
 C {lab_pin.sym} 130 -370 0 1 {name=l14 lab=VSS}
 T {30 um each} 20 -470 0 0 0.2 0.2 {}
 T {INPUT PAIR} 300 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 350 -430 0 0 {name=R1 W=2.85 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -430 0 0 {name=R1 W=2.85 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 350 -460 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 350 -400 0 1 {name=l16 lab=MIDN}
 C {lab_pin.sym} 330 -430 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 550 -430 0 0 {name=R2 W=2.85 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 -430 0 0 {name=R2 W=2.85 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -460 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 550 -400 0 1 {name=l19 lab=MIDP}
 C {lab_pin.sym} 530 -430 0 0 {name=l20 lab=VSS}
@@ -63,15 +63,15 @@ C {lab_pin.sym} 550 -330 0 1 {name=l25 lab=MIDP}
 C {lab_pin.sym} 510 -300 0 0 {name=l26 lab=GN}
 C {lab_pin.sym} 550 -270 0 1 {name=l27 lab=TAIL_IN}
 C {lab_pin.sym} 550 -300 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 430 -160 0 0 {name=M3 W=36 L=0.25 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
-ad=5.22 as=5.8 pd=41.22 ps=45.8 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 430 -160 0 0 {name=M3 W=34 L=0.25 nf=17 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 450 -190 0 1 {name=l29 lab=TAIL_IN}
 C {lab_pin.sym} 410 -160 0 0 {name=l30 lab=NB_BUF}
 C {lab_pin.sym} 450 -130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 450 -160 0 1 {name=l32 lab=VSS}
 T {Stays linear at 300 mVpp, so the MIMs after it block its offset.} 620 -320 0 0 0.2 0.2 {}
 T {Small enough to need no neutralization for the input resistance.} 620 -295 0 0 0.2 0.2 {}
-T {18 NB_BUF fingers} 480 -130 0 0 0.2 0.2 {}
+T {17 NB_BUF fingers} 480 -130 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 -430 0 0 {name=CW5 m=1 value=3f}
 C {lab_pin.sym} 700 -460 0 1 {name=l33 lab=MIDP}
 C {lab_pin.sym} 700 -400 0 1 {name=l34 lab=VSS}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1300 -370 0 1 {name=l48 lab=VSS}
 C {devices/capa.sym} 1400 -400 0 0 {name=CW8 m=1 value=3f}
 C {lab_pin.sym} 1400 -430 0 1 {name=l49 lab=LIMN}
 C {lab_pin.sym} 1400 -370 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1050 -60 0 0 {name=R15 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1050 -60 0 0 {name=R15 W=0.35 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1050 -90 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1050 -30 0 1 {name=l52 lab=VB_LIM}
 C {lab_pin.sym} 1030 -60 0 0 {name=l53 lab=VSS}
@@ -118,35 +118,35 @@ C {lab_pin.sym} 1200 -30 0 1 {name=l59 lab=VSS}
 T {One NB_BUF finger holds the limiting gates 0.3 V under VDD.} 1100 20 0 0 0.2 0.2 {}
 T {Tied to VDD, not VCM, so the tail keeps its headroom on the slow hot die.} 1100 45 0 0 0.2 0.2 {}
 T {LIMITING PAIR} 1600 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1650 -430 0 0 {name=R11 W=2.85 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1650 -430 0 0 {name=R11 W=2.85 L=7.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1650 -460 0 1 {name=l60 lab=VDD}
 C {lab_pin.sym} 1650 -400 0 1 {name=l61 lab=CLKB}
 C {lab_pin.sym} 1630 -430 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1850 -430 0 0 {name=R12 W=2.85 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1850 -430 0 0 {name=R12 W=2.85 L=7.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1850 -460 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1850 -400 0 1 {name=l64 lab=CLK}
 C {lab_pin.sym} 1830 -430 0 0 {name=l65 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1630 -300 0 0 {name=M4 W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.06 as=4.64 pd=32.06 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1630 -300 0 0 {name=M4 W=25.2 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+ad=3.654 as=4.176 pd=29.26 ps=33.44 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1650 -330 0 1 {name=l66 lab=CLKB}
 C {lab_pin.sym} 1610 -300 0 0 {name=l67 lab=LIMP}
 C {lab_pin.sym} 1650 -270 0 1 {name=l68 lab=TAIL_LIM}
 C {lab_pin.sym} 1650 -300 0 1 {name=l69 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1830 -300 0 0 {name=M5 W=28 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.06 as=4.64 pd=32.06 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1830 -300 0 0 {name=M5 W=25.2 L=0.15 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+ad=3.654 as=4.176 pd=29.26 ps=33.44 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1850 -330 0 1 {name=l70 lab=CLK}
 C {lab_pin.sym} 1810 -300 0 0 {name=l71 lab=LIMN}
 C {lab_pin.sym} 1850 -270 0 1 {name=l72 lab=TAIL_LIM}
 C {lab_pin.sym} 1850 -300 0 1 {name=l73 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1730 -160 0 0 {name=M6 W=56 L=0.25 nf=28 mult=1 model=nfet_01v8 spiceprefix=X
-ad=8.12 as=8.7 pd=64.12 ps=68.7 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 -160 0 0 {name=M6 W=62 L=0.25 nf=31 mult=1 model=nfet_01v8 spiceprefix=X
+ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1750 -190 0 1 {name=l74 lab=TAIL_LIM}
 C {lab_pin.sym} 1710 -160 0 0 {name=l75 lab=NB_BUF}
 C {lab_pin.sym} 1750 -130 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 1750 -160 0 1 {name=l77 lab=VSS}
 T {The tail gates are most of its load, so its current sets the clock.} 1920 -320 0 0 0.2 0.2 {}
 T {L = 0.15 keeps the input and drain capacitance low.} 1920 -295 0 0 0.2 0.2 {}
-T {28 NB_BUF fingers} 1780 -130 0 0 0.2 0.2 {}
+T {31 NB_BUF fingers} 1780 -130 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 -430 0 0 {name=CW3 m=1 value=6f}
 C {lab_pin.sym} 2000 -460 0 1 {name=l78 lab=CLK}
 C {lab_pin.sym} 2000 -400 0 1 {name=l79 lab=VSS}
@@ -155,10 +155,10 @@ C {lab_pin.sym} 2100 -460 0 1 {name=l80 lab=CLKB}
 C {lab_pin.sym} 2100 -400 0 1 {name=l81 lab=VSS}
 T {60 um to the four tail-gate caps} 1980 -500 0 0 0.2 0.2 {}
 T {TAIL GATE COUPLING} 2300 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -400 0 0 {name=C3 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -400 0 0 {name=C3 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 -430 0 1 {name=l82 lab=CKTM}
 C {lab_pin.sym} 2350 -370 0 1 {name=l83 lab=CLK}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -400 0 0 {name=C4 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -400 0 0 {name=C4 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -430 0 1 {name=l84 lab=CKTS}
 C {lab_pin.sym} 2500 -370 0 1 {name=l85 lab=CLKB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -400 0 0 {name=C5 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
