@@ -1,50 +1,80 @@
 # saldiv_buffer design failures
 
-Every figure in these notes comes from ngspice runs of the buffer's schematic netlist, not from a layout. The results table comes from the buffer bench in the last CI run, with the 6.0 and 6.3 um tail-gate MIMs. Figures marked as coming from a development deck were taken from copies of the buffer testbench with the stated change, and no bench repeats them.
+Every figure in these notes comes from ngspice runs of the buffer's schematic netlist, and the buffer bench holds no core. Figures from the divide bench say so, and the core in that bench is the extracted layout. Figures marked as coming from a development deck were taken from copies of the buffer or bias testbench with the stated change, run with the same `ngbehavior=hsa` setting as `signoff sim`, and no bench repeats them.
 
-The buffer is a resistor-loaded NMOS pair (L = 0.18 um, 104 um per side) on a 44-finger NB_BUF mirror. Each input is coupled by a 1 pF MIM and biased from VCM through 30 kohm of res_high_po. Two cross-coupled 19 fF MIMs (GP to CLK, GN to CLKB) cancel the Miller conductance of the pair. The outputs drive the four tail gates through MIMs of 6.0 um (tracking) and 6.3 um (latch) squares.
+The buffer has two resistor-loaded NMOS stages on NB_BUF mirror fingers. The input pair (36 um per side, L = 0.15 um, 12 fingers, 2.85 by 13 um loads, 17 tail fingers) is AC coupled at its gates by 1 pF MIMs and biased from VCM through 30 kohm. It stays linear at 300 mVpp, and 11 um MIMs carry its outputs to the limiting pair, so its offset never reaches the clock. The limiting pair (25.2 um per side, L = 0.15 um, 14 fingers, 2.85 by 7.2 um loads, 31 tail fingers) has its gates at VB_LIM through 0.35 by 1.4 um resistors. VB_LIM sits about 0.3 V under VDD, set by one more NB_BUF finger through 0.35 by 4.4 um of res_high_po. The limiting pair drives the four tail gates through 8.0 um square MIMs, and each gate sits at its bias line through 0.69 by 2 um of res_high_po (1.5 kohm at tt). At tt each of the 49 NB_BUF fingers carries about 52 uA, so the limiting pair takes 1.60 mA and the input pair 0.88 mA.
 
 ## Results
 
-The testbench takes VCM and the bias lines from `saldiv_bias`, holds EN high from the operating point, and drives the pins from a 50 ohm source on each side. Input resistance and capacitance are the differential admittance at VINP and VINN from an AC analysis at the operating point. Headroom is Vds - Vdsat of the tail device (BSIM's vdsat) at the lowest point of 20 input cycles.
+The testbench takes VCM and the bias lines from `saldiv_bias`, holds EN high from the operating point, and drives the pins from a 50 ohm source on each side. The stand-in latch tails are the core's, 16 um in 8 fingers (tracking) and 14 um in 7 fingers (latch), both at L = 0.25 um. Clock figures are the fundamental on each tail gate over 20 input cycles. The slave's gates (CKTS, CKLS) agree with the master's within 0.3 mV in every run, so the table gives CKTM and CKLM. Headroom is the least Vds - Vdsat of the two buffer tails over the same cycles. The current is the buffer's own.
 
-| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Gain | Input R (kohm) | Input C (fF) | Headroom (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.3 | 127.4 | 123.0 | 2.76 | 4.74 | 74.6 | 103.8 |
-| tt | 1.2 | 255.0 | 246.3 | 2.76 | 4.74 | 74.6 | 124.3 |
-| ss 1.62 V -40 C | 0.3 | 132.1 | 127.8 | 2.80 | 20.96 | 75.4 | 137.7 |
-| ss 1.62 V -40 C | 1.2 | 240.3 | 232.9 | 2.80 | 20.96 | 75.4 | 159.7 |
-| ss 1.62 V 85 C | 0.3 | 117.3 | 113.6 | 2.36 | 21.89 | 73.7 | 106.1 |
-| ss 1.62 V 85 C | 1.2 | 234.7 | 227.7 | 2.36 | 21.89 | 73.7 | 121.9 |
-| ff 1.98 V -40 C | 0.3 | 132.9 | 127.8 | 3.15 | 2.70 | 77.3 | 108.9 |
-| ff 1.98 V -40 C | 1.2 | 244.7 | 235.6 | 3.15 | 2.70 | 77.3 | 127.8 |
+From `signoff sim signoff/saldiv.toml buffer --corner C --samples 0 --at vin=0.3,0.6,1.2` (the low-resistor corner from `signoff/saldiv_lowres.toml`), 4.96 GHz:
 
-With the whole divider (schematic core, with the first 5.4 and 5.7 um tail-gate MIMs) after the input repair:
+| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Headroom (mV) | Current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.3 | 176.4 | 180.4 | 123.2 | 2.52 |
+| tt | 0.6 | 230.0 | 235.2 | 124.9 | 2.53 |
+| tt | 1.2 | 247.0 | 252.6 | 135.7 | 2.55 |
+| ss 1.62 V -40 C | 0.3 | 186.3 | 190.1 | 137.6 | 2.26 |
+| ss 1.62 V -40 C | 0.6 | 228.7 | 233.3 | 139.3 | 2.27 |
+| ss 1.62 V -40 C | 1.2 | 242.5 | 247.5 | 151.1 | 2.30 |
+| ss 1.62 V 85 C | 0.3 | 153.8 | 156.9 | 100.4 | 2.40 |
+| ss 1.62 V 85 C | 0.6 | 210.6 | 214.9 | 92.6 | 2.42 |
+| ss 1.62 V 85 C | 1.2 | 229.8 | 234.6 | 75.5 | 2.43 |
+| ff 1.98 V -40 C | 0.3 | 194.2 | 199.0 | 143.7 | 2.57 |
+| ff 1.98 V -40 C | 0.6 | 233.3 | 239.2 | 144.7 | 2.59 |
+| ff 1.98 V -40 C | 1.2 | 246.4 | 252.6 | 153.5 | 2.61 |
+| ss 1.62 V 85 C, low R | 0.3 | 131.4 | 134.6 | 62.0 | 2.43 |
+| ss 1.62 V 85 C, low R | 0.6 | 189.3 | 193.9 | 64.2 | 2.45 |
+| ss 1.62 V 85 C, low R | 1.2 | 215.0 | 220.3 | 76.4 | 2.48 |
 
-| Run | Figure |
-|---|---|
-| `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.3` | settle 5.87 ns |
-| `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 --at vin=0.6` | settle 5.28 ns |
-| `signoff sim signoff/saldiv.toml sensitivity --corner ss_1v62_85` | 92.5 mVpp |
+Small-signal figures at the operating point from the same runs. The gain is from the pins to the limiting pair's outputs.
 
-The CI run since then covers every row with the final sizes.
+| Corner | Gain | Input R (kohm) | Input C (fF) |
+|---|---|---|---|
+| tt | 3.79 | 3.87 | 27.3 |
+| ss 1.62 V -40 C | 4.19 | 3.88 | 27.5 |
+| ss 1.62 V 85 C | 3.07 | 4.27 | 26.2 |
+| ff 1.98 V -40 C | 4.76 | 3.39 | 29.0 |
+| ss 1.62 V 85 C, low R | 2.73 | 4.57 | 26.0 |
+
+At 4.80 GHz (`--at vin=0.3,1.2 --at fin=4.8e9`) every gate figure is 4 to 5 mV above the 4.96 GHz one, from 135.3 mV (low R, 300 mVpp) to 257.6 mV (tt, 1.2 Vpp). The master's tracking and latch clocks correlate at -0.990 to -0.999 in every run, and the slave's the same. The duty of the master's gate clock (duty_gate_pct) lies within 49.97 to 50.01 % in every run.
+
+The bias testbench loads its lines with these networks (8 um MIMs at their high corner, 152 fF, the core's new tails) and with 49 buffer fingers. `signoff sim signoff/saldiv.toml bias --corner ss_1v62_m40 --samples 0` gives settle_ns = 3.97 against 5.
+
+The divider with this buffer, from `signoff sim signoff/saldiv.toml divide --corner C --samples 0 --at vin=0.3` on the extracted core:
+
+| Corner | Ratio | Settle (ns) | Phase error (deg) | Duty I, Q (%) | Divider current (mA) |
+|---|---|---|---|---|---|
+| tt | 2.0000 | 4.93 | 0.113 | 49.99, 50.00 | 8.24 |
+| ss 1.62 V 85 C | 1.9999 | 6.04 | 0.109 | 50.00, 50.00 | 7.25 |
+| ss 1.62 V -40 C | 1.9998 | 7.11 | 0.130 | 50.00, 49.97 | 6.67 |
+
+`signoff sim signoff/saldiv.toml model_fit --corner tt --samples 0` (extracted core) fits the model to this clock with clock_trk_300mv_mv = 168.7 and clock_lat_300mv_mv = 160.3, a sensitivity of 6.8 mVpp and a phase sigma of 0.40 degree. With tests/faults/tracking_mims_tenth.patch applied to a copy of the tree, the same command gives clock_trk_300mv_mv = 11.9, so model_clock_amplitude_300mv catches it.
 
 ## Fixed
 
-- **Gain 2.4 at tt.** The first pair used L = 0.15 um, whose output resistance (about 1.3 kohm) was only a few times the load. We moved to L = 0.18 um, which halves gds, and raised the load to 640 ohm.
-- **Tail-gate swing below 100 mV at 300 mVpp.** With the coupling set for 150 mV at 600 mVpp, the ff corner gave 82 mV at 300 mVpp because the pair is still linear at that drive. We raised the pair gain and the tail coupling ratio.
-- **VCM pumped to 1.77 V in the testbench.** A VCO common-mode step at enable pushed charge through the input caps into VCM, which hung on 20 kohm and took tens of ns to recover. The testbench now keeps the VCO common mode at its final level.
-- **The buffer loaded the VCO.** With the first design the pins presented 470 to 560 ohm and 83 to 99 fF differential at 4.96 GHz (development deck, AC at the operating point with the bias block). An LC tank at 5 GHz has a loss resistance of a few hundred ohm, so the divider took a large share of it. Most of the load was the 371 ohm bias resistors, sized for a 1 ns input time constant that this network does not need, because VCM is up while EN is low. We raised them to 30 kohm (W = 0.35 um, L = 30 um). The input time constant is now about 35 ns.
-- **Miller conductance after the bias fix.** With 30 kohm the input resistance only rose to 1.1 kohm differential at ss 85 C. The output pole of the pair sits near 2 GHz, so at 4.96 GHz its gain is mostly imaginary and Cgd (about 24 fF) turns into a conductance of about 450 ohm a side at the gate. Shrinking the coupling caps alone raises the resistance only with the square of the divider ratio, and 2 kohm would have cost more than a quarter of the gate drive. We added cross-coupled MIM neutralization caps. They are sized just under Cgd at ss, because the MIM moves 11% against the MOS overlap over the corners and an over-neutralized pair shows a negative input conductance. The worst corner is then ff with low MIM, at 2.65 kohm. The coupling caps went from 26 um to 22 um squares (1.37 pF to 0.98 pF).
-- **Gain lost to neutralization.** The neutralization caps load the outputs and took the gain at ss 85 C from 2.76 to 2.3 (development deck with the bias block). We added four tail fingers (40 to 44), which brings it back to 2.41 and the tt supply current to 2.13 to 2.22 mA. The drive at the pins also rose, because the input no longer loads the 50 ohm source, so the tail-gate swing at 300 mVpp is unchanged at ss 85 C and the swing at 1.2 Vpp fell by 10 to 25 mV.
-- **Tail mirror at its saturation edge.** The first testbench put VCM at 1.10 V through 20 kohm at every corner and fed the lines from ideal 60 uA sources. The bias block gives VCM = 1.17 V at both ss corners, 1.12 V at tt and 1.07 V at ff, so the testbench was 70 mV low at ss and 27 mV high at ff. Its window also started while the stand-in VCM was still recovering from the enable kick through the input caps (20 kohm and 2.8 pF), which held the gates about 28 mV low. Together these gave the 17 mV we read at ss 85 C and 300 mVpp. The testbench now takes VCM and every line from `saldiv_bias`, and the headroom is 104 mV or more at every corner and drive.
-- **Enable kick on the new input network.** When EN rises the pair's channel charge is drawn from the gates, and the 35 ns input time constant now sets the recovery. In a development deck at ss 1.62 V -40 C and 300 mVpp, with EN rising at 1 ns, VCM fell 33 mV (25 mV with the first network) and the gate common mode lagged it by about 15 mV. The headroom stayed above 100 mV, and the tail-gate swing had settled 6 ns after EN. The divider settles in 5.9 ns at that corner and drive.
-
-- **Tail-gate clock below 100 mV on a hot die with low resistors.** A run of the block benches at crossed corners (`make crossed`, schematic) found the latch-tail clock at 300 mVpp at 96.9 mV at ss 1.62 V 85 C and 99.5 mV at ff 1.62 V 85 C, both with low resistors, before the input repair. Low loads cut the gain by 12% and heat cuts gm by 10%, and the MIMs and 3.9 kohm gate resistors at their low corner cut the coupling by 5%. The input repair left the gain lower still. We grew the tail-gate MIMs from 5.4 and 5.7 um to 6.0 and 6.3 um squares, which gives 102.7 to 106.7 mV at 300 mVpp at the hot low-resistor crossings and at most 271 mV at 1.2 Vpp at the high-supply cold ones (buffer bench at the crossings, schematic). Four more tail fingers (48) gave a further 5 mV of clock but took the tail headroom at ss 1.62 V 85 C with low resistors to 49.8 mV, because the pair's larger Vgs pulls the tail node down, so the tail stays at 44 fingers. The case is kept as rows of `signoff/saldiv_lowres.toml`.
+- **Limiting gates biased from VCM.** The first two-stage design took the limiting pair's gate bias from VCM, as the input pair does. The limiting pair runs at a higher current density than the input pair, and at ss 1.62 V 85 C with low resistors VCM is at its lowest, so the limiting tail came out of saturation (development deck). A centre tap on the input stage's outputs was worse at ss 1.62 V 85 C, because high resistors pull that common mode down. We now bias the limiting gates from VB_LIM, a fixed drop under VDD from one NB_BUF finger.
+- **Limiting tail headroom at 1.2 Vpp.** With the limiting pair narrowed from 28 to 25.2 um its gate-source voltage rose, and its tail kept only 48.5 mV at ss 1.62 V 85 C and 1.2 Vpp (development deck). Shortening the VB_LIM resistor from 5 to 4.4 um lifts the gates and gives 75.5 mV there, with no change in the clock.
+- **Interstage time constant.** The first interstage network used 0.35 by 8 um gate resistors (about 9 kohm), which with a 14 um MIM gave about 4 ns, against the 1 ns that every network starting at enable is held to. The MIM went to 11 um and the resistors to 0.35 by 1.4 um, about 0.9 ns with high resistors and MIMs at 85 C.
+- **Bias lines slowed by the tail-gate MIMs.** Tail-gate MIMs of 11.5 and 13.4 um squares (0.27 and 0.37 pF) made the bias lines settle in 9.4 ns at ss 1.62 V -40 C in a copy of the bias testbench, against 5 ns, and raised the divider's settling at tt from 4.1 to 9.6 ns (divide bench, extracted core). At 8.0 um for all four (0.13 pF, 0.15 pF at the high MIM corner) the bias testbench gives 3.97 ns there. The tail-gate time constant is under 0.4 ns.
+- **Duty at the buffer's pins.** The 20 fixed-seed samples of `signoff sim signoff/saldiv.toml buffer --corner tt --samples 20 --at vin=0.3` give a sigma of 0.77% for duty_pct, the duty of CLK over CLKB (48.67 to 51.37 %). Most of it is a DC offset between CLK and CLKB from the limiting pair's loads and devices, which the tail-gate MIMs block. The bench also prints duty_gate_pct, the duty of the master's tracking-gate clock over its latch-gate clock past the MIMs, whose sigma over the same samples is 0.042% (49.95 to 50.10 %), against the 0.28% that the buffer's share of the phase budget allows.
 
 ## Open
 
-- Tail headroom rests on VCM following the corner. With VCM held at 1.10 V at ss 1.62 V 85 C it would be 31 mV (development deck, ideal 60 uA lines). At ss 1.62 V 85 C with low resistors, where VCM is lower, it is 57 mV (development deck with the bias block).
-- The input offset is unchanged, since the pair was not resized. It was 1.6 mV (sigma at the gates, 40 seeds at tt), about 0.74 degree against a 300 mVpp input, above the 0.46 degree share. We did not rerun it.
-- At 3 GHz and 1.2 Vpp the tail-gate swing still exceeds 300 mV at tt (317 mV tracking, 307 mV latch). The other corners give 285 to 301 mV (`signoff sim ... buffer --at vin=1.2 --at fin=3e9`). The first design gave 336 mV at tt in the first testbench (development deck).
-- VCM and REF recover from that enable step over hundreds of ns, with either input network, because the gate charge is drawn through the IREF leg. In the same development deck VB_TRK is 0.9% under its final value 9 ns after EN (0.7% with the first network). With the gates cut from VCM, VCM does not move and VB_TRK is within 0.1% by then.
+- **Clock below 200 mV at 300 mVpp.** The window of 200 to 300 mV on every tail gate holds at 600 mVpp and 1.2 Vpp at every corner but the low-resistor one (189.3 mV at 600 mVpp), and fails at 300 mVpp at every corner (131.4 to 199.0 mV). The top of the window has at least 47 mV to spare. What we tried, all at 300 mVpp with the core's new tails (development decks unless named):
+  - The first two-stage cut (18 and 28 tail fingers, 28 um limiting pair with 2.85 by 6.5 um loads, 2.85 by 10 um input loads, 7.0 and 8.0 um tail-gate MIMs, 2.41 mA) gave 118.6 mV at the low-resistor corner and 161.2 mV at tt.
+  - Single changes from that cut moved the low-resistor figure by 8% at most: 16 and 32 tail fingers 117 mV, cross-coupled 2 um neutralizing MIMs on the limiting pair 119 mV, tail-gate MIMs of 8 and 9 um 123 mV, 2.85 by 9 um limiting loads 122 mV, a 20 um limiting pair 120 mV, a 60 um input pair 115 mV, 2.85 by 14 um input loads 122 mV, and 34 limiting fingers 128 mV at 2.71 mA.
+  - A bounded search of 60 runs, each moving two of the input pair's width, fingers and loads, the interstage MIM, the limiting pair's width, fingers and loads, the neutralizing MIM and the tail-gate MIMs, with at most 49 fingers and at most 9 um MIMs, found 134 mV at best. The design above is that point, rounded.
+  - With the earlier, larger tail-gate MIMs, a third stage gave 111 mV at the low-resistor corner at 2.42 mA, and two stages at 3.23 mA gave 164 mV.
+  - A CMOS driver, three AC-coupled self-biased inverters per side driving 2.5 to 3.5 um MIMs, gave 248 to 394 mV at tt and 600 mVpp for 2.0 to 2.4 mA, because its swing is the supply and not I/(omega C). At ss 1.62 V -40 C its chain hardly toggled at 4.96 GHz (under 5 mV at its output) and at the low-resistor corner it gave 44 to 62 mV, so we did not pursue it.
+
+  The limiting pair's output is mostly capacitive at 4.96 GHz. At tt and 1.2 Vpp its 1.60 mA, fully switched, puts 247 mV on the tracking gates, so the network from CLK to one set of gates acts as about 130 fF. By our estimate the two tail gates with their wire take about 80 fF of that, and the pair's drains, the load resistors and wire about 35 fF. The kit's cap_mim_m3_1 model carries no plate parasitic, so which plate faces the limiting pair changes no simulated figure. A plate parasitic Cp costs Cp(1 + Cg/Cm) on the driver side and Cp(1 + C0/Cm) on the gate side, and with Cm at 133 fF and both C0 and Cg between 30 and 40 fF the two differ by under 10%, so the bottom plates stay on CLK and CLKB. The saturated clock at the low-resistor corner is 215 mV, just over the floor. At 300 mVpp there the input stage gives the limiting pair 217 mV differential amplitude, against about 420 mV at 1.2 Vpp, so the pair switches only part of its current and the clock is 61% of its saturated value. Reaching 200 mV there needs about twice the input stage's gain at 4.96 GHz (1.45 to about 2.8 from the pins to the limiting gates), which at its present load means about twice its 0.88 mA, and 10% more in the limiting pair for margin. That puts the buffer near 3.5 mA against the 2.6 mA it may take.
+- **Tail gates 1.5 times the core's.** From `signoff sim ... buffer --samples 0 --at vin=0.3,1.2 --at wtrk=24 --at wlat=21` (tracking, latch in mV) the clock falls by 14%:
+
+| Corner | 300 mVpp | 1.2 Vpp |
+|---|---|---|
+| tt | 151.2, 155.9 | 210.0, 216.5 |
+| ss 1.62 V 85 C, low R | 113.7, 117.6 | 185.0, 191.3 |
+- **Supply current.** The buffer draws 2.53 mA at tt and 600 mVpp, above the 2.5 mA of the plan's budget. The whole divider draws 8.24 mA at tt and 300 mVpp (divide bench), against the 7.2 mA aim, and the core's clocked mean current rises with the larger clock.
+- **Phase over mismatch.** With the earlier sizing, the 20 fixed-seed samples of `signoff sim signoff/saldiv.toml divide --corner tt --samples 20 --at vin=0.3 --at ten=2e-9 --at tstop=1.8e-8` (extracted core, with the core and converters of this revision's start) gave a phase-error sigma of 0.86 degree and a worst sample of 3.26 degrees (sample 2), against the 3 degree row. The buffer's part, from the duty_gate_pct sigma at 1.8 degrees per percent, is about 0.07 degree, so the rest lies with the core's tails and pairs and the converters.
