@@ -1,18 +1,18 @@
 # SIZES
-set trk_w 8.0             ;# tracking pair, per side
+set trk_w 12.0            ;# tracking pair, per side
 set trk_nf 4
 set trk_l 0.15
-set lat_w 12.0            ;# wider, holds against D
-set lat_nf 6
+set lat_w 10.0            ;# narrower than the tracking pair
+set lat_nf 4
 set lat_l 0.15
-set tail_trk_w 14.0       ;# 7 fingers of the bias unit
-set tail_trk_nf 7
+set tail_trk_w 16.0       ;# 8 fingers of the bias unit
+set tail_trk_nf 8
 set tail_trk_l 0.25       ;# long against DIBL
-set tail_lat_w 18.0       ;# larger, holds on a slow die
-set tail_lat_nf 9
+set tail_lat_w 14.0       ;# smaller, below the tracking tail
+set tail_lat_nf 7
 set tail_lat_l 0.25
-set load_w 2.85           ;# loads, about 690 ohm, set by hold
-set load_l 4.5
+set load_w 2.85           ;# loads, about 1 kohm, set by hold
+set load_l 7.25
 
 # WIRING
 set rail_w 2.0            ;# VDD and VSS rails, met1
@@ -290,8 +290,8 @@ dict set load_params l $load_l
 dict set load_params nx 4
 
 set row_hw [expr {[max [row_width $pair_islands] [row_width $tail_islands]] / 2.0 + $tap_gap}]
-set load_hw [expr {2 * $load_pitch + 0.3}]
-set col_hw [expr {[max $row_hw $load_hw] + $tap_w}]
+set load_hw [expr {2 * $load_pitch + 0.59}]   ;# outer edge of the guard ring
+set col_hw [expr {[max $row_hw [expr {$load_hw + $tap_gap}]] + $tap_w}]
 set xc [expr {$tap_w / 2.0 - $col_hw}]
 set x0 [expr {$xc - $col_hw}]
 set x1 [expr {$xc + $col_hw}]

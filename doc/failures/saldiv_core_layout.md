@@ -25,3 +25,7 @@ Round-off in the strip positions left the last strip of an island outside its me
 ## IP to IN coupling
 
 With the I and Q tracks side by side over the whole width, IP to IN coupling was 6.1 fF in the extraction. A VSS shield now runs between every pair of tracks and the tracks end at the last riser, which brought it to 2.4 fF. Each of IP, IN, QP and QN carries 23.4 to 23.9 fF in all.
+
+## Guard ring on the side taps
+
+With the new sizes the pair row became narrower than the load resistors' guard ring, so the loads set the column width for the first time. The script took the guard ring's half-width as twice the resistor pitch plus 0.3 um, while the generator draws it 0.29 um wider. The side tap strips then overlapped the guard ring's own tap, and their contact arrays came 0.05 to 0.11 um apart (420 licon.2 errors in KLayout, `signoff run signoff/saldiv_core.toml --only drc,lvs`). `load_hw` is now the guard ring's outer edge, and the column keeps `tap_gap` between the guard ring and the side taps. DRC is clean and LVS matches.

@@ -69,3 +69,56 @@ The current mismatch of a tail at a given current falls as 1/L in strong inversi
 3. Tails at L = 0.4 um, bias diodes for VB_TRK and VB_LAT at L = 0.4 um, tail-gate MIMs of 6.6 um (tracking) and 7.2 um (latch), and four more buffer tail fingers (48) to win back gain. Over the 20 samples at tt the worst phase error fell to 2.65 degrees at 600 mVpp and 2.92 degrees at 300 mVpp, and every buffer and bias row held at the four corners (`signoff sim`, extracted core). The hold bench at the crossed corners then failed: 89 mV at sf 1.62 V 85 C with low resistors, and 56 mV (schematic) against 383 mV (extracted) at ss 1.62 V 85 C with low resistors, so the held state sat close to its fold there. A tenth latch-tail finger gave 282 mV at the first of those and 182 mV at the second (extracted). The longer tail conducts more at the hold extreme of its gate, because its current falls less steeply with gate voltage, and the latch cannot out-pull it on a hot die with low resistors. Rejected.
 
 We kept the tails at L = 0.25 um, 7 and 9 fingers, and took from the third attempt only larger tail-gate MIMs, of 6.0 um (tracking) and 6.3 um (latch), which steepen the clock a little and also mend the clock amplitude at the hot low-resistor crossings (see the buffer notes). The row `phase_error_mismatch_300mv` stays on `signoff/pending` with the figure of the CI run. A real cut needs both groups: tails whose current mismatch falls without the slow current roll-off at the hold extreme (a larger area at L = 0.25 um, with a buffer that can drive the larger gates), and converters with larger first stages, at the cost of supply current.
+
+# Small latch pair: the free run against the hold
+
+The second revision asks for a latch pair narrower than the tracking pair, a latch tail whose clocked mean current stays below the tracking tail's, a free-running output of at least 2.75 GHz at every corner, and the 200 mV hold of the unchanged hold bench (tail gates 100 mV past their bias) at every corner and on the slow, hot die with low resistors.
+
+## What was seen
+
+Sizing ran on development decks (not in the project) with the latch schematic, a fixed 21 fF on each output for the layout, and the whole divider with the present bias and buffer. That load reproduced the extracted core's free run within 0.3 %.
+
+- With the 690 ohm loads, a 4 to 6 um latch pair and tails of 16 and 14 um, the divider did not run free at all at ss 1.62 V 85 C with low resistors. The kick across the master outputs decayed.
+- Loads of 0.9 to 1.2 kohm brought the free run back, but the hold bench on that die then read anything from -600 to +600 mV. Over 20 ns the held difference swung between about ±0.63 V: the core ran free under the bench's tail offsets, and the reading at 10 ns was a sample of that oscillation. From then on we judged every candidate on the least held difference over 2 to 20 ns, not on the value at 10 ns.
+- Over about forty candidates (tracking pair 8 to 14 um, latch pair 4 to 12 um, tails of 12 to 18 um, loads of 0.66 to 1.2 kohm at tt), every one that held on the low-resistor die ran free at 2.4 GHz or less at ss 1.62 V 85 C.
+
+## Cause
+
+The hold bench is the free run with the tail gates offset by 100 mV, so the two rows ask for a core that oscillates at one bias and holds 100 mV away from it. The tail gates sit at 0.91 V. A 2 um by 0.25 um tail finger then carries 50 uA at the bias, 21 uA at 100 mV below it and 88 uA at 100 mV above it at ss 1.62 V 85 C with low resistors, a ratio of only 4.2 across the hold offsets. With the latch tail at 7/8 of the tracking tail, the latch sees 3.7 times the tracking current in hold, and it stops the ring only with loads of about 830 ohm or more on that die. The free run is slowest at ss 1.62 V 85 C with high resistors, where the same loads are 1.32 times larger. A wider latch pair lowers the load that holds but adds its own capacitance, so the free run at the hold limit stayed near 2.4 GHz for latch pairs of 8 to 12 um. A smaller latch tail needs larger loads again. About a third of the node capacitance is wiring (22 fF of 61 fF at ss 1.62 V 85 C), and widening the gap between the I and Q tracks from 0.3 to 0.6 um moved the free run by 0.4 % only.
+
+## What was kept
+
+| Device | Before | Now |
+|---|---|---|
+| tracking pair M1, M2 | 8 um (4 x 2 um), L 0.15 um | 12 um (4 x 3 um), L 0.15 um |
+| latch pair M3, M4 | 12 um (6 x 2 um) | 10 um (4 x 2.5 um) |
+| tracking tail M5 | 14 um (7 x 2 um), L 0.25 um | 16 um (8 x 2 um), L 0.25 um |
+| latch tail M6 | 18 um (9 x 2 um), L 0.25 um | 14 um (7 x 2 um), L 0.25 um |
+| loads R1, R2 | 2.85 um by 4.5 um, 656 ohm at tt | 2.85 um by 7.25 um, 970 ohm at tt |
+
+The latch pair is now the narrower pair and its tail the smaller tail, and the core holds at every corner. The free run falls short of 2.75 GHz at both ss 1.62 V corners. A tail pair of 14 and 12 um would bring both latches to about 1.66 mA, but it needs 2.85 um by 8 um loads to hold and runs free at 2.31 GHz at ss 1.62 V 85 C, so we kept 16 and 14 um. The clocked tail ratio in the table below holds for the present buffer and follows the tail widths, so it will not move with a steeper clock.
+
+## Figures
+
+Every figure below is from the extracted core with the present bias, buffer and converters, from `signoff sim signoff/saldiv.toml BENCH --corner CORNER --samples 0` (`signoff/saldiv_lowres.toml` for ss 1.62 V 85 C with low resistors, `signoff/saldiv_core.toml` for the core-alone hold). The free run at tt and at both ss 1.62 V corners comes from `model_fit`. At ff 1.98 V -40 C and on the low-resistor die it comes from a development deck that repeats the free-run part of `benches/model_clock.inc` on the same extraction, which matches `model_fit` to four digits at the other three corners.
+
+| Figure | tt | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V -40 C | ss 1.62 V 85 C, low R |
+|---|---|---|---|---|---|
+| `hold.hold_mv` (mV) | 491 | 556 | 447 | 525 | 282 |
+| `hold.hold_mv`, core alone (mV) | 503 | | 441 | 535 | |
+| free run (GHz) | 2.93 | 2.68 | 2.47 | 3.55 | 3.06 |
+| `tails.lat_over_trk` | 0.889 | 0.891 | 0.881 | 0.898 | |
+| `tails.itrk_low_ma`, `ilat_low_ma` (mA) | 0.929, 0.820 | 0.929, 0.819 | 0.884, 0.769 | 0.940, 0.843 | |
+| `tails.tail_spread_pct` (%) | 9.2 | 10.2 | 9.4 | 10.6 | |
+| `divide.idd_ma`, 600 mVpp (mA) | 7.49 | 6.02 | 6.66 | 8.84 | |
+| `divide.duty_se_min_pct`, 600 mVpp (%) | 51.6 | 46.5 | 50.4 | 52.1 | |
+| `band.ratio`, 300 mVpp, 4.80 to 4.96 GHz | 2.000 | 1.9996 to 2.000 | 1.9999 to 2.000 | 1.9999 | |
+
+The held difference stays at its value from 2 to 20 ns on the low-resistor die (development deck), so the 282 mV there is a hold, not a sample of a free run. The sensitivity at 4.96 GHz is 40 mVpp at ss 1.62 V 85 C (`sensitivity`). Every divide row holds at 300 mVpp, 600 mVpp and 1.2 Vpp at the four corners (phase error at most 0.13 degree, differential duty 49.98 to 50.12 %, settling within 5.9 ns) except the single-ended LO duty at ss 1.62 V -40 C, which reads 46.5 % at 600 mVpp and 46.0 % at 1.2 Vpp against 47 %. The converters' notes explain why that duty follows the shape of the core's output at that corner. The loads now drop about half as much again at the same tail current, which moved it down by about 4 % at 600 mVpp and from 55.6 to 49.1 % at 300 mVpp. The loads are set by the hold, so the converters take that up. The tails' clocked mean current (both latches, 1.62 V) is 1.75 mA at tt against about 1.6 mA in the plan.
+
+Over mismatch at tt and 300 mVpp with the present buffer (`signoff sim signoff/saldiv.toml divide --corner tt --samples 20 --at vin=0.3`, EN at 5 ns and 30 ns runs, extracted core), 19 of the 20 fixed-seed samples ran before the run was stopped, with a worst phase error of 2.25 degrees and an rms of 1.15 degrees. The model puts the phase sigma of the core's own offsets at 0.63 degree at 300 mVpp and 0.47 degree at 600 mVpp (`model_fit`, tt), of which the tails take nearly all and the pairs almost none.
+
+## Still open
+
+- The free run is short of 2.75 GHz at ss 1.62 V 85 C (2.47 GHz) and ss 1.62 V -40 C (2.68 GHz). The hold at 100 mV and the free run cannot both be met with the tail gates biased where a 100 mV step changes the tail current by only about 2 times. So the sensitivity dip lies at 4.93 GHz of input at ss 1.62 V 85 C, inside the band.
+- With the two-stage buffer (development deck, latch schematic with 21 fF per output, 600 mVpp), the tail gates carry about ±210 mV and both latches draw 2.0 mA at tt, against about 1.6 mA. At ss 1.62 V -40 C the latch tail keeps 41 mV of Vds - Vdsat at the clock's peak, against 50 mV, and the tracking tail 86 mV. The tracking pair's drain stays 231 mV inside its Vth at peak current there and 143 mV at ff 1.98 V -40 C.
