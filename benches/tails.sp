@@ -40,9 +40,9 @@ xc2cq_high vdd_high 0 vdd_high nb_c2c_high qp_high qn_high loqp_high loqn_high s
 inoise_high ip_high in_high dc 0 trrandom(2 10p 0 1u 0)
 
 * TAIL REPLICAS
-* The extracted core has no device names to probe, so each tail is copied outside it: a device
-* of the latch's own tail size whose gate and drain follow the core's nets. Sizes follow M5 and M6
-* of saldiv_latch.
+* The extracted core has no device names to probe, so each tail is copied outside it by a device
+* of the same size whose gate and drain follow the core's nets. Sizes must follow M5 and M6 of
+* saldiv_latch.
 .subckt tail_trk gate drain
 egate g 0 gate 0 1
 edrain d 0 drain 0 1
@@ -72,7 +72,7 @@ save i(vcore_low) i(vcore_high)
 tran 1p 22n
 
 * MEANS OVER THE LOCKED PART
-* a failed meas keeps its preset, so every figure starts below zero
+* a failed meas keeps its preset, so every figure starts on the wrong side of zero
 let core_low = 1
 let core_high = 1
 let trkm_low = -1

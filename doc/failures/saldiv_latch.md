@@ -78,7 +78,7 @@ The second revision asks for a latch pair narrower than the tracking pair, a lat
 
 Sizing ran on development decks (not in the project) with the latch schematic, a fixed 21 fF on each output for the layout, and the whole divider with the present bias and buffer. That load reproduced the extracted core's free run within 0.3 %.
 
-- With the 690 ohm loads, a 4 to 6 um latch pair and tails of 16 and 14 um, the divider did not run free at all at ss 1.62 V 85 C with low resistors. The kick across the master outputs decayed.
+- With the 690 ohm loads, a 4 to 6 um latch pair and tails of 16 um and 12 to 14 um, the divider did not run free at all at ss 1.62 V 85 C with low resistors. The kick across the master outputs decayed.
 - Loads of 0.9 to 1.2 kohm brought the free run back, but the hold bench on that die then read anything from -600 to +600 mV. Over 20 ns the held difference swung between about ±0.63 V: the core ran free under the bench's tail offsets, and the reading at 10 ns was a sample of that oscillation. From then on we judged every candidate on the least held difference over 2 to 20 ns, not on the value at 10 ns.
 - Over about forty candidates (tracking pair 8 to 14 um, latch pair 4 to 12 um, tails of 12 to 18 um, loads of 0.66 to 1.2 kohm at tt), every one that held on the low-resistor die ran free at 2.4 GHz or less at ss 1.62 V 85 C.
 
@@ -116,9 +116,9 @@ Every figure below is from the extracted core with the present bias, buffer and 
 
 The held difference stays at its value from 2 to 20 ns on the low-resistor die (development deck), so the 282 mV there is a hold, not a sample of a free run. The sensitivity at 4.96 GHz is 40 mVpp at ss 1.62 V 85 C (`sensitivity`). Every divide row holds at 300 mVpp, 600 mVpp and 1.2 Vpp at the four corners (phase error at most 0.13 degree, differential duty 49.98 to 50.12 %, settling within 5.9 ns) except the single-ended LO duty at ss 1.62 V -40 C, which reads 46.5 % at 600 mVpp and 46.0 % at 1.2 Vpp against 47 %. The converters' notes explain why that duty follows the shape of the core's output at that corner. The loads now drop about half as much again at the same tail current, which moved it down by about 4 % at 600 mVpp and from 55.6 to 49.1 % at 300 mVpp. The loads are set by the hold, so the converters take that up. The tails' clocked mean current (both latches, 1.62 V) is 1.75 mA at tt against about 1.6 mA in the plan.
 
-Over mismatch at tt and 300 mVpp with the present buffer (`signoff sim signoff/saldiv.toml divide --corner tt --samples 20 --at vin=0.3`, EN at 5 ns and 30 ns runs, extracted core), 19 of the 20 fixed-seed samples ran before the run was stopped, with a worst phase error of 2.25 degrees and an rms of 1.15 degrees. The model puts the phase sigma of the core's own offsets at 0.63 degree at 300 mVpp and 0.47 degree at 600 mVpp (`model_fit`, tt), of which the tails take nearly all and the pairs almost none.
+Over mismatch at tt and 300 mVpp with the present buffer (`signoff sim signoff/saldiv.toml divide --corner tt --samples 20 --at vin=0.3,ten=2e-9,tstop=1.8e-8`, extracted core), 19 of the 20 fixed-seed samples ran before the run was stopped. That form of `--at` reads as a list of vin values, so these runs kept EN at 5 ns and lasted 30 ns. They gave a worst phase error of 2.25 degrees and an rms of 1.15 degrees. The model puts the phase sigma of the core's own offsets at 0.63 degree at 300 mVpp and 0.47 degree at 600 mVpp (`model_fit`, tt), of which the tails take nearly all and the pairs almost none. With the two-stage buffer in place of the present one (its schematic as committed on the buffer's branch, development run only), the same 20-sample run (`signoff sim signoff/saldiv.toml divide --corner tt --samples 20 --at vin=0.3 --at ten=2e-9 --at tstop=1.8e-8`, extracted core) gave a worst phase error of 2.57 degrees and an rms of 0.95 degree, against an aim of 0.7 degree with the present converters.
 
 ## Still open
 
 - The free run is short of 2.75 GHz at ss 1.62 V 85 C (2.47 GHz) and ss 1.62 V -40 C (2.68 GHz). The hold at 100 mV and the free run cannot both be met with the tail gates biased where a 100 mV step changes the tail current by only about 2 times. So the sensitivity dip lies at 4.93 GHz of input at ss 1.62 V 85 C, inside the band.
-- With the two-stage buffer (development deck, latch schematic with 21 fF per output, 600 mVpp), the tail gates carry about ±210 mV and both latches draw 2.0 mA at tt, against about 1.6 mA. At ss 1.62 V -40 C the latch tail keeps 41 mV of Vds - Vdsat at the clock's peak, against 50 mV, and the tracking tail 86 mV. The tracking pair's drain stays 231 mV inside its Vth at peak current there and 143 mV at ff 1.98 V -40 C.
+- With the two-stage buffer (development deck, latch schematic with 21 fF per output, 600 mVpp), the tail gates carry about ±210 mV and both latches draw 2.0 mA at tt, against about 1.6 mA. At ss 1.62 V -40 C the latch tail keeps 41 mV of Vds - Vdsat at the clock's peak, against 50 mV, and the tracking tail 86 mV. The tracked swing at peak current stays 231 mV under the tracking pair's Vth there and 143 mV under it at ff 1.98 V -40 C, against the 50 mV that the plan asks.
