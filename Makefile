@@ -53,7 +53,7 @@ $(REQUIREMENTS): requirements.txt
 # CROSSED CORNERS
 # block benches and the divider at the crossings, outside CI
 crossed: netlists layout $(REQUIREMENTS)
-	signoff sim crossed/saldiv_crossed.toml bias c2c hold buffer divide --samples 0 --out build/crossed
+	signoff sim crossed/saldiv_crossed.toml bias c2c hold buffer divide pushing --samples 0 --out build/crossed
 
 # SENSITIVITY SWEEP
 # transistor bisections and the model from 3 to 6 GHz at tt and ss_1v62_85, outside CI; the CSV is committed

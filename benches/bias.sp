@@ -32,8 +32,11 @@ cl2 gl2 0 152f
 
 * BUFFER AND CML-TO-CMOS TAILS
 xmb tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=98 nf=49 ad=14.5 as=14.5 pd=114.5 ps=114.5
-xmc1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xmc2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* each converter's pair tail and its cross-coupled pair's tail
+xmc1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmc2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmx1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xmx2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * BUFFER INPUT BIAS
 * 30 kohm into each 1 pF input coupling capacitor

@@ -6,7 +6,7 @@
 .include ../build/netlist/saldiv_c2c.spice
 .include ../spice/saldiv.spice
 
-* 30 ns leaves room for a 20 ns settle followed by eight lock cycles
-.param vdd=1.8 vin=0.6 fin=4.96e9 ten=5n tstop=30n
+* 26 ns leave room for a 20 ns settle from EN at 2 ns, followed by eight lock cycles
+.param vdd=1.8 vin=0.6 fin=4.96e9 ten=2n tstop=26n
 .include saldiv_bench.inc
 .end

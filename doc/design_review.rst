@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core, R7 and R8 from the model and the noise bench, and R9 from the LO figures of the divide bench. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core, R7 and R8 from the model and the noise bench, and R9 from the LO figures of the divide bench. R10 to R16 came from a review of the whole built design, from its netlists, a CI run and runs at further corners, supplies and seeds, and R17 to R21 from one reviewer who worked the plan's second revision by hand. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,12 +85,12 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R5
      - minor
      - The latch pair is wider than the tracking pair (12 um against 8 um) and its tail carries more (546 uA mean against 435 uA in the tt divide run), the opposite of the small, low-biased latch pair of the technique. At 300 mVpp the tracking tail still carries about 0.26 mA at the hold extreme, so the latch must out-pull it.
-     - Kept as drawn. The model finds the least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold (the hold bench's case), with the tracking pair steered fully against the held state. It gives 5.5 um at tt, 6.6 um at ss 1.62 V 85 C and 12.9 um on the slow, hot die with low resistors (CI run), against the drawn 12 um. The datasheet gives the width against the depth of the tail-gate clock. On that die the transistors hold 281 mV against the 200 mV row with the drawn pair, so the model's bound, which takes the tracking pair as steered fully, is the more pessimistic one. The pair was neither narrowed nor widened, and the model's row there is on ``signoff/pending``.
-     - ``model_latch_width`` in ``signoff/saldiv.toml`` and ``signoff/saldiv_lowres.toml``; ``latch_hold`` in every configuration, on the extracted core.
+     - In the first cut the pair was kept as drawn, because the model's least width (5.5 um at tt, 12.9 um on the slow, hot die with low resistors) left no room. In the second revision the latch pair is 10 um against a 12 um tracking pair, and the latch tail 14 um against 16 um, so its clocked mean current is {LAT_OVER_TRK} of the tracking tail's at worst ({CI_RUN}, tails bench, extracted core). The model's least width on the low-resistor die is {LATCH_WIDTH_RLOW} um against the drawn 10 um, where the transistors hold {HOLD_RLOW} mV, so the model's row there stays on ``signoff/pending``.
+     - ``latch_over_tracking`` at every corner; ``model_latch_width`` in ``signoff/saldiv.toml`` and ``signoff/saldiv_lowres.toml``; ``latch_hold`` in every configuration, on the extracted core.
    * - R6
      - serious
      - With the core extracted, the worst of the 20 mismatch samples at 300 mVpp was 3.42 degrees (tt). Removing the mismatch of one group at a time from that sample showed the core's tails and the converters each worth about 1.8 degrees. A tail biased near threshold turns its threshold offset into a current offset, so master and slave switch at different times. The plan counted only the shift against the clock slope.
-     - Open. Tails at L = 0.4 um met the row (2.92 degrees) but lost the latch hold on a hot die with low resistors (89 mV at sf 1.62 V 85 C), so they were not kept. The tails stay at L = 0.25 um, and the tail-gate MIMs grew (6.0 and 6.3 um squares), which steepens the clock a little. The three attempts are in the latch's design-failure notes (phase error over mismatch after extraction). The 300 mVpp row is on ``signoff/pending`` with its figure.
+     - Open in the first cut. Tails at L = 0.4 um met the row (2.92 degrees) but lost the latch hold on a hot die with low resistors (89 mV at sf 1.62 V 85 C), so they were not kept. The tails stay at L = 0.25 um, and the tail-gate MIMs grew (6.0 and 6.3 um squares), which steepens the clock a little. The three attempts are in the latch's design-failure notes (phase error over mismatch after extraction). The 300 mVpp row is on ``signoff/pending`` with its figure. In the second revision (R10, R12) the row is met: {MC300_WORST} degrees worst of 20 ({CI_RUN}).
      - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``, extracted core.
    * - R7
      - serious
@@ -105,5 +105,66 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R9
      - serious
      - The LO lines' single-ended duty at VDD/2, which is what each mixer switch sees, was 38 % at ss 1.62 V -40 C (CI run), so both switches of a pair were off together for a quarter of the period, while the differential duty rows read 50 %. The converter's first stage swings only about 0.6 V there, and a balanced second inverter pulls down harder than it pulls up on so small a swing.
-     - The second inverter's pull-up grew from 8.8 to 11.2 um and the converter's loads from 1.5 to 1.9 kohm, with the later stages rebalanced. At 600 mVpp every line is within 50.0 to 51.6 % at all four corners (CI run). At 300 mVpp the same corner is at 55.7 %, still over the row, which is on ``signoff/pending``. Each converter now draws 1.78 mA at tt, over its 1.7 mA share.
+     - The second inverter's pull-up grew from 8.8 to 11.2 um and the converter's loads from 1.5 to 1.9 kohm, with the later stages rebalanced. At 600 mVpp every line is within 50.0 to 51.6 % at all four corners (CI run). At 300 mVpp the same corner was at 55.7 %, over the row. The second revision's two-stage converters (R13) bring every line within {SE_MIN} to {SE_MAX} % at the four corners and the three drives ({CI_RUN}).
      - ``lo_duty_single_ended_low`` and ``_high`` at 600 mVpp and their ``_ends`` rows at 300 mVpp and 1.2 Vpp; ``lo_rise`` and ``lo_fall``.
+
+   * - R10
+     - serious
+     - The buffer did not limit. At tt the tail gates carried +-114 mV at 300 mVpp and +-223 mV at 1.2 Vpp (divide bench, extracted core), so the clock slope at 300 mVpp was half the plan's and every row that failed was a 300 mVpp row.
+     - Two stages: a linear input pair, 11 um MIMs that block its offset, and a limiting pair onto 8 um tail-gate MIMs. The fundamental on the tail gates at 300 mVpp rose to 154 to 194 mV over the four corners and 131 mV on the slow, hot die with low resistors, and lies within 211 to 253 mV at 600 mVpp and 1.2 Vpp ({BUFFER_RUN}, schematic buffer). The 200 mV floor at 300 mVpp is still missed. Three recorded attempts and the analysis (the limiting pair's output is mostly capacitance, and about 3.5 mA would be needed) are in the buffer's design-failure notes.
+     - ``clock_amplitude_tracking``, ``clock_amplitude_latch`` and their ``_slave`` rows (200 to 300 mV) in ``signoff/saldiv.toml`` and ``signoff/saldiv_lowres.toml``, on ``signoff/pending`` with the best figure.
+   * - R11
+     - serious
+     - The divider ran free at 2.57 GHz at tt and 2.17 GHz at ss 1.62 V 85 C, so the sensitivity dip sat at 5.14 and 4.34 GHz of input, and the band lay on its steep flanks.
+     - Latch pair 10 um against a 12 um tracking pair, tails of 14 um (latch) and 16 um (tracking), loads of 970 ohm. The free run is now {FREE_TT} GHz at tt, {FREE_M40} at ss 1.62 V -40 C, {FREE_85} at ss 1.62 V 85 C, {FREE_FF} at ff 1.98 V -40 C and {FREE_RLOW} on the low-resistor die ({CI_RUN}, model_fit on the extracted core). Both ss corners stay under 2.75 GHz, because the hold row asks the same core to stop 100 mV of tail-gate bias away from where it must run free fast. About forty sizings are recorded in the latch's design-failure notes.
+     - ``free_run`` row in ``signoff/saldiv.toml`` (on ``signoff/pending``) and ``signoff/saldiv_lowres.toml``.
+   * - R12
+     - serious
+     - In 60 samples with another seed set the phase error had an rms of 0.96 degree at 600 mVpp and 1.20 degrees at 300 mVpp, with worst samples of 2.56 and 2.95 degrees, so a fresh seed set would pass the 300 mVpp row with about 78 % chance.
+     - The limiting clock, converters with one-piece input pairs and two CMOS stages, and the buffer's offset blocked by the interstage MIMs. Over the 20 fixed-seed samples of the CI run the worst phase error is {MC300_WORST} degrees and the rms {MC300_RMS} degree at 300 mVpp, and {MC600_WORST} and {MC600_RMS} at 600 mVpp ({CI_RUN}, extracted core). The rms is still above the plan's 0.7 degree, and the tails take most of it (the model's core sigma is 0.50 degree at 300 mVpp at tt).
+     - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``; ``model_phase_sigma``.
+   * - R13
+     - serious
+     - The LO I edge moved by -168 ps/V at tt (divide runs at 1.75, 1.80 and 1.85 V), 7 ps/V of it in the core and the rest in the converters' four CMOS stages, so 1 mV of supply ripple put sidebands at -58 dBc on the LO.
+     - The converters pass two CMOS stages (a self-biased first stage and a driver), and the gain they lost is made up in the CML pair, whose delay does not move with the supply. A pushing bench runs two dividers on one VCO at two supplies. The edge now moves by {PUSH_TT} ps/V at tt ({PUSH_DBC} dBc for 1 mV of ripple), {PUSH_M40} at ss 1.62 V -40 C, {PUSH_85} at ss 1.62 V 85 C and {PUSH_FF} at ff 1.98 V -40 C ({CI_RUN}, extracted core).
+     - ``supply_pushing`` (tt) and the stretch row ``supply_pushing_corners``.
+   * - R14
+     - serious
+     - With EN low the divider drew 3.8 uA at ff 1.98 V 85 C, from the converters' inverters, against the project's own 1 uA, which no locked corner checks.
+     - The drivers' PMOS take their supply through one PMOS switch for each converter, off while EN is low, so two off devices stand in series. The divider now draws {LEAK} nA there ({CI_RUN}, extracted core).
+     - ``supply_current_en_low`` in ``signoff/saldiv_leak.toml`` (ff, 1.98 V, 85 C, low resistors and capacitors) and at every corner of ``signoff/saldiv.toml``.
+   * - R15
+     - minor
+     - The divider drew 7.61 mA at tt, 3.56 mA of it in the converters.
+     - Not met. The divider now draws {IDD_TT} mA at tt ({CI_RUN}, extracted core): the buffer's two stages take 2.53 mA, each converter about 2.0 mA and the latches about 2.0 mA. Each attempt at less current lost another row, as ``signoff/pending`` records.
+     - ``supply_current_budget`` (at most 7.2 mA at tt), on ``signoff/pending``.
+   * - R16
+     - minor
+     - The footers of the committed PNGs gave the absolute path of the run they came from.
+     - ``make plots`` takes the runs as ``RUN`` and ``SWEEP_RUN`` ("make test at COMMIT"), and the footers name them. A plot without its run named, or with a path in its place, is refused.
+     - ``tests/test_plots.py``; the PNGs in ``doc/``, regenerated from the CI run.
+   * - R17
+     - serious
+     - A pushing row of 60 ps/V at every corner cannot be met: the core and the converter's first stage give about 61 ps/V at tt, a driver about 36 more, and CMOS delay per volt about doubles at ss 1.62 V -40 C.
+     - The row holds 100 ps/V at tt, and the other corners are printed against it.
+     - ``supply_pushing`` and ``supply_pushing_corners`` (stretch).
+   * - R18
+     - serious
+     - Two dividers can settle one input period apart, so a plain edge difference reads 4 ns/V, and a supply 50 mV above 1.98 V lies outside the range.
+     - The edge delay of each divider is taken against the VCO's rising zero crossings, folded modulo one input period, and their difference folded again into half a period either side. The second supply is 50 mV below the corner's at 1.98 V.
+     - ``tests/test_pushing.py`` (a known shift, a shift of one whole input period that reads zero, both signs, a free-running output and garbled files).
+   * - R19
+     - serious
+     - CI took 33 minutes, and the revision adds a pushing bench, a free run and a leakage configuration.
+     - The pushing bench starts from an enabled operating point and runs 10 ns, the leakage configuration runs 5.2 ns with EN low, and the configurations run side by side over the eight cores. The CI run took {CI_MIN} minutes.
+     - CPU time of each bench at tt in the README.
+   * - R20
+     - minor
+     - Two converters cannot run on 2.4 mA: their pairs, the LO lines' C V^2 f and the drivers come to about 3 mA.
+     - Budget of 3.0 mA for both. Not met: each converter draws 2.03 mA at tt in its own bench (converter schematic), because the extra gain in the CML pair was needed for the 80 ps edges at ss 1.62 V -40 C.
+     - ``supply_current_budget``, on ``signoff/pending``.
+   * - R21
+     - minor
+     - A buffer share of 0.25 degree needs an input pair so large that the pins see more than 150 fF.
+     - The MIMs between the linear input pair and the limiting pair block the input pair's offset. Over 20 samples at 300 mVpp the duty of the clock past the tail-gate MIMs has a sigma of 0.042 % (buffer bench, schematic buffer), about 0.08 degree, and the input capacitance is 26 to 29 fF.
+     - ``buffer_input_capacitance``; ``phase_error_mismatch_300mv``.

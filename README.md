@@ -120,10 +120,10 @@ Both planted faults of `signoff/saldiv.toml` and the layout fault of `signoff/sa
 | Cell | Source | Contents |
 |---|---|---|
 | `saldiv_bias` | `xschem/saldiv_bias.sch` | NMOS mirror tree on IREF with an EN-gated copy, PMOS return mirrors and one diode leg for each line. VCM comes from the IREF leg |
-| `saldiv_buffer` | `xschem/saldiv_buffer.sch` | resistor-loaded NMOS pair, MIM-coupled and biased from VCM through 30 kohm, with cross-coupled MIMs against its Miller conductance, and the four MIM and res_high_po networks onto the tail gates |
-| `saldiv_latch` | `xschem/saldiv_latch.sch` | res_high_po loads, tracking pair, cross-coupled latch pair, tracking tail and latch tail |
+| `saldiv_buffer` | `xschem/saldiv_buffer.sch` | a linear resistor-loaded NMOS input pair, MIM-coupled at its gates and biased from VCM through 30 kohm, then MIMs that block its offset into a resistor-loaded limiting pair, and the four MIM and res_high_po networks onto the tail gates |
+| `saldiv_latch` | `xschem/saldiv_latch.sch` | res_high_po loads, a 12 um tracking pair, a narrower 10 um cross-coupled latch pair, a 16 um tracking tail and a smaller 14 um latch tail |
 | `saldiv_core` | `spice/saldiv_core.spice`, drawn by `layout/saldiv_core.tcl` | master and slave latches, simulated from the layout's extraction in every bench |
-| `saldiv_c2c` | `xschem/saldiv_c2c.sch` | NMOS pair, MIM coupling into self-biased first stages, equal inverter chains for both outputs |
+| `saldiv_c2c` | `xschem/saldiv_c2c.sch` | NMOS pair with a cross-coupled pair on its loads, MIM coupling into self-biased first stages, then one driver for each output, whose PMOS take their supply through a switch that is off while EN is low |
 | `saldiv` | `spice/saldiv.spice` | the top level, with estimated wire loads between the blocks |
 
 Design failures met on the way are kept in `doc/failures/`, and the plan's review in `doc/design_review.rst`.
@@ -193,7 +193,7 @@ The measurements of the divide and band benches are in `saldiv/measure.py`, the 
 |---|---|---|
 | `tests/faults/master_latch_clock_in_phase.patch` | the master's latch-tail capacitor taken from the buffer output that drives its tracking tail | `clock_antiphase_master` of the buffer bench |
 | `tests/faults/master_inputs_swapped.patch` | the master's input risers reach the wrong slave tracks in the layout script, so the loop loses its inversion | LVS of `signoff/saldiv_core.toml` |
-| `tests/faults/tracking_mims_tenth.patch` | the buffer's tracking-tail coupling capacitors drawn 0.6 um square instead of 6.0 um | `model_clock_amplitude_300mv`, the tracking-tail clock that the model fits (6.4 mV against at least 100 mV at tt in a `signoff sim` run of the patched copy) |
+| `tests/faults/tracking_mims_tenth.patch` | the buffer's tracking-tail coupling capacitors drawn 0.8 um square instead of 8.0 um | `model_clock_amplitude_300mv`, the tracking-tail clock that the model fits (11.9 mV against at least 100 mV at tt in a `signoff sim` run of the patched copy, before the CI run) |
 
 ## Crossed corners
 

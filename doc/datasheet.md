@@ -8,9 +8,9 @@ The core is a static current-mode-logic master-slave divider, two D-latches in a
 
 The four blocks are:
 - `saldiv_bias`: an NMOS mirror tree on IREF, cascoded only in its reference legs, with one diode leg each for the tracking-tail line (VB_TRK), the latch-tail line (VB_LAT), the buffer's tail, the converters' tails and the buffer's common mode (VCM). EN low pulls every line to VSS while IREF keeps flowing.
-- `saldiv_buffer`: a resistor-loaded NMOS pair, AC-coupled at its inputs and biased from VCM through 30 kohm, with cross-coupled MIMs that cancel its Miller conductance. Its outputs reach the four tail gates through 6.0 um (tracking) and 6.3 um (latch) MIMs, and each gate sits at its bias line through 3 um of res_high_po.
-- `saldiv_core`: master and slave latches, drawn in Magic and simulated from their extraction.
-- `saldiv_c2c` (two): an NMOS pair with MIM coupling into self-biased inverters, into a switch quad of four nfet_01v8 at 10 um by 0.15 um.
+- `saldiv_buffer`: two resistor-loaded NMOS stages. The input pair (36 um a side) is AC-coupled at its gates and biased from VCM through 30 kohm, and stays linear at 300 mVpp. MIMs of 11 um carry its outputs to the limiting pair (25.2 um a side) and block the input pair's offset, so it never reaches the clock's duty. The limiting pair drives the four tail gates through 8 um MIMs, and each gate sits at its bias line through 1.5 kohm of res_high_po.
+- `saldiv_core`: master and slave latches, drawn in Magic and simulated from their extraction. Each latch has a 12 um tracking pair on a 16 um tail and a 10 um latch pair on a 14 um tail, so the latch pair is the narrower one and its tail carries less than the tracking tail's clocked mean current, with 970 ohm res_high_po loads.
+- `saldiv_c2c` (two): an NMOS pair with resistor loads and a small cross-coupled pair on them, MIM-coupled into self-biased first stages, each followed by one driver into its LO line, so each line passes two CMOS stages. The drivers' PMOS take their supply through one PMOS switch that is off while EN is low. Each LO line drives two gates of a switch quad of four nfet_01v8 at 10 um by 0.15 um.
 
 There is no synthesised logic in saldiv, so no logic bench, Liberty or digital flow applies to it.
 
