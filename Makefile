@@ -77,11 +77,13 @@ typical: netlists layout $(REQUIREMENTS)
 unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, and any failure fails the target. They run side by side, with 7, 1 and
-# 1 cores, so that the three together ask for about the eight cores the machine has.
-JOBS_saldiv := 7
+# Every configuration runs, and any failure fails the target. They run side by side. saldiv holds
+# about nine tenths of the CPU time, so it takes all eight cores, and the other three take one each;
+# the core and leakage configurations end within a minute.
+JOBS_saldiv := 8
 JOBS_saldiv_lowres := 1
 JOBS_saldiv_core := 1
+JOBS_saldiv_leak := 1
 
 signoff: netlists layout $(REQUIREMENTS)
 	$(MAKE) --no-print-directory -k -j$(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)

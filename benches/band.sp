@@ -7,6 +7,6 @@
 .include ../spice/saldiv.spice
 
 * the band rows judge the ratio of a locked divider, and 300 mVpp settles within about 7 ns
-.param vdd=1.8 vin=0.3 fin=4.96e9 ten=2n tstop=18n
+.param vdd=1.8 vin=0.3 fin=4.96e9 ten=2n tstop=14n
 .include saldiv_bench.inc
 .end

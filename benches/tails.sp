@@ -69,9 +69,11 @@ set num_threads=1
 save i(vcore_low) i(vcore_high)
 + i(v.xtrkm_low.vsense) i(v.xlatm_low.vsense) i(v.xtrks_low.vsense) i(v.xlats_low.vsense)
 + i(v.xtrkm_high.vsense) i(v.xlatm_high.vsense) i(v.xtrks_high.vsense) i(v.xlats_high.vsense)
-tran 1p 22n
+tran 1p 14n
 
 * MEANS OVER THE LOCKED PART
+* twenty output periods at 2.48 GHz, from about 6 ns, when both dividers have locked from the
+* enabled operating point
 * a failed meas keeps its preset, so every figure starts on the wrong side of zero
 let core_low = 1
 let core_high = 1
@@ -83,16 +85,16 @@ let trkm_high = -1
 let latm_high = -1
 let trks_high = -1
 let lats_high = -1
-meas tran core_low avg i(vcore_low) from=10n to=22n
-meas tran core_high avg i(vcore_high) from=10n to=22n
-meas tran trkm_low avg i(v.xtrkm_low.vsense) from=10n to=22n
-meas tran latm_low avg i(v.xlatm_low.vsense) from=10n to=22n
-meas tran trks_low avg i(v.xtrks_low.vsense) from=10n to=22n
-meas tran lats_low avg i(v.xlats_low.vsense) from=10n to=22n
-meas tran trkm_high avg i(v.xtrkm_high.vsense) from=10n to=22n
-meas tran latm_high avg i(v.xlatm_high.vsense) from=10n to=22n
-meas tran trks_high avg i(v.xtrks_high.vsense) from=10n to=22n
-meas tran lats_high avg i(v.xlats_high.vsense) from=10n to=22n
+meas tran core_low avg i(vcore_low) from=5.935n to=14n
+meas tran core_high avg i(vcore_high) from=5.935n to=14n
+meas tran trkm_low avg i(v.xtrkm_low.vsense) from=5.935n to=14n
+meas tran latm_low avg i(v.xlatm_low.vsense) from=5.935n to=14n
+meas tran trks_low avg i(v.xtrks_low.vsense) from=5.935n to=14n
+meas tran lats_low avg i(v.xlats_low.vsense) from=5.935n to=14n
+meas tran trkm_high avg i(v.xtrkm_high.vsense) from=5.935n to=14n
+meas tran latm_high avg i(v.xlatm_high.vsense) from=5.935n to=14n
+meas tran trks_high avg i(v.xtrks_high.vsense) from=5.935n to=14n
+meas tran lats_high avg i(v.xlats_high.vsense) from=5.935n to=14n
 if core_low >= 0 | core_high >= 0
   echo error: a core current measurement failed
   quit 1

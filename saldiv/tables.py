@@ -36,8 +36,8 @@ def read_rows(config):
     return {row["name"]: row for data in files for row in data.get("spec", [])}
 
 
-def read_values(path):
-    """Values by (row, corner, at), the worst over samples kept as the largest distance from the limit."""
+def _records(path):
+    """Each record of a values file as (row, corner, at, sample or None, value)."""
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -45,7 +45,6 @@ def read_values(path):
         raise TableError(f"cannot read {path}: {error}") from None
     if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise TableError(f"{path} is not a values file with row, where, value, unit and netlist")
-    values = {}
     for record in records:
         found = WHERE.match(record["where"].strip())
         if not found:
@@ -54,8 +53,18 @@ def read_values(path):
             value = float(record["value"])
         except ValueError:
             raise TableError(f"{path}: {record['value']!r} is not a number") from None
-        key = (record["row"], found.group("corner"), found.group("at").strip())
-        values.setdefault(key, []).append(value)
+        if not math.isfinite(value):
+            raise TableError(f"{path}: {record['row']} holds {value}")
+        sample = found.group("sample")
+        yield (record["row"], found.group("corner"), found.group("at").strip(),
+               None if sample is None else int(sample), value)
+
+
+def read_values(path):
+    """Values by (row, corner, at), the worst over samples kept as the largest distance from the limit."""
+    values = {}
+    for row, corner, at, _, value in _records(path):
+        values.setdefault((row, corner, at), []).append(value)
     return values
 
 
@@ -71,28 +80,10 @@ def worst(row, values):
 
 def read_samples(path):
     """Mismatch samples by (row, corner, at), each a list of (sample, value) in file order."""
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error}") from None
-    if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
-        raise TableError(f"{path} is not a values file with row, where, value, unit and netlist")
     samples = {}
-    for record in records:
-        found = WHERE.match(record["where"].strip())
-        if not found:
-            raise TableError(f"{path}: cannot read where {record['where']!r}")
-        if found.group("sample") is None:
-            continue
-        try:
-            value = float(record["value"])
-        except ValueError:
-            raise TableError(f"{path}: {record['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise TableError(f"{path}: {record['row']} holds {value}")
-        key = (record["row"], found.group("corner"), found.group("at").strip())
-        samples.setdefault(key, []).append((int(found.group("sample")), value))
+    for row, corner, at, sample, value in _records(path):
+        if sample is not None:
+            samples.setdefault((row, corner, at), []).append((sample, value))
     return samples
 
 

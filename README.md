@@ -197,4 +197,4 @@ The measurements of the divide and band benches are in `saldiv/measure.py`, the 
 
 ## Crossed corners
 
-`make crossed` runs the block benches and the divider, outside CI, at the crossings of supply, temperature, process and passives that the locked corners leave out (`crossed/saldiv_crossed.toml`). In the last run every row was met at every crossing, and `doc/crossed_corners.md` keeps the worst figures and the failures that the crossings found on the way. That run predates the model, the LO edge figures and the converters' stronger pull-up, and was not repeated after them.
+`make crossed` runs the block benches, the divider and the supply pushing bench, outside CI, at the crossings of supply, temperature, process and passives that the locked corners leave out (`crossed/saldiv_crossed.toml`). Its last run, `make crossed` at aa770bd on the rebalanced design, met every row at every crossing but the clock's 200 mV floor at 300 mVpp, which is pending at the locked corners too. EN low draws at most 205 nA (ff 1.98 V 85 C, low resistors), and the supply pushing reaches -355 ps/V on the slow, cold die with low resistors, where the LO lines also rise in 94 ps. `doc/crossed_corners.md` keeps the figures and the failures that the crossings found on the way.
