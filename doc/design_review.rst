@@ -85,12 +85,12 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R5
      - minor
      - The latch pair is wider than the tracking pair (12 um against 8 um) and its tail carries more (546 uA mean against 435 uA in the tt divide run), the opposite of the small, low-biased latch pair of the technique. At 300 mVpp the tracking tail still carries about 0.26 mA at the hold extreme, so the latch must out-pull it.
-     - In the first cut the pair was kept as drawn, because the model's least width (5.5 um at tt, 12.9 um on the slow, hot die with low resistors) left no room. In the second revision the latch pair is 10 um against a 12 um tracking pair, and the latch tail 14 um against 16 um, so its clocked mean current is {LAT_OVER_TRK} of the tracking tail's at worst ({CI_RUN}, tails bench, extracted core). The model's least width on the low-resistor die is {LATCH_WIDTH_RLOW} um against the drawn 10 um, where the transistors hold {HOLD_RLOW} mV, so the model's row there stays on ``signoff/pending``.
+     - In the first cut the pair was kept as drawn, because the model's least width (5.5 um at tt, 12.9 um on the slow, hot die with low resistors) left no room. In the second revision the latch pair is 10 um against a 12 um tracking pair, and the latch tail 14 um against 16 um, so its clocked mean current is 0.88 of the tracking tail's at worst (CI run of fae70d8, tails bench, extracted core). The model's least width on the low-resistor die is 11.1 um against the drawn 10 um, where the transistors hold 282 mV, so the model's row there stays on ``signoff/pending``.
      - ``latch_over_tracking`` at every corner; ``model_latch_width`` in ``signoff/saldiv.toml`` and ``signoff/saldiv_lowres.toml``; ``latch_hold`` in every configuration, on the extracted core.
    * - R6
      - serious
      - With the core extracted, the worst of the 20 mismatch samples at 300 mVpp was 3.42 degrees (tt). Removing the mismatch of one group at a time from that sample showed the core's tails and the converters each worth about 1.8 degrees. A tail biased near threshold turns its threshold offset into a current offset, so master and slave switch at different times. The plan counted only the shift against the clock slope.
-     - Open in the first cut. Tails at L = 0.4 um met the row (2.92 degrees) but lost the latch hold on a hot die with low resistors (89 mV at sf 1.62 V 85 C), so they were not kept. The tails stay at L = 0.25 um, and the tail-gate MIMs grew (6.0 and 6.3 um squares), which steepens the clock a little. The three attempts are in the latch's design-failure notes (phase error over mismatch after extraction). The 300 mVpp row is on ``signoff/pending`` with its figure. In the second revision (R10, R12) the row is met: {MC300_WORST} degrees worst of 20 ({CI_RUN}).
+     - Open in the first cut. Tails at L = 0.4 um met the row (2.92 degrees) but lost the latch hold on a hot die with low resistors (89 mV at sf 1.62 V 85 C), so they were not kept. The tails stay at L = 0.25 um, and the tail-gate MIMs grew (6.0 and 6.3 um squares), which steepens the clock a little. The three attempts are in the latch's design-failure notes (phase error over mismatch after extraction). The 300 mVpp row is on ``signoff/pending`` with its figure. In the second revision (R10, R12) the row is met: 2.12 degrees worst of 20 (CI run of fae70d8).
      - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``, extracted core.
    * - R7
      - serious
@@ -105,38 +105,38 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R9
      - serious
      - The LO lines' single-ended duty at VDD/2, which is what each mixer switch sees, was 38 % at ss 1.62 V -40 C (CI run), so both switches of a pair were off together for a quarter of the period, while the differential duty rows read 50 %. The converter's first stage swings only about 0.6 V there, and a balanced second inverter pulls down harder than it pulls up on so small a swing.
-     - The second inverter's pull-up grew from 8.8 to 11.2 um and the converter's loads from 1.5 to 1.9 kohm, with the later stages rebalanced. At 600 mVpp every line is within 50.0 to 51.6 % at all four corners (CI run). At 300 mVpp the same corner was at 55.7 %, over the row. The second revision's two-stage converters (R13) bring every line within {SE_MIN} to {SE_MAX} % at the four corners and the three drives ({CI_RUN}).
+     - The second inverter's pull-up grew from 8.8 to 11.2 um and the converter's loads from 1.5 to 1.9 kohm, with the later stages rebalanced. At 600 mVpp every line is within 50.0 to 51.6 % at all four corners (CI run). At 300 mVpp the same corner was at 55.7 %, over the row. The second revision's two-stage converters (R13) bring every line within 48.8 to 51.6 % at the four corners and the three drives (CI run of fae70d8).
      - ``lo_duty_single_ended_low`` and ``_high`` at 600 mVpp and their ``_ends`` rows at 300 mVpp and 1.2 Vpp; ``lo_rise`` and ``lo_fall``.
 
    * - R10
      - serious
      - The buffer did not limit. At tt the tail gates carried +-114 mV at 300 mVpp and +-223 mV at 1.2 Vpp (divide bench, extracted core), so the clock slope at 300 mVpp was half the plan's and every row that failed was a 300 mVpp row.
-     - Two stages: a linear input pair, 11 um MIMs that block its offset, and a limiting pair onto 8 um tail-gate MIMs. The fundamental on the tail gates at 300 mVpp rose to 154 to 194 mV over the four corners and 131 mV on the slow, hot die with low resistors, and lies within 211 to 253 mV at 600 mVpp and 1.2 Vpp ({BUFFER_RUN}, schematic buffer). The 200 mV floor at 300 mVpp is still missed. Three recorded attempts and the analysis (the limiting pair's output is mostly capacitance, and about 3.5 mA would be needed) are in the buffer's design-failure notes.
+     - Two stages: a linear input pair, 11 um MIMs that block its offset, and a limiting pair onto 8 um tail-gate MIMs. The fundamental on the tail gates at 300 mVpp rose to 154 to 194 mV over the four corners and 131 mV on the slow, hot die with low resistors, and lies within 211 to 253 mV at 600 mVpp and 1.2 Vpp (``signoff sim signoff/saldiv.toml buffer`` at each corner and drive, and the CI run of fae70d8, schematic buffer). The 200 mV floor at 300 mVpp is still missed. Three recorded attempts and the analysis (the limiting pair's output is mostly capacitance, and about 3.5 mA would be needed) are in the buffer's design-failure notes.
      - ``clock_amplitude_tracking``, ``clock_amplitude_latch`` and their ``_slave`` rows (200 to 300 mV) in ``signoff/saldiv.toml`` and ``signoff/saldiv_lowres.toml``, on ``signoff/pending`` with the best figure.
    * - R11
      - serious
      - The divider ran free at 2.57 GHz at tt and 2.17 GHz at ss 1.62 V 85 C, so the sensitivity dip sat at 5.14 and 4.34 GHz of input, and the band lay on its steep flanks.
-     - Latch pair 10 um against a 12 um tracking pair, tails of 14 um (latch) and 16 um (tracking), loads of 970 ohm. The free run is now {FREE_TT} GHz at tt, {FREE_M40} at ss 1.62 V -40 C, {FREE_85} at ss 1.62 V 85 C, {FREE_FF} at ff 1.98 V -40 C and {FREE_RLOW} on the low-resistor die ({CI_RUN}, model_fit on the extracted core). Both ss corners stay under 2.75 GHz, because the hold row asks the same core to stop 100 mV of tail-gate bias away from where it must run free fast. About forty sizings are recorded in the latch's design-failure notes.
+     - Latch pair 10 um against a 12 um tracking pair, tails of 14 um (latch) and 16 um (tracking), loads of 970 ohm. The free run is now 2.97 GHz at tt, 2.74 at ss 1.62 V -40 C, 2.50 at ss 1.62 V 85 C, 3.61 at ff 1.98 V -40 C and 3.10 on the low-resistor die (CI run of fae70d8, model_fit on the extracted core). Both ss corners stay under 2.75 GHz, because the hold row asks the same core to stop 100 mV of tail-gate bias away from where it must run free fast. About forty sizings are recorded in the latch's design-failure notes.
      - ``free_run`` row in ``signoff/saldiv.toml`` (on ``signoff/pending``) and ``signoff/saldiv_lowres.toml``.
    * - R12
      - serious
      - In 60 samples with another seed set the phase error had an rms of 0.96 degree at 600 mVpp and 1.20 degrees at 300 mVpp, with worst samples of 2.56 and 2.95 degrees, so a fresh seed set would pass the 300 mVpp row with about 78 % chance.
-     - The limiting clock, converters with one-piece input pairs and two CMOS stages, and the buffer's offset blocked by the interstage MIMs. Over the 20 fixed-seed samples of the CI run the worst phase error is {MC300_WORST} degrees and the rms {MC300_RMS} degree at 300 mVpp, and {MC600_WORST} and {MC600_RMS} at 600 mVpp ({CI_RUN}, extracted core). The rms is still above the plan's 0.7 degree, and the tails take most of it (the model's core sigma is 0.50 degree at 300 mVpp at tt).
+     - The limiting clock, converters with one-piece input pairs and two CMOS stages, and the buffer's offset blocked by the interstage MIMs. Over the 20 fixed-seed samples of the CI run the worst phase error is 2.12 degrees and the rms 1.02 degree at 300 mVpp, and 1.85 and 0.88 at 600 mVpp (CI run of fae70d8, extracted core). The rms is still above the plan's 0.7 degree, and the tails take most of it (the model's core sigma is 0.50 degree at 300 mVpp at tt).
      - ``phase_error_mismatch`` and ``phase_error_mismatch_300mv``; ``model_phase_sigma``.
    * - R13
      - serious
      - The LO I edge moved by -168 ps/V at tt (divide runs at 1.75, 1.80 and 1.85 V), 7 ps/V of it in the core and the rest in the converters' four CMOS stages, so 1 mV of supply ripple put sidebands at -58 dBc on the LO.
-     - The converters pass two CMOS stages (a self-biased first stage and a driver), and the gain they lost is made up in the CML pair, whose delay does not move with the supply. A pushing bench runs two dividers on one VCO at two supplies. The edge now moves by {PUSH_TT} ps/V at tt ({PUSH_DBC} dBc for 1 mV of ripple), {PUSH_M40} at ss 1.62 V -40 C, {PUSH_85} at ss 1.62 V 85 C and {PUSH_FF} at ff 1.98 V -40 C ({CI_RUN}, extracted core).
+     - The converters pass two CMOS stages (a self-biased first stage and a driver), and the gain they lost is made up in the CML pair, whose delay does not move with the supply. A pushing bench runs two dividers on one VCO at two supplies. The edge now moves by -98.5 ps/V at tt (-62.3 dBc for 1 mV of ripple), -253.7 at ss 1.62 V -40 C, -164.5 at ss 1.62 V 85 C and -63.8 at ff 1.98 V -40 C (CI run of fae70d8, extracted core).
      - ``supply_pushing`` (tt) and the stretch row ``supply_pushing_corners``.
    * - R14
      - serious
      - With EN low the divider drew 3.8 uA at ff 1.98 V 85 C, from the converters' inverters, against the project's own 1 uA, which no locked corner checks.
-     - The drivers' PMOS take their supply through one PMOS switch for each converter, off while EN is low, so two off devices stand in series. The divider now draws {LEAK} nA there ({CI_RUN}, extracted core).
+     - The drivers' PMOS take their supply through one PMOS switch for each converter, off while EN is low, so two off devices stand in series. The divider now draws 206 nA there (CI run of fae70d8, extracted core).
      - ``supply_current_en_low`` in ``signoff/saldiv_leak.toml`` (ff, 1.98 V, 85 C, low resistors and capacitors) and at every corner of ``signoff/saldiv.toml``.
    * - R15
      - minor
      - The divider drew 7.61 mA at tt, 3.56 mA of it in the converters.
-     - Not met. The divider now draws {IDD_TT} mA at tt ({CI_RUN}, extracted core): the buffer's two stages take 2.53 mA, each converter about 2.0 mA and the latches about 2.0 mA. Each attempt at less current lost another row, as ``signoff/pending`` records.
+     - Not met. The divider now draws 8.71 mA at tt (CI run of fae70d8, extracted core): the buffer's two stages take 2.53 mA, each converter about 2.0 mA and the latches about 2.0 mA. Each attempt at less current lost another row, as ``signoff/pending`` records.
      - ``supply_current_budget`` (at most 7.2 mA at tt), on ``signoff/pending``.
    * - R16
      - minor
@@ -156,8 +156,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R19
      - serious
      - CI took 33 minutes, and the revision adds a pushing bench, a free run and a leakage configuration.
-     - The pushing bench starts from an enabled operating point and runs 10 ns, the leakage configuration runs 5.2 ns with EN low, and the configurations run side by side over the eight cores. The CI run took {CI_MIN} minutes.
-     - CPU time of each bench at tt in the README.
+     - The pushing bench starts from an enabled operating point and runs 10 ns, and the leakage configuration runs 5.2 ns with EN low. Runs whose rows judge only a locked divider were shortened: the band and the 300 mVpp mismatch samples to 14 ns and the tails bench to 14 ns, and the divide bench's own runs to 26 ns with EN at 2 ns, which still leaves room for a 20 ns settle and eight lock cycles. The configurations run side by side over the eight cores. The CI run of fae70d8 took 31.1 minutes, 68 s over the aim: the spec check of ``signoff/saldiv.toml`` alone took 25.7 minutes on eight cores and its two faults 4.8 more.
+     - CPU time of each bench at tt in the README; ``ci.minutes`` on ``signoff/pending``.
    * - R20
      - minor
      - Two converters cannot run on 2.4 mA: their pairs, the LO lines' C V^2 f and the drivers come to about 3 mA.

@@ -16,6 +16,8 @@ SOURCE = {
     "model_fit": "model", "bias": "schematic", "buffer": "schematic", "c2c": "schematic",
     "pushing": "extracted",
 }
+# the model's fit bench also runs the whole divider free, on transistors
+ROW_SOURCE = {"free_run": "extracted"}
 WHERE = re.compile(r"^(?P<corner>\w+?)(?P<at>(?: \w+=[^ ]+)*)(?: sample (?P<sample>\d+))?$")
 
 
@@ -144,7 +146,7 @@ def table(rows, values):
                 cells.append(f"{worst(row, found):.5g}" if found else "")
             bench = row["figure"].split(".")[0]
             lines.append(f"| {name} | {at_text(at)} | {limit_text(row)} | " + " | ".join(cells)
-                         + f" | {row.get('unit', '')} | {SOURCE.get(bench, bench)} |")
+                         + f" | {row.get('unit', '')} | {ROW_SOURCE.get(name, SOURCE.get(bench, bench))} |")
     return "\n".join(lines) + "\n"
 
 

@@ -83,3 +83,11 @@ def test_samples_table_prints_each_sampled_row(capsys):
                                   "garbled.txt", "absent.csv"])
 def test_bad_samples_fail(name):
     assert tables.main([str(CASES / name), "--samples"]) == 1
+
+
+def test_free_run_is_marked_as_transistors():
+    rows = {"free_run": {"name": "free_run", "figure": "model_fit.free_run_ghz", "min": 2.75, "unit": "GHz"},
+            "model_sensitivity": {"name": "model_sensitivity", "figure": "model_fit.vin_mvpp_model", "max": 300}}
+    text = tables.table(rows, {("free_run", "tt", ""): [2.97], ("model_sensitivity", "tt", ""): [24.4]})
+    assert "| free_run |  | >= 2.75 | 2.97 |  |  |  | GHz | extracted |" in text
+    assert text.rstrip().endswith("| model |")

@@ -22,86 +22,112 @@ The datasheet, with the results at every corner, the sensitivity from 3 to 6 GHz
 
 ## Results
 
-The tables below are `spec/table.md` of the last CI run (`build/signoff/NAME/spec/table.md`, `.ci/run` on a clean clone of the commit that changed the converters, with an empty HOME, 22.7 minutes on 8 cores), with the status column saying where each figure comes from. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Model" rows come from the model fitted at the corner from block benches on the extracted core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps. The datasheet gives every row at every corner.
+The tables below are `spec/table.md` of the CI run of commit fae70d8 (`make test` through `.ci/run` on a clean clone with an empty HOME, 31.1 minutes on 8 cores), with the status column saying where each figure comes from. "Extracted core" means that the core is simulated from its drawn layout (Magic's extraction with capacitance) while the bias block, the buffer and the converters are their schematic netlists with junction areas and estimated wire loads between the blocks. "Schematic" rows come from block benches that hold no core. "Model" rows come from the model fitted at the corner from block benches on the extracted core. "Worst" is the worst value over the corners (tt, ss 1.62 V -40 C, ss 1.62 V 85 C, ff 1.98 V -40 C) and the drives and frequencies that a row sweeps. The datasheet gives every row at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met, extracted core |
-| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 1.9997 |  | ss_1v62_m40 | 1.9997 | 2.0001 | met, extracted core |
-| least differential drive that divides at 4.96 GHz, latches extracted | at most 300 | 75 | mVpp | ss_1v62_85 | 40 | 75 | met, extracted core |
-| divides at 300 mVpp across 4.80 to 4.96 GHz, latches extracted | at least 1.999, at most 2.001 | 1.9995 |  | ss_1v62_m40 fin=4800000000.0 | 1.9995 | 2.0002 | met, extracted core |
-| I/Q phase error, untrimmed, latches extracted | at most 2 | 0.14813 | deg | ss_1v62_m40 | 0.082693 | 0.14813 | met, extracted core |
-| worst I/Q phase error of 20 mismatch samples, untrimmed, latches extracted | at most 3 | 2.7965 | deg | tt sample 5 | 0.19623 | 2.7965 | met, extracted core |
-| I duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.031 | % | ss_1v62_m40 | 49.998 | 50.031 | met, extracted core |
-| Q duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 49.974 | % | ss_1v62_m40 | 49.974 | 50.011 | met, extracted core |
-| from EN to outputs at half the input frequency with I leading Q | at most 20 | 6.4962 | ns | ss_1v62_m40 | 3.4513 | 6.4962 | met, extracted core |
-| mean VDD current, 4.96 GHz, nominal drive, mixer load | at most 12 | 7.6107 | mA | tt | 7.6107 | 7.6107 | met, extracted core |
-| model against transistors, sensitivity at 4.96 GHz, magnitude of the difference | at most 2 | 4.5 | dB | ss_1v62_m40 | 1 | 4.5 | missed, model against the extracted core |
-| additive phase-noise floor at 3 MHz offset, an estimate from .noise | at most -145 | -155.97 | dBc/Hz | ss_1v62_85 | -159.95 | -155.97 | met, extracted core, .noise estimate (stretch) |
-| highest input frequency at which the model divides at nominal drive | at least 5.5 | 7.91 | GHz | ss_1v62_85 | 7.91 | 11.76 | met, model against the extracted core (stretch) |
-| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 454.44 | mV | ss_1v62_85 | 454.44 | 524.05 | met, extracted core |
-| input over output frequency at 1.2 Vpp drive | at least 1.999, at most 2.001 | 1.9998 |  | ss_1v62_m40 vin=1.2 | 1.9998 | 2.0001 | met, extracted core |
-| I/Q phase error at 1.2 Vpp drive | at most 2 | 0.12126 | deg | ss_1v62_85 vin=1.2 | 0.067238 | 0.12126 | met, extracted core |
-| I duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 50.03 | % | ss_1v62_m40 vin=1.2 | 49.998 | 50.03 | met, extracted core |
-| Q duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 49.978 | % | ss_1v62_m40 vin=1.2 | 49.978 | 50.012 | met, extracted core |
-| mean VDD current at 1.2 Vpp drive | at most 12 | 7.8325 | mA | tt vin=1.2 | 7.8325 | 7.8325 | met, extracted core |
-| I/Q phase error at 300 mVpp drive | at most 2 | 0.24138 | deg | ss_1v62_m40 vin=0.3 | 0.093545 | 0.24138 | met, extracted core |
-| worst I/Q phase error of 20 mismatch samples at 300 mVpp drive | at most 3 | 3.3439 | deg | tt ten=2e-09 tstop=1.8e-08 vin=0.3 sample 5 | 0.13559 | 3.3439 | missed, extracted core |
-| I duty cycle at 300 mVpp drive | at least 47, at most 53 | 50.047 | % | ss_1v62_m40 vin=0.3 | 49.998 | 50.047 | met, extracted core |
-| Q duty cycle at 300 mVpp drive | at least 47, at most 53 | 49.973 | % | ss_1v62_m40 vin=0.3 | 49.973 | 50.007 | met, extracted core |
-| from EN to outputs at half the input frequency with I leading Q, 300 mVpp drive | at most 20 | 5.8014 | ns | ss_1v62_85 vin=0.3 | 3.8578 | 5.8014 | met, extracted core |
-| slowest 10-90 % rise of the four LO lines into the switch quads, a fifth of the output period | at most 80 | 59.266 | ps | ss_1v62_m40 | 40.075 | 59.266 | met, extracted core |
-| slowest 10-90 % fall of the four LO lines into the switch quads, a fifth of the output period | at most 80 | 34.921 | ps | ss_1v62_85 | 21.182 | 34.921 | met, extracted core |
-| least single-ended duty at VDD/2 of the four LO lines | at least 47 | 50.047 | % | ss_1v62_85 | 50.047 | 51.574 | met, extracted core |
-| greatest single-ended duty at VDD/2 of the four LO lines, which sets how long both switches of a pair are on | at most 53 | 51.583 | % | ff_1v98_m40 | 50.068 | 51.583 | met, extracted core |
-| least single-ended duty at VDD/2 of the four LO lines, at both ends of the drive range | at least 47 | 49.373 | % | ss_1v62_m40 vin=1.2 | 49.373 | 55.559 | met, extracted core |
-| greatest single-ended duty at VDD/2 of the four LO lines, at both ends of the drive range | at most 53 | 55.697 | % | ss_1v62_m40 vin=0.3 | 49.432 | 55.697 | missed, extracted core |
-| mean VDD current with EN low, 1.0 to 4.9 ns, the reference on its own supply | at most 1000 | 27.181 | nA | ss_1v62_85 | -0.43743 | 27.181 | met, extracted core |
-| clocked mean tail current at 1.98 V against 1.62 V, half the difference over the mean | at least -20, at most 20 | 10.524 | % | ff_1v98_m40 | 8.7475 | 10.524 | met, extracted core |
-| slowest bias line from EN to within 1% of its final value, with the tail-gate networks as load | at most 5 | 3.6663 | ns | ss_1v62_85 | 2.5495 | 3.6663 | met, schematic |
+| input over output frequency, 4.96 GHz, nominal drive | at least 1.999, at most 2.001 | 1.9999 |  | ff_1v98_m40 | 1.9999 | 2 | met, extracted core |
+| least differential drive that divides at 4.96 GHz, latches extracted | at most 300 | 48.8 | mVpp | ff_1v98_m40 | 40 | 48.8 | met, extracted core |
+| divides at 300 mVpp across 4.80 to 4.96 GHz, latches extracted | at least 1.999, at most 2.001 | 1.9991 |  | ss_1v62_85 fin=4800000000.0 | 1.9991 | 2 | met, extracted core |
+| I/Q phase error, untrimmed, latches extracted | at most 2 | 0.11197 | deg | ss_1v62_85 | 0.067294 | 0.11197 | met, extracted core |
+| worst I/Q phase error of 20 mismatch samples, untrimmed, latches extracted | at most 3 | 1.8467 | deg | tt sample 6 | 0.026203 | 1.8467 | met, extracted core |
+| I duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 50.008 | % | ss_1v62_m40 | 49.992 | 50.008 | met, extracted core |
+| Q duty cycle at the differential crossing into the mixer load | at least 47, at most 53 | 49.994 | % | ss_1v62_m40 | 49.994 | 50.002 | met, extracted core |
+| from EN to outputs at half the input frequency with I leading Q | at most 20 | 5.5605 | ns | ss_1v62_85 | 3.0182 | 5.5605 | met, extracted core |
+| mean VDD current, 4.96 GHz, nominal drive, mixer load | at most 12 | 8.714 | mA | tt | 8.714 | 8.714 | met, extracted core |
+| model against transistors, sensitivity at 4.96 GHz, magnitude of the difference | at most 2 | 4.5 | dB | ss_1v62_85 | 1.5 | 4.5 | missed, model against the extracted core |
+| additive phase-noise floor at 3 MHz offset, an estimate from .noise | at most -145 | -157.82 | dBc/Hz | ss_1v62_85 | -161.79 | -157.82 | met, extracted core, .noise estimate (stretch) |
+| highest input frequency at which the model divides at nominal drive | at least 5.5 | 10.08 | GHz | ss_1v62_85 | 10.08 | 15.83 | met, model against the extracted core (stretch) |
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 447.32 | mV | ss_1v62_85 | 447.32 | 556.09 | met, extracted core |
+| input over output frequency at 1.2 Vpp drive | at least 1.999, at most 2.001 | 1.9999 |  | ff_1v98_m40 vin=1.2 | 1.9999 | 2 | met, extracted core |
+| I/Q phase error at 1.2 Vpp drive | at most 2 | 0.10945 | deg | ss_1v62_85 vin=1.2 | 0.06784 | 0.10945 | met, extracted core |
+| I duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 50.008 | % | ss_1v62_m40 vin=1.2 | 49.992 | 50.008 | met, extracted core |
+| Q duty cycle at 1.2 Vpp drive | at least 47, at most 53 | 49.993 | % | ss_1v62_m40 vin=1.2 | 49.993 | 50.002 | met, extracted core |
+| mean VDD current at 1.2 Vpp drive | at most 12 | 8.8004 | mA | tt vin=1.2 | 8.8004 | 8.8004 | met, extracted core |
+| I/Q phase error at 300 mVpp drive | at most 2 | 0.11645 | deg | ss_1v62_85 vin=0.3 | 0.068162 | 0.11645 | met, extracted core |
+| worst I/Q phase error of 20 mismatch samples at 300 mVpp drive | at most 3 | 2.1206 | deg | tt ten=2e-09 tstop=1.4e-08 vin=0.3 sample 6 | 0.020807 | 2.1206 | met, extracted core |
+| I duty cycle at 300 mVpp drive | at least 47, at most 53 | 49.991 | % | tt vin=0.3 | 49.991 | 50.007 | met, extracted core |
+| Q duty cycle at 300 mVpp drive | at least 47, at most 53 | 49.995 | % | ss_1v62_m40 vin=0.3 | 49.995 | 50 | met, extracted core |
+| from EN to outputs at half the input frequency with I leading Q, 300 mVpp drive | at most 20 | 5.5722 | ns | ss_1v62_m40 vin=0.3 | 3.8306 | 5.5722 | met, extracted core |
+| slowest 10-90 % rise of the four LO lines into the switch quads, a fifth of the output period | at most 80 | 74.73 | ps | ss_1v62_m40 | 39.398 | 74.73 | met, extracted core |
+| slowest 10-90 % fall of the four LO lines into the switch quads, a fifth of the output period | at most 80 | 41.661 | ps | ss_1v62_m40 | 25.046 | 41.661 | met, extracted core |
+| least single-ended duty at VDD/2 of the four LO lines | at least 47 | 48.865 | % | ss_1v62_m40 | 48.865 | 51.59 | met, extracted core |
+| greatest single-ended duty at VDD/2 of the four LO lines, which sets how long both switches of a pair are on | at most 53 | 51.609 | % | ff_1v98_m40 | 48.882 | 51.609 | met, extracted core |
+| least single-ended duty at VDD/2 of the four LO lines, at both ends of the drive range | at least 47 | 48.841 | % | ss_1v62_m40 vin=1.2 | 48.841 | 51.604 | met, extracted core |
+| greatest single-ended duty at VDD/2 of the four LO lines, at both ends of the drive range | at most 53 | 51.623 | % | ff_1v98_m40 vin=1.2 | 48.859 | 51.623 | met, extracted core |
+| mean VDD current, 4.96 GHz, nominal drive, mixer load, against the revised plan's budget | at most 7.2 | 8.714 | mA | tt | 8.714 | 8.714 | missed, extracted core |
+| mean VDD current with EN low, 1.0 to 1.9 ns, the reference on its own supply | at most 1000 | 4.8504 | nA | ss_1v62_85 | -0.81936 | 4.8504 | met, extracted core |
+| change of the LO I edge from the VCO's zero crossing over 50 mV of supply, folded modulo one input period, magnitude | at most 100 | 98.53 | ps/V | tt | 98.53 | 98.53 | met, extracted core |
+| the same at every corner, printed against the typical budget | at most 100 | 253.72 | ps/V | ss_1v62_m40 | 63.78 | 253.72 | missed, extracted core (stretch) |
+| clocked mean tail current at 1.98 V against 1.62 V, half the difference over the mean | at least -20, at most 20 | 12.407 | % | ff_1v98_m40 | 9.3752 | 12.407 | met, extracted core |
+| clocked mean latch-tail current over the tracking tail's, the greater of the two supply ends | at most 1 | 0.88146 |  | ff_1v98_m40 | 0.87253 | 0.88146 | met, extracted core |
+| slowest bias line from EN to within 1% of its final value, with the tail-gate networks as load | at most 5 | 3.9656 | ns | ss_1v62_m40 | 3.0617 | 3.9656 | met, schematic |
 | highest bias line while EN is low | at most 50 | 2.3211e-05 | mV | ss_1v62_85 | 4.4489e-06 | 2.3211e-05 | met, schematic |
 | IREF pin voltage with 10 uA in, which leaves 0.32 V for a PMOS reference source at 1.62 V | at most 1300 | 1172 | mV | ss_1v62_85 | 1073.2 | 1172 | met, schematic |
-| single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 117.26 | mV | ss_1v62_85 vin=0.3 | 117.26 | 255.04 | met, schematic |
-| single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 113.56 | mV | ss_1v62_85 vin=0.3 | 113.56 | 246.31 | met, schematic |
-| small-signal differential gain at 4.96 GHz | at least 2 | 2.3639 |  | ss_1v62_85 | 2.3639 | 3.1486 | met, schematic |
-| correlation of the master's tracking-tail and latch-tail clocks, -1 in antiphase | at most -0.5 | -0.92772 |  | ss_1v62_m40 vin=1.2 | -0.99698 | -0.92772 | met, schematic |
-| correlation of the slave's tracking-tail and latch-tail clocks, -1 in antiphase | at most -0.5 | -0.92773 |  | ss_1v62_m40 vin=1.2 | -0.99698 | -0.92773 | met, schematic |
-| differential input resistance at VINP and VINN, 4.96 GHz, small signal at the operating point | at least 2 | 2.6974 | kohm | ff_1v98_m40 | 2.6974 | 21.887 | met, schematic |
-| differential input capacitance at VINP and VINN, 4.96 GHz, small signal at the operating point | at most 150 | 77.348 | fF | ff_1v98_m40 | 73.718 | 77.348 | met, schematic |
-| Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 103.82 | mV | tt vin=0.3 | 103.82 | 159.68 | met, schematic |
-| differential duty cycle of one converter into the mixer load, from a square CML input | at least 47, at most 53 | 50 | % | tt | 50 | 50 | met, schematic |
-| highest LO output while EN is low | at most 50 | 0.0021042 | mV | ss_1v62_85 | 0.00074737 | 0.0021042 | met, schematic |
-| least drive at which the model divides at 4.96 GHz | at most 300 | 48.67 | mVpp | ss_1v62_85 | 8.747 | 48.67 | met, model fitted on the extracted core |
-| fundamental of the tracking-tail clock that the model fits at 300 mVpp, 4.96 GHz, the buffer loaded by the core | at least 100 | 110.4 | mV | ss_1v62_85 | 110.4 | 123.8 | met, model fitted on the extracted core |
-| I/Q phase sigma of the core's tail and pair offsets from the kit's mismatch, 600 mVpp, the converters left out | at most 0.8 | 0.506 | deg | ss_1v62_m40 | 0.4539 | 0.506 | met, model fitted on the extracted core |
-| least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold, against the drawn 12 um | at most 12 | 6.641 | um | ss_1v62_85 | 2.98 | 6.641 | met, model fitted on the extracted core |
-| share of the output noise power at the frozen master crossing from the load resistors, which shows that the poly resistors make noise | at least 1 | 26.221 | % | ff_1v98_m40 | 26.221 | 32.191 | met, extracted core, .noise estimate |
+| fundamental on the master's tracking-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 153.76 | mV | ss_1v62_85 vin=0.3 | 153.76 | 247.01 | missed, schematic |
+| fundamental on the slave's tracking-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 153.81 | mV | ss_1v62_85 vin=0.3 | 153.81 | 247.11 | missed, schematic |
+| fundamental on the master's latch-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 156.86 | mV | ss_1v62_85 vin=0.3 | 156.86 | 252.61 | missed, schematic |
+| fundamental on the slave's latch-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 156.81 | mV | ss_1v62_85 vin=0.3 | 156.81 | 252.56 | missed, schematic |
+| small-signal differential gain at 4.96 GHz | at least 2 | 3.0741 |  | ss_1v62_85 | 3.0741 | 4.7621 | met, schematic |
+| correlation of the master's tracking-tail and latch-tail clocks, -1 in antiphase | at most -0.5 | -0.99031 |  | ss_1v62_m40 vin=1.2 | -0.99879 | -0.99031 | met, schematic |
+| correlation of the slave's tracking-tail and latch-tail clocks, -1 in antiphase | at most -0.5 | -0.99031 |  | ss_1v62_m40 vin=1.2 | -0.99879 | -0.99031 | met, schematic |
+| differential input resistance at VINP and VINN, 4.96 GHz, small signal at the operating point | at least 2 | 3.3877 | kohm | ff_1v98_m40 | 3.3877 | 4.2666 | met, schematic |
+| differential input capacitance at VINP and VINN, 4.96 GHz, small signal at the operating point | at most 150 | 29.046 | fF | ff_1v98_m40 | 26.216 | 29.046 | met, schematic |
+| Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 75.503 | mV | ss_1v62_85 vin=1.2 | 75.503 | 153.49 | met, schematic |
+| differential duty cycle of one converter into the mixer load, from a square CML input | at least 47, at most 53 | 50 | % | ss_1v62_85 | 50 | 50 | met, schematic |
+| highest LO output while EN is low | at most 50 | 0.04452 | mV | ss_1v62_85 | 0.024403 | 0.04452 | met, schematic |
+| least drive at which the model divides at 4.96 GHz | at most 300 | 34.57 | mVpp | ff_1v98_m40 | 6.422 | 34.57 | met, model fitted on the extracted core |
+| fundamental of the tracking-tail clock that the model fits at 300 mVpp, 4.96 GHz, the buffer loaded by the core | at least 100 | 145.4 | mV | ss_1v62_85 | 145.4 | 183.2 | met, model fitted on the extracted core |
+| I/Q phase sigma of the core's tail and pair offsets from the kit's mismatch, 600 mVpp, the converters left out | at most 0.8 | 0.4376 | deg | ss_1v62_85 | 0.3857 | 0.4376 | met, model fitted on the extracted core |
+| output frequency of the whole divider running free with no drive, which puts the sensitivity dip above the band | at least 2.75 | 2.501 | GHz | ss_1v62_85 | 2.501 | 3.61 | missed, extracted core, free run in the model's fit bench |
+| least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold, against the drawn 10 um | at most 10 | 5.676 | um | ss_1v62_85 | 2.215 | 5.676 | met, model fitted on the extracted core |
+| share of the output noise power at the frozen master crossing from the load resistors, which shows that the poly resistors make noise | at least 1 | 17.142 | % | ff_1v98_m40 | 17.142 | 24.509 | met, extracted core, .noise estimate |
+
+The 20 fixed-seed mismatch samples at tt (`python3 -m saldiv.tables VALUES --samples` on the same run's values, extracted core):
+
+| Drive | Worst | Worst sample | rms of the 20 |
+|---|---|---|---|
+| 600 mVpp | 1.85 deg | 6 | 0.88 deg |
+| 300 mVpp | 2.12 deg | 6 | 1.02 deg |
+
+Both are inside the 3 degrees of their rows, and the 300 mVpp row has left `signoff/pending`. The rms at 300 mVpp is over the 0.7 degree that the plan aimed at.
 
 At ss 1.62 V 85 C with low resistors (`signoff/saldiv_lowres.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold, against the drawn 12 um | at most 12 | 12.87 | um | ss_1v62_85_rlow | 12.87 | 12.87 | missed, model fitted on the extracted core |
-| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 281.29 | mV | ss_1v62_85_rlow | 281.29 | 281.29 | met, extracted core |
-| least differential drive that divides at 4.96 GHz | at most 300 | 57.5 | mVpp | ss_1v62_85_rlow | 57.5 | 57.5 | met, extracted core |
-| divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 1.9997 |  | ss_1v62_85_rlow fin=4960000000.0 | 1.9997 | 2 | met, extracted core |
-| single-ended clock amplitude on a tracking-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 106.7 | mV | ss_1v62_85_rlow vin=0.3 | 106.7 | 234.74 | met, schematic |
-| single-ended clock amplitude on a latch-tail gate, 4.96 GHz, at both ends of the drive range | at least 100, at most 300 | 102.75 | mV | ss_1v62_85_rlow vin=0.3 | 102.75 | 226.25 | met, schematic |
-| Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 56.603 | mV | ss_1v62_85_rlow vin=0.3 | 56.603 | 77.197 | met, schematic |
+| least latch-pair width that holds 200 mV with the tail gates 100 mV toward hold, against the drawn 10 um | at most 10 | 11.14 | um | ss_1v62_85_rlow | 11.14 | 11.14 | missed, model fitted on the extracted core |
+| output frequency of the whole divider running free with no drive, which puts the sensitivity dip above the band | at least 2.75 | 3.102 | GHz | ss_1v62_85_rlow | 3.102 | 3.102 | met, extracted core, free run in the model's fit bench |
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 282.5 | mV | ss_1v62_85_rlow | 282.5 | 282.5 | met, extracted core |
+| least differential drive that divides at 4.96 GHz | at most 300 | 83.8 | mVpp | ss_1v62_85_rlow | 83.8 | 83.8 | met, extracted core |
+| divides at 300 mVpp across 4.80 to 4.96 GHz | at least 1.999, at most 2.001 | 1.9999 |  | ss_1v62_85_rlow fin=4800000000.0 | 1.9999 | 2 | met, extracted core |
+| fundamental on the master's tracking-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 131.43 | mV | ss_1v62_85_rlow vin=0.3 | 131.43 | 215.03 | missed, schematic |
+| fundamental on the slave's tracking-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 131.44 | mV | ss_1v62_85_rlow vin=0.3 | 131.44 | 215.07 | missed, schematic |
+| fundamental on the master's latch-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 134.63 | mV | ss_1v62_85_rlow vin=0.3 | 134.63 | 220.29 | missed, schematic |
+| fundamental on the slave's latch-tail gate, single-ended, 4.96 GHz, at both ends of the drive range | at least 200, at most 300 | 134.63 | mV | ss_1v62_85_rlow vin=0.3 | 134.63 | 220.25 | missed, schematic |
+| Vds - Vdsat of the buffer's tail at the lowest point of the cycle, 4.96 GHz, at both ends of the drive range | at least 50 | 62.041 | mV | ss_1v62_85_rlow vin=0.3 | 62.041 | 76.393 | met, schematic |
 
-The drawn core alone (`signoff/saldiv_core.toml`, DRC, LVS and extraction passed, area 718.65 um2), at tt, ss 1.62 V 85 C and ff 1.98 V -40 C:
+On the leakiest die, ff at 1.98 V and 85 C with low resistors and capacitors (`signoff/saldiv_leak.toml`, one EN-low run of the divide bench):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 472.39 | mV | ss_1v62_85 | 472.39 | 508.64 | met, extracted core |
+| mean VDD current with EN low, 1.0 to 4.9 ns, the reference on its own supply | at most 1000 | 206.4 | nA | ff_1v98_85_rlow ten=5e-09 tstop=5.2e-09 | 206.4 | 206.4 | met, extracted core |
 
-`signoff run` ended SIGNOFF PASS for the core and SIGNOFF OPEN for the other two configurations: every row that missed is on `signoff/pending`, with its reason.
-- model_agreement: the model asks for 3.5 dB (ss 1.62 V 85 C) and 4.5 dB (ss 1.62 V -40 C) less drive than the transistors, over the 2 dB of the row, and meets it at tt (2.0 dB) and ff 1.98 V -40 C (1.0 dB). Four attempts are recorded (design review R7).
-- phase_error_mismatch_300mv: 3.34 degrees, over 3 (R6).
-- lo_duty_single_ended_high_ends: 55.7 % at ss 1.62 V -40 C and 300 mVpp, over 53 (R9).
-- model_latch_width on the low-resistor die: the model's pessimistic bound asks for 12.87 um against the drawn 12 um, where the transistors hold 281 mV (R5).
+The drawn core alone (`signoff/saldiv_core.toml`, DRC, LVS and extraction passed, area 807.06 um2), at tt, ss 1.62 V 85 C and ff 1.98 V -40 C:
 
-Both planted faults of `signoff/saldiv.toml` and the layout fault of `signoff/saldiv_core.toml` were caught.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| held difference of either stored state, tail gates 100 mV past their bias toward hold | at least 200 | 441.14 | mV | ss_1v62_85 | 441.14 | 534.67 | met, extracted core |
+
+`signoff run` ended SIGNOFF PASS for the core and the leakage die, and SIGNOFF OPEN for the other two configurations: every row that missed is on `signoff/pending`, with its reason and the attempts behind it.
+- model_agreement: the model is 2.5 dB off at tt, 3.0 dB at ss 1.62 V -40 C, 4.5 dB at ss 1.62 V 85 C and 1.5 dB at ff 1.98 V -40 C, against 2 dB (design review R7).
+- clock_amplitude rows: the tail gates carry 154 to 199 mV at 300 mVpp over the four corners and 131 mV on the low-resistor die, under the 200 mV floor (R10).
+- free_run: 2.50 GHz at ss 1.62 V 85 C and 2.74 GHz at ss 1.62 V -40 C, under 2.75 GHz (R11).
+- supply_current_budget: 8.71 mA at tt against 7.2 mA (R15, R20).
+- model_latch_width on the low-resistor die: 11.14 um against the drawn 10 um, where the transistors hold 282 mV (R5).
+
+Both planted faults of `signoff/saldiv.toml` and the layout fault of `signoff/saldiv_core.toml` were caught. The stretch row on supply pushing at every corner is printed against the typical budget and gates nothing: the edge moves by 254 ps/V at ss 1.62 V -40 C and 165 ps/V at ss 1.62 V 85 C.
 
 ## Ports
 
@@ -134,12 +160,12 @@ The core (both latches with their tails and load resistors) is drawn by `layout/
 
 ![saldiv_core layout](doc/saldiv_core_layout.png)
 
-- Each pair is split into 2 um fingers in common-centroid order, with dummies at both ends. The tracking pair sits in the middle of its row and the latch pair is split on either side of it, so both have one centroid.
+- Each pair is split into fingers (four of 3 um for the tracking pair, four of 2.5 um for the latch pair) in common-centroid order, with dummies at both ends. The tracking pair sits in the middle of its row and the latch pair is split on either side of it, so both have one centroid.
 - The two tails of a latch share one diffusion, with a dummy at each end. The two loads sit between two dummy resistors in one guard ring.
 - The slave is the master mirrored about the core's axis. IP, IN, QP and QN run on met4 tracks of equal length, each between two VSS shields, and reach both latches through risers of equal span.
 - Substrate taps surround every row. The ports are labelled on metal in the schematic's port order.
 
-`signoff/saldiv_core.toml` checks DRC (the PDK's KLayout deck and Magic's full rules), LVS, a capacitance-only extraction and the latch hold on the extracted core at tt, ss 1.62 V 85 C and ff 1.98 V -40 C. The other configurations take the same extraction in place of the core's schematic. The picture is generated by `make layout-png` (KLayout in batch, `layout/saldiv_core_png.py`) from that GDS.
+`signoff/saldiv_core.toml` checks DRC (the PDK's KLayout deck and Magic's full rules), LVS, a capacitance-only extraction, the area (807.06 um2 in the CI run of fae70d8) and the latch hold on the extracted core at tt, ss 1.62 V 85 C and ff 1.98 V -40 C. The other configurations take the same extraction in place of the core's schematic. The picture is generated by `make layout-png` (KLayout in batch, `layout/saldiv_core_png.py`) from that GDS.
 
 ## Use
 
@@ -161,31 +187,33 @@ Both targets install the Python packages of `requirements.txt` first, netlist th
 
 ## Model, noise estimate and sweep
 
-`saldiv/model.py` is a behavioural model of the divider. Each latch is a tracking amplifier (gain R I_T / V_T, time constant R C) while its tracking tail conducts and a regenerative stage (tau_r = C / (I_L / V_L - 1/R)) while its latch tail conducts. The tail currents follow an EKV fit against their gate voltages, and the gates follow the buffer's fitted limiting gain against drive and frequency. The model integrates the master-slave loop over the input cycles and finds the least drive at which it divides. `benches/model.py` fits it at each corner from two block benches on the extracted core (`benches/model_clock.inc` and `benches/model_pairs.inc`, see `saldiv/fit.py`), then runs its own transistor bisection at 4.96 GHz from the model's prediction. The bench `model_fit` is the same command without the transistor runs, for the model's own rows: its sensitivity, the fitted tracking-tail clock at 300 mVpp, the I/Q phase sigma from the kit's mismatch of the core's tails and pairs, and the least latch-pair width that holds (the review's R5).
+`saldiv/model.py` is a behavioural model of the divider. Each latch is a tracking amplifier (gain R I_T / V_T, time constant R C) while its tracking tail conducts and a regenerative stage (tau_r = C / (I_L / V_L - 1/R)) while its latch tail conducts. The tail currents follow an EKV fit against their gate voltages, and the gates follow the buffer's fitted limiting gain against drive and frequency. The model integrates the master-slave loop over the input cycles and finds the least drive at which it divides. `benches/model.py` fits it at each corner from two block benches on the extracted core (`benches/model_clock.inc` and `benches/model_pairs.inc`, see `saldiv/fit.py`), then runs its own transistor bisection at 4.96 GHz from the model's prediction. The bench `model_fit` is the same command without the transistor runs, for the model's own rows: its sensitivity, the fitted tracking-tail clock at 300 mVpp, the I/Q phase sigma from the kit's mismatch of the core's tails and pairs, and the least latch-pair width that holds (the review's R5). Its clock bench also lets the whole divider run free with no drive, and prints that output frequency, which a row holds at 2.75 GHz or more so that the sensitivity dip lies above the band.
 
 `benches/noise.py` estimates the additive phase-noise floor from `.noise` at the frozen master crossing. It is an estimate, because ngspice has no periodic noise analysis, and it leaves out the buffer's, the bias block's, the slave's and the converters' noise. It also prints the share of the output noise from the poly load resistors, which a row holds above 1 %.
 
-`make sweep` runs the model bench from 3 to 6 GHz in 250 MHz steps at tt and ss 1.62 V 85 C, outside CI, and writes `doc/sensitivity_sweep.csv` with every point, failures too. `make plots` makes the datasheet's PNGs from a CI run's values, the sweep and a divide run. The datasheet is `doc/datasheet.md`.
+`make sweep` runs the model bench from 3 to 6 GHz in 250 MHz steps at tt and ss 1.62 V 85 C, outside CI, and writes `doc/sensitivity_sweep.csv` with every point, failures too. The committed sweep is `make sweep` at 0625af6, on the design before the rebalancing, and was not run again. `make plots RUN="make test at COMMIT" SWEEP_RUN="make sweep at COMMIT"` makes the datasheet's PNGs from a CI run's values, the sweep and a divide run, and names those runs in their footers. The datasheet is `doc/datasheet.md`.
 
 ## Benches
 
 | Bench | Kind | What it runs | CPU time at tt |
 |---|---|---|---|
-| divide | deck | whole divider, 4.96 GHz, EN rises at 5 ns, 30 ns at 1 ps; at 300 mVpp in the mismatch row, EN at 2 ns and 18 ns | 188 s for three drives |
-| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz, EN at 2 ns, 25 ns | 139 s for three frequencies |
-| sensitivity | command | bisection on drive at 4.96 GHz, up to 8 runs of 25 ns | 109 s (2 runs, since the floor of 40 mVpp divides) |
-| model | command | the two fit benches, the model, and a transistor bisection from the model's prediction | 221 s (3 transistor runs) |
-| model_fit | command | the two fit benches and the model alone | 73 s |
-| noise | command | a transient to the master crossing, the frozen operating point and `.noise` | 22 s |
-| hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 4 s |
-| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side, 22 ns | 125 s |
-| bias | deck | bias block with the buffer's gate networks as load | 3 s |
-| buffer | deck | buffer on the bias block with the latch tails as load, at 300 mVpp, 600 mVpp and 1.2 Vpp | 9 s |
-| c2c | deck | one converter into the mixer load | 6 s |
+| divide | deck | whole divider, 4.96 GHz, EN rises at 2 ns, 26 ns at 1 ps; at 300 mVpp in the mismatch row, 14 ns | 316 s for three drives |
+| band | deck | whole divider at 300 mVpp, 4.80, 4.88 and 4.96 GHz, EN at 2 ns, 14 ns | 167 s for three frequencies |
+| sensitivity | command | bisection on drive at 4.96 GHz, up to 8 runs of 25 ns | 207 s (2 runs, since the floor of 40 mVpp divides) |
+| model | command | the two fit benches, the model, and a transistor bisection from the model's prediction | 735 s (5 transistor runs) |
+| model_fit | command | the two fit benches (with the whole divider's free run) and the model alone | 287 s |
+| pushing | deck | two whole dividers on one VCO at VDD and VDD + 50 mV, from the enabled operating point, 10 ns | 123 s |
+| noise | command | a transient to the master crossing, the frozen operating point and `.noise` | 30 s |
+| hold | deck | both latches held, tail gates 100 mV toward hold, two stored states | 7 s |
+| tails | deck | bias, buffer, core and converters at 1.62 V and 1.98 V side by side, with a replica of each tail, 14 ns | 172 s |
+| bias | deck | bias block with the buffer's gate networks and the converters' tails as load | 4 s |
+| buffer | deck | buffer on the bias block with the latch tails as load, at 300 mVpp, 600 mVpp and 1.2 Vpp | 13 s |
+| c2c | deck | one converter into the mixer load | 8 s |
+| divide_off | deck (`signoff/saldiv_leak.toml`) | the divide bench stopped at 5.2 ns, just after EN rises at 5 ns | 22 s at ff 1.98 V 85 C |
 
-Every bench that holds the core simulates the core's extraction. The CPU times are user plus system time of `signoff sim signoff/saldiv.toml BENCH --corner tt --samples 0 -j 1`, one bench at a time, taken with `/usr/bin/time` on the commit that added the model. Transistor runs take longer at the slow corners (61 s against 53 s for one divide run at ss 1.62 V 85 C), and the bisections take more runs there. The divide bench's 30 ns leave room for a 20 ns settling figure with eight lock cycles after it, and the shorter runs elsewhere judge only a locked divider.
+Every bench that holds the core simulates the core's extraction. The CPU times are user plus system time of `signoff sim signoff/saldiv.toml BENCH --corner tt --samples 0 -j 1`, taken with `/usr/bin/time` on a clean clone of fae70d8 after its CI run. The twelve benches of `signoff/saldiv.toml` ran four at a time on the eight cores, so each reads somewhat higher than it would alone, and divide_off ran alone. Transistor runs take longer at the slow corners, and the bisections take more runs there (8 runs for the sensitivity at ff 1.98 V -40 C, 5 to 7 for the model's bisection at every corner in the CI run). The divide bench's 26 ns leave room for a 20 ns settling figure with eight lock cycles after it, and the shorter runs elsewhere judge only a locked divider.
 
-The measurements of the divide and band benches are in `saldiv/measure.py`, the bisection in `saldiv/sim.py`, the model's fits in `saldiv/fit.py` and the noise conversion in `saldiv/noise.py`. Each has tests in `tests/`.
+The measurements of the divide and band benches are in `saldiv/measure.py`, the supply pushing in `saldiv/pushing.py`, the bisection in `saldiv/sim.py`, the model's fits in `saldiv/fit.py` and the noise conversion in `saldiv/noise.py`. Each has tests in `tests/`.
 
 ## Planted faults
 

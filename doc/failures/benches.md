@@ -13,3 +13,11 @@ The first version of `supply_current_en_low` read about 10.01 uA at tt and ss 1.
 ## LO levels for the edge times
 
 Each LO line overshoots its rail by about 90 mV just before it switches (tt and ss 1.62 V 85 C, extracted core). Levels taken from the peaks widened the 10 to 90 % swing by about 9 %. The rise and fall times now take each line's low and high levels from where it spends most of the cycle.
+
+## A pending row that named every configuration
+
+The clock-amplitude rows of `signoff/saldiv.toml` and `signoff/saldiv_lowres.toml` were first listed once, as `saldiv*:spec:clock_amplitude_*`. The name pattern also matched `saldiv_core` and `saldiv_leak`, where no such row exists, and signoff failed both configurations because nothing failed under the row (CI run of aa770bd). The row is now listed once for each configuration that holds it.
+
+## CI over its time aim
+
+The first CI run of the rebalanced design took 37.8 minutes (aa770bd), with the divide bench's own runs already cut from 30 to 26 ns (EN at 2 ns, which still leaves room for a 20 ns settle and eight lock cycles) and the band runs from 25 to 18 ns. The divide, model and sensitivity benches run more transistor time than before: the larger buffer and converters add devices, the model's bisection takes five to seven runs a corner, and the sensitivity bisection eight at ff 1.98 V -40 C, where the divider needs 48.8 mVpp. The tails, band and 300 mVpp mismatch runs, whose rows judge a locked divider, were then cut to 14 ns, and `signoff/saldiv.toml` now takes all eight cores. We checked each cut with `signoff sim` before the next CI run: the tails bench at tt moved tail_spread_pct by 0.003 % and lat_over_trk by under 0.0001, the band at ss 1.62 V -40 C read 1.9996 to 1.9997, and the worst of the 20 samples at 300 mVpp moved from 2.116 to 2.121 degrees. The next CI run took 31.1 minutes (fae70d8), still over the 30-minute aim, which `signoff/pending` records.
