@@ -126,6 +126,7 @@ The drawn core alone (`signoff/saldiv_core.toml`, DRC, LVS and extraction passed
 - free_run: 2.50 GHz at ss 1.62 V 85 C and 2.74 GHz at ss 1.62 V -40 C, under 2.75 GHz (R11).
 - supply_current_budget: 8.71 mA at tt against 7.2 mA (R15, R20).
 - model_latch_width on the low-resistor die: 11.14 um against the drawn 10 um, where the transistors hold 282 mV (R5).
+- ci.minutes: the CI run took 31.1 minutes against the specification's aim of 30 (R19).
 
 Both planted faults of `signoff/saldiv.toml` and the layout fault of `signoff/saldiv_core.toml` were caught. The stretch row on supply pushing at every corner is printed against the typical budget and gates nothing: the edge moves by 254 ps/V at ss 1.62 V -40 C and 165 ps/V at ss 1.62 V 85 C.
 
