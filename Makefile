@@ -71,7 +71,7 @@ plots: $(REQUIREMENTS)
 
 # DIVIDER AT TYPICAL
 typical: netlists layout $(REQUIREMENTS)
-	signoff sim signoff/saldiv.toml divide --corner tt --samples 0
+	signoff sim typical/saldiv_typical.toml divide --corner tt --samples 0 --out build/typical
 
 # TESTS
 unit: $(REQUIREMENTS)

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from saldiv import measure, tables  # noqa: E402
+from saldiv import measure, sweep, tables  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "saldiv.toml"
@@ -27,8 +27,7 @@ SIGMA_ROW = "model_phase_sigma"
 SAMPLE = re.compile(r"\bsample (\d+)\b")
 RUN = re.compile(r"^make [a-z][a-z-]* at [0-9a-f]{7,40}$")  # a run named by its make target and commit
 
-SWEEP_HEADER = ["corner", "fin_ghz", "model_mvpp", "transistor_mvpp", "transistor_fail_mvpp", "status"]
-STATUSES = ("met", "no division at 1200 mVpp", "simulation failed")
+SWEEP_HEADER = sweep.HEADER.split(",")
 CORNER_COLOURS = ["tab:blue", "tab:red", "tab:green", "tab:purple"]
 
 LO_PERIODS = 2
@@ -182,9 +181,10 @@ def read_sweep(path):
             "transistor_fail_mvpp": _optional(fail, f"{where}, failing drive"),
             "status": status,
         }
-        if status not in STATUSES:
+        if status not in sweep.STATUSES:
             raise PlotError(f"{where}: unknown status {status!r}")
-        if status != "simulation failed" and math.isnan(point["model_mvpp"]):
+        checked = status in (sweep.DIVIDES_AT_CHECK, sweep.FAILS_AT_CHECK)
+        if status != sweep.FAILED and not checked and math.isnan(point["model_mvpp"]):
             raise PlotError(f"{where}: no model figure, though the run did not fail")
         if status == "met" and math.isnan(point["transistor_mvpp"]):
             raise PlotError(f"{where}: met, but no dividing drive is given")

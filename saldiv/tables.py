@@ -38,6 +38,15 @@ def read_rows(config):
     return {row["name"]: row for data in files for row in data.get("spec", [])}
 
 
+def own_rows(config):
+    """Rows of one configuration file alone, by name."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {config}: {error}") from None
+    return {row["name"]: row for row in data.get("spec", [])}
+
+
 def _records(path):
     """Each record of a values file as (row, corner, at, sample or None, value)."""
     try:
@@ -150,11 +159,43 @@ def table(rows, values):
     return "\n".join(lines) + "\n"
 
 
+# SPECIFICATION SUMMARY
+def met(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def where_text(corner, at, sample):
+    words = [corner] + ([at_text(at)] if at else []) + ([f"sample {sample}"] if sample is not None else [])
+    return ", ".join(words)
+
+
+def spec_summary(rows, path):
+    """One line a row of rows: its worst value over corners, drives and samples, and where it lies."""
+    found = {}
+    for name, corner, at, sample, value in _records(path):
+        if name in rows:
+            found.setdefault(name, []).append((value, corner, at, sample))
+    lines = ["| Row | Limit | Worst | Where | Status | From |", "|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        if name not in found:
+            raise TableError(f"{path} holds no value of the row {name}")
+        value = worst(row, [item[0] for item in found[name]])
+        _, corner, at, sample = next(item for item in found[name] if item[0] == value)
+        status = ("met" if met(row, value) else "missed") + (", stretch" if row.get("stretch") else "")
+        bench = row["figure"].split(".")[0]
+        limit = " ".join(filter(None, (limit_text(row), row.get("unit"))))
+        lines.append(f"| {row.get('about', name)} | {limit} | {value:.5g} | "
+                     f"{where_text(corner, at, sample)} | {status} | {ROW_SOURCE.get(name, SOURCE.get(bench, bench))} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a CI run")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "saldiv.toml"))
     parser.add_argument("--samples", action="store_true", help="the worst sample and the rms of each sampled row")
+    parser.add_argument("--summary", action="store_true",
+                        help="one line a row of --config alone (not the files it includes): worst value and where")
     args = parser.parse_args(argv)
     try:
         if args.samples:
@@ -162,6 +203,8 @@ def main(argv=None):
             if not summary:
                 raise TableError(f"{args.values} holds no samples")
             print(samples_table(summary), end="")
+        elif args.summary:
+            print(spec_summary(own_rows(args.config), args.values), end="")
         else:
             print(table(read_rows(args.config), read_values(args.values)), end="")
     except TableError as error:

@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 
@@ -73,7 +74,7 @@ def test_mismatch_samples_sigma_and_limit():
 
 def test_sweep_points_band_and_specification():
     data = plots.load_sweep(SWEEP, plots.spec_rows())
-    assert len(data["points"]) == 26
+    assert len(data["points"]) == 28
     assert data["band_ghz"] == pytest.approx((4.80, 4.96))
     assert data["spec_mvpp"] == pytest.approx(300)
     last = [point for point in data["points"] if point["corner"] == "ss_1v62_85"][-1]
@@ -81,6 +82,10 @@ def test_sweep_points_band_and_specification():
     assert last["transistor_fail_mvpp"] == pytest.approx(1200)
     assert last["status"] == "no division at 1200 mVpp"
     assert data["notes"][1] == "hand-written test case"
+    above = [point for point in data["points"] if point["corner"] == "tt" and point["fin_ghz"] > 6.1]
+    assert [point["status"] for point in above] == ["divides at 300 mVpp", "fails at 300 mVpp"]
+    assert above[0]["transistor_mvpp"] == pytest.approx(300) and math.isnan(above[0]["model_mvpp"])
+    assert above[1]["transistor_fail_mvpp"] == pytest.approx(300) and math.isnan(above[1]["transistor_mvpp"])
 
 
 def test_sweep_keeps_a_failed_point_without_figures():

@@ -43,12 +43,68 @@ def test_garbled_or_missing_log_fails(tmp_path):
 
 def test_csv_keeps_every_point(tmp_path):
     points = [("tt", 3e9, (70.0, 80.0, 75.0, "met")), ("ss_1v62_85", 6e9, (169.0, None, 1200.0, "no division at 1200 mVpp"))]
-    sweep.write_csv(tmp_path / "sweep.csv", points, ["signoff", "sim"])
+    sweep.write_csv(tmp_path / "sweep.csv", points, [["signoff", "sim"]])
     lines = (tmp_path / "sweep.csv").read_text().splitlines()
-    assert lines[3] == sweep.HEADER
-    assert lines[4] == "tt,3.00,70.00,80.00,75.00,met"
-    assert lines[5] == "ss_1v62_85,6.00,169.00,,1200.00,no division at 1200 mVpp"
+    assert lines[4] == sweep.HEADER
+    assert lines[5] == "tt,3.00,70.00,80.00,75.00,met"
+    assert lines[6] == "ss_1v62_85,6.00,169.00,,1200.00,no division at 1200 mVpp"
 
 
 def test_run_folders_follow_signoff_names():
     assert sweep.folder_name("tt", 3.25e9) == "tt_fin_3250000000.0"
+
+
+# 300 MVPP POINTS ABOVE 6 GHZ
+
+def test_check_point_divides_only_inside_the_ratio_window(tmp_path):
+    where = sweep.where_name("tt", 6.5e9)
+    assert sweep.read_check({where: 2.0002}, tmp_path, where) == (None, 300.0, None, sweep.DIVIDES_AT_CHECK)
+    assert sweep.read_check({where: 2.003}, tmp_path, where) == (None, None, 300.0, sweep.FAILS_AT_CHECK)
+    assert sweep.read_check({where: 1.998}, tmp_path, where) == (None, None, 300.0, sweep.FAILS_AT_CHECK)
+
+
+def test_check_point_refused_as_unlocked_fails_to_divide(tmp_path):
+    (tmp_path / "post.log").write_text("measure: LO I wanders over 0.28 input periods against the VCO\n")
+    assert sweep.read_check({}, tmp_path, "tt fin=7000000000.0")[3] == sweep.FAILS_AT_CHECK
+
+
+def test_check_point_without_a_post_is_a_failed_simulation(tmp_path):
+    assert sweep.read_check({}, tmp_path, "tt fin=7000000000.0")[3] == sweep.FAILED
+    (tmp_path / "post.log").write_text("Traceback (most recent call last):\n")
+    assert sweep.read_check({}, tmp_path, "tt fin=7000000000.0")[3] == sweep.FAILED
+
+
+def test_band_values_read_by_where(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nband,tt fin=6250000000.0,2.0001,,x\n"
+                    "divides,tt,2.0,,x\nband,ss_1v62_85 fin=6500000000.0,1.97,,x\n")
+    assert sweep.read_band_values(path) == {"tt fin=6250000000.0": 2.0001, "ss_1v62_85 fin=6500000000.0": 1.97}
+    assert sweep.read_band_values(tmp_path / "absent.csv") == {}
+    path.write_text("row,where,value,unit,netlist\nband,tt fin=6250000000.0,lots,,x\n")
+    with pytest.raises(sweep.SweepError):
+        sweep.read_band_values(path)
+
+
+def point(corner, ghz, lowest, status):
+    return corner, ghz * 1e9, (None, lowest, None, status)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_top_frequency_stops_at_the_first_failure_in_either_order(order):
+    points = [point("tt", 5.75, 80.0, sweep.MET), point("tt", 6.0, 290.0, sweep.MET),
+              point("tt", 6.25, 300.0, sweep.DIVIDES_AT_CHECK), point("tt", 6.5, None, sweep.FAILS_AT_CHECK),
+              point("tt", 6.75, 300.0, sweep.DIVIDES_AT_CHECK), point("ss_1v62_85", 5.75, 260.0, sweep.MET),
+              point("ss_1v62_85", 6.0, 310.0, sweep.MET)][::order]
+    assert sweep.top_frequency(points, "tt") == (6.25e9, False)
+    assert sweep.top_frequency(points, "ss_1v62_85") == (5.75e9, False)
+
+
+def test_top_frequency_at_the_top_of_the_sweep():
+    points = [point("tt", 7.75, 300.0, sweep.DIVIDES_AT_CHECK), point("tt", 8.0, 300.0, sweep.DIVIDES_AT_CHECK)]
+    assert sweep.top_frequency(points, "tt") == (8e9, True)
+
+
+def test_top_frequency_none_when_the_lowest_point_fails():
+    points = [point("tt", 3.0, None, sweep.FAILED), point("tt", 3.25, 80.0, sweep.MET)]
+    assert sweep.top_frequency(points, "tt") == (None, False)
+    assert "does not divide" in sweep.top_text("tt", None, False)

@@ -91,3 +91,38 @@ def test_free_run_is_marked_as_transistors():
     text = tables.table(rows, {("free_run", "tt", ""): [2.97], ("model_sensitivity", "tt", ""): [24.4]})
     assert "| free_run |  | >= 2.75 | 2.97 |  |  |  | GHz | extracted |" in text
     assert text.rstrip().endswith("| model |")
+
+
+# SPECIFICATION SUMMARY
+
+SUMMARY_ROWS = {
+    "phase_error_mismatch": {"name": "phase_error_mismatch", "figure": "divide.phase_error_deg", "max": 3,
+                             "unit": "deg", "about": "worst of 20 samples"},
+    "duty_i": {"name": "duty_i", "figure": "divide.duty_i_pct", "min": 47, "max": 53, "unit": "%"},
+    "band": {"name": "band", "figure": "band.ratio", "min": 1.999, "max": 2.001},
+    "phase_error": {"name": "phase_error", "figure": "divide.phase_error_deg", "max": 0.1, "unit": "deg",
+                    "stretch": True},
+}
+
+
+def test_summary_gives_the_worst_and_where_it_lies():
+    lines = tables.spec_summary(SUMMARY_ROWS, CASES / "tables_values.csv").splitlines()
+    assert lines[2] == "| worst of 20 samples | <= 3 deg | 2.8 | tt, sample 2 | met | extracted |"
+    assert lines[3] == "| duty_i | 47 to 53 % | 49.1 | ff_1v98_m40 | met | extracted |"
+    assert lines[4].startswith("| band | 1.999 to 2.001 | 1.9998 | tt, 4.96 GHz | met |")
+    assert lines[5] == "| phase_error | <= 0.1 deg | 0.15 | ss_1v62_85 | missed, stretch | extracted |"
+
+
+def test_summary_fails_on_a_row_with_no_value():
+    rows = dict(SUMMARY_ROWS, settle={"name": "settle", "figure": "divide.settle_ns", "max": 20})
+    with pytest.raises(tables.TableError):
+        tables.spec_summary(rows, CASES / "tables_values.csv")
+
+
+def test_summary_reads_only_the_configuration_itself(tmp_path):
+    (tmp_path / "inner.toml").write_text('[[spec]]\nname = "inner"\nfigure = "divide.ratio"\nmax = 1\n')
+    (tmp_path / "outer.toml").write_text(f'include = "{tmp_path / "inner.toml"}"\n[[spec]]\nname = "outer"\n'
+                                         'figure = "divide.ratio"\nmax = 2\n')
+    assert list(tables.own_rows(tmp_path / "outer.toml")) == ["outer"]
+    with pytest.raises(tables.TableError):
+        tables.own_rows(tmp_path / "absent.toml")
