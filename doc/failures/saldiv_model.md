@@ -44,3 +44,29 @@ The free run moved into the clock bench, where the whole divider runs with the b
 ## Where this leaves the model
 
 The model follows the transistors' free-running frequency, tracking gain and time constant, clock fits and the shape of the sensitivity curve. Away from its minimum it asks for less drive than the transistors, by a factor of about 1.2 to 1.5. The 400 ohm case suggests why: the core's kick on its own tail gates, through the impedance of the gate networks, pulls the divider toward its own frequency, and the model has no gate network. A fix needs the tail-gate networks (the buffer's outputs, the coupling capacitors and the bias resistors) in the model, driven by modelled tail-node voltages. That is not built.
+
+## Phase sigma of the buffer and the converters
+
+The model's phase sigma covers the core's tails and pairs only. `saldiv/spread.py` adds the buffer's and the converters' shares from the kit's threshold mismatch of nfet_01v8 and pfet_01v8 and its body and head mismatch of res_high_po, each device moved by one step in a block bench (`benches/model_spread_buffer.inc`, `benches/model_spread_c2c.inc`). The buffer is loaded by stand-ins of the core's four tails, as in the buffer bench, and its share is 180 degrees per unit of clock duty at the tail gates. Each converter is loaded by its switch quad and driven by a limited sine of 0.5 V through 400 ohm, and its share is sqrt(2) times one copy's sigma of the mean of its rising and falling delays. Left out are MIM mismatch, the bias block, the buffer's tails and the resistors that carry no DC current, and the converter's devices that are off while EN is high.
+
+The figures below are schematic figures from `python3 -m saldiv.spread`, run as a command bench through `signoff sim` at 36491de, at 600 mVpp and 4.96 GHz. The core's share is the model_phase_sigma row of the CI run of fae70d8, and the last column adds the three in quadrature.
+
+| Corner | Buffer (deg) | Converters (deg) | One converter (ps) | Core, model (deg) | Whole divider (deg) |
+|---|---|---|---|---|---|
+| tt | 0.165 | 0.662 | 0.524 | 0.404 | 0.79 |
+| ss 1.62 V -40 C | 0.169 | 1.350 | 1.069 | 0.422 | 1.43 |
+| ss 1.62 V 85 C | 0.170 | 0.727 | 0.576 | 0.438 | 0.87 |
+| ff 1.98 V -40 C | 0.173 | 0.622 | 0.492 | 0.386 | 0.75 |
+
+At tt the whole divider's 0.79 degree sits beside the rms of 0.88 degree of the 20 mismatch samples of the same CI run (extracted core), which 20 samples give to about 16 %. The two decks take 24 to 29 s of CPU a corner, user plus system time of the whole `signoff sim` run from `/usr/bin/time`, two runs side by side.
+
+Once joined, the row's 0.8 degree will be missed at both slow corners. The converters carry most of the sigma:
+- At ss 1.62 V -40 C the input pair's tail (MT, 24/0.25 um) gives 1.13 degrees alone. Its threshold sets the pair's current and so the swing that reaches the self-biased inverters, and at this corner their delay follows that swing steeply.
+- The feedback resistors of the first inverters (RFP, RFN) give 0.22 to 0.27 degree each at every corner.
+- In the buffer, the limiting pair (M4, M5) gives 0.10 to 0.11 degree each. The first pair (M1, M2) still gives 0.04 to 0.07 degree each at 600 mVpp, although the interstage capacitors block its offset. At 300 mVpp it gives 0.03 degree at tt, which points to its compression at the larger drive. The buffer's whole share at 300 mVpp is 0.103 degree at tt and 0.105 at ss 1.62 V 85 C.
+
+A fix needs more area in the converter's tail and feedback resistors at the same current and resistance, or a tail current that holds steadier at the slow cold corner. None of these has been simulated.
+
+Two parts of the method failed first:
+- A single step on one device of the converter's input pair, cross pair or loads unbalances DN against DP at the operating point, and the coupling capacitors took more than 2 ns to block it. Both devices of such a pair are now moved together, and each carries half of the change.
+- A 10 mV threshold step read the converter tail's part 8 % high at ss 1.62 V -40 C against a central difference. The step is now 4 mV, which reads it 3 % high.
