@@ -6,8 +6,9 @@ xbias vdd 0 iref en vb_trk vb_lat nb_buf nb_c2c vcm saldiv_bias
 cw_nb_c2c nb_c2c 0 10f
 
 * LATCH OUTPUTS
-* A limited sine between VDD and VDD - vsw, through about the latch's own output resistance. It
-* starts at its middle, so every coupling capacitor begins the run at its mean charge.
+* A limited sine between VDD and VDD - vsw (about the latch's held difference), through the source
+* resistance of the converter bench. It starts at its middle, so every coupling capacitor begins the
+* run at its mean charge.
 bsource_p source_p 0 v = {vdd - vsw / 2} + {vsw / 2} * tanh({sharpness} * sin({2 * pi * fout} * time))
 bsource_n source_n 0 v = {vdd - vsw / 2} - {vsw / 2} * tanh({sharpness} * sin({2 * pi * fout} * time))
 rsource_p source_p ip {rsource}

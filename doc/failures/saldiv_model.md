@@ -58,7 +58,7 @@ The figures below are schematic figures from `python3 -m saldiv.spread`, run as 
 | ss 1.62 V 85 C | 0.170 | 0.727 | 0.576 | 0.438 | 0.87 |
 | ff 1.98 V -40 C | 0.173 | 0.622 | 0.492 | 0.386 | 0.75 |
 
-At tt the whole divider's 0.79 degree sits beside the rms of 0.88 degree of the 20 mismatch samples of the same CI run (extracted core), which 20 samples give to about 16 %. The two decks take 24 to 29 s of CPU a corner, user plus system time of the whole `signoff sim` run from `/usr/bin/time`, two runs side by side.
+At tt the whole divider's 0.79 degree sits beside the rms of 0.88 degree of the 20 mismatch samples of the same CI run (extracted core). An rms of 20 samples is uncertain by about 16 %. The two decks take 24 to 29 s of CPU a corner, user plus system time of the whole `signoff sim` run from `/usr/bin/time`, two runs side by side.
 
 Once joined, the row's 0.8 degree will be missed at both slow corners. The converters carry most of the sigma:
 - At ss 1.62 V -40 C the input pair's tail (MT, 24/0.25 um) gives 1.13 degrees alone. Its threshold sets the pair's current and so the swing that reaches the self-biased inverters, and at this corner their delay follows that swing steeply.
