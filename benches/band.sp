@@ -6,7 +6,7 @@
 .include ../build/netlist/saldiv_c2c.spice
 .include ../spice/saldiv.spice
 
-* the band rows judge the ratio of a locked divider, and 300 mVpp settles within about 7 ns
-.param vdd=1.8 vin=0.3 fin=4.96e9 ten=2n tstop=14n
+* the phase relaxes slowest at ss 1.62 V 85 C, where the ratio over the last 16 output cycles reaches 1.999 at about 17.3 ns
+.param vdd=1.8 vin=0.3 fin=4.96e9 ten=2n tstop=18n
 .include saldiv_bench.inc
 .end

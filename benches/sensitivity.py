@@ -18,9 +18,9 @@ STEPS = 6
 def divides_at(corner, millivolts):
     params = {"vin": millivolts / 1000, "fin": FIN, "ten": "2n", "tstop": "25n"}
     waves, (fin, enable_at) = sim.run_divider(corner, f"vin_{millivolts:.1f}mv", params)
-    verdict = sim.divides(waves, fin, enable_at)
-    print(f"{millivolts:.1f} mVpp: {'divides' if verdict else 'fails'}", file=sys.stderr)
-    return verdict
+    miss = sim.lock_miss(waves, fin, enable_at)
+    print(f"{millivolts:.1f} mVpp: {'divides' if miss is None else 'fails, ' + miss}", file=sys.stderr, flush=True)
+    return miss is None
 
 
 def main(argv=None):

@@ -9,9 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-LOCK_CYCLES = 8            # valid output cycles that declare lock
+LOCK_CYCLES = 8            # valid output cycles that end the settling
 PERIOD_TOLERANCE = 0.02    # of the ideal output period
-PHASE_TOLERANCE_DEG = 20.0 # I to Q delay around 90 degrees while locking
+PHASE_TOLERANCE_DEG = 20.0 # I to Q delay around 90 degrees, settling and locked
+LOCKED_CYCLES = 16         # output cycles at the end of a run that the lock test judges
+# A locked divider ripples by about 2 ps (0.01 input period at 4.96 GHz), while one running 0.3 % off
+# drifts 0.096 input period over 16 output cycles. The window sits a factor of three from both.
+PHASE_WINDOW = 0.03        # input periods, peak to peak of the folded phase of I
 MEASURED_CYCLES = 4        # whole output cycles at the end of the run
 LINES = ("loip", "loin", "loqp", "loqn")
 LEVEL_BINS = 100           # histogram of a line's voltage for its low and high levels
@@ -106,14 +110,68 @@ def output_period(waves, cycles=MEASURED_CYCLES):
     return (rises[-1] - rises[0]) / cycles
 
 
-def ratio(waves, fin, cycles=MEASURED_CYCLES):
-    """Input frequency over the output frequency of both I and Q."""
-    period_i = output_period(waves, cycles)
-    rises_q = _last_cycles(crossings(waves.time, waves.lo_q, "rise"), cycles, "LO Q")
-    period_q = (rises_q[-1] - rises_q[0]) / cycles
-    if abs(period_q - period_i) > PERIOD_TOLERANCE * period_i:
-        raise MeasureError(f"I and Q run at different frequencies ({1 / period_i:.4g} and {1 / period_q:.4g} Hz)")
-    return fin * period_i
+@dataclass
+class Lock:
+    rises: np.ndarray    # rising crossings of I that bound the judged cycles
+    spread: float        # peak to peak of their folded phase, input periods
+
+
+def folded_spread(times, fin):
+    """Peak to peak of the times modulo one input period, in input periods, taken about their circular mean."""
+    angles = 2 * np.pi * fin * np.asarray(times)
+    centre = np.angle(np.mean(np.exp(1j * angles)))
+    deviation = np.angle(np.exp(1j * (angles - centre))) / (2 * np.pi)
+    return float(deviation.max() - deviation.min())
+
+
+def lock(waves, fin, enable_at, cycles=LOCKED_CYCLES):
+    """Judge whether the last whole output cycles after enable are locked to the input.
+
+    The VCO in the benches rises through zero at k / fin, so the rising crossings of I are folded
+    modulo one input period against that grid. Each cycle must span exactly two input periods, the
+    folded phase must stay within PHASE_WINDOW, and the rising crossing of Q must follow that of I
+    by 90 degrees within PHASE_TOLERANCE_DEG in every cycle. Raises MeasureError on the first miss.
+    """
+    rises = crossings(waves.time, waves.lo_i, "rise")
+    rises = rises[rises > enable_at]
+    if len(rises) < cycles + 1:
+        raise MeasureError(f"LO I has {len(rises)} rising crossings after enable, fewer than the "
+                           f"{cycles + 1} that bound the {cycles} cycles of the lock test")
+    rises = rises[-cycles - 1:]
+
+    # cycle slips
+    spans = fin * np.diff(rises)
+    slipped = np.nonzero(np.round(spans) != 2)[0]
+    if len(slipped):
+        first = slipped[0]
+        raise MeasureError(f"the output cycle from {1e9 * rises[first]:.4f} ns spans {spans[first]:.2f} input "
+                           "periods, not 2, so the divider slipped or is not dividing by two")
+
+    # phase against the VCO
+    spread = folded_spread(rises, fin)
+    if spread > PHASE_WINDOW:
+        raise MeasureError(f"LO I wanders over {spread:.3f} input periods against the VCO in the last {cycles} "
+                           f"output cycles, more than {PHASE_WINDOW}, so the divider is not locked")
+
+    # I leading Q
+    ideal = 2.0 / fin
+    rises_q = crossings(waves.time, waves.lo_q, "rise")
+    for start, end in zip(rises[:-1], rises[1:]):
+        after = rises_q[(rises_q > start) & (rises_q <= end)]
+        if len(after) != 1:
+            raise MeasureError(f"the output cycle from {1e9 * start:.4f} ns holds {len(after)} rising "
+                               "crossings of Q")
+        delay_deg = 360.0 * (after[0] - start) / ideal
+        if abs(delay_deg - 90.0) > PHASE_TOLERANCE_DEG:
+            raise MeasureError(f"Q follows I by {delay_deg:.1f} degrees in the output cycle from "
+                               f"{1e9 * start:.4f} ns, not 90 +-{PHASE_TOLERANCE_DEG:g}")
+    return Lock(rises, spread)
+
+
+def ratio(waves, fin, enable_at, cycles=LOCKED_CYCLES):
+    """Input frequency over the output frequency, over the cycles of the lock test, which must pass."""
+    rises = lock(waves, fin, enable_at, cycles).rises
+    return fin * (rises[-1] - rises[0]) / cycles
 
 
 def _delays(start, stop, period):
@@ -293,7 +351,7 @@ def idd_en_low_na(waves, enable_at):
 
 def divide_figures(waves, fin, enable_at, lines, vdd):
     figures = {
-        "ratio": ratio(waves, fin),
+        "ratio": ratio(waves, fin, enable_at),
         "settle_ns": settle_ns(waves, fin, enable_at),
         "phase_error_deg": phase_error_deg(waves),
         "duty_i_pct": duty_pct(waves.time, waves.lo_i),
@@ -351,7 +409,7 @@ def main(argv=None):
         fin, enable_at = read_stimulus(folder / "stimulus.txt")
         waves = read(folder / "lo.txt")
         if args.only == "ratio":
-            figures = {"ratio": ratio(waves, fin)}
+            figures = {"ratio": ratio(waves, fin, enable_at)}
         elif args.only == "en_low":
             figures = {"idd_en_low_na": idd_en_low_na(waves, enable_at)}
         else:

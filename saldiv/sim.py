@@ -81,14 +81,18 @@ def run_divider(corner, name, params, timeout=900):
         raise SimulationError(f"{name}: {error}") from None
 
 
-def divides(waves, fin, enable_at):
-    """True when the run ends locked at exactly half the input frequency with I leading Q."""
+def lock_miss(waves, fin, enable_at):
+    """Why the run does not end locked at half the input frequency with I leading Q, or None when it does."""
     try:
-        ratio = measure.ratio(waves, fin)
-        measure.settle_ns(waves, fin, enable_at)
-    except measure.MeasureError:
-        return False
-    return 1.999 <= ratio <= 2.001
+        measure.lock(waves, fin, enable_at)
+    except measure.MeasureError as error:
+        return str(error)
+    return None
+
+
+def divides(waves, fin, enable_at):
+    """True when the run ends locked at half the input frequency with I leading Q."""
+    return lock_miss(waves, fin, enable_at) is None
 
 
 def least_drive(divides_at, start, top, floor, steps):

@@ -52,28 +52,167 @@ def test_crossings_reject_an_unknown_edge():
         measure.crossings(np.arange(3.0), np.arange(3.0), "both")
 
 
-# RATIO
+# LOCK
 
-def test_ratio_of_a_divide_by_two():
-    assert measure.ratio(waves(), FIN) == pytest.approx(2.0, abs=1e-3)
+ENABLE = 2e-9
 
 
-def test_ratio_catches_a_divide_by_four():
-    slow = waves(stop=20e-9, period_i=2 * PERIOD, period_q=2 * PERIOD, delay_q=PERIOD / 2)
-    assert measure.ratio(slow, FIN) == pytest.approx(4.0, abs=2e-3)
+def run(offset=lambda time: 0.3 + 0 * time, q_extra=lambda time: 0 * time, stop=12e-9, fin=FIN, divide=2,
+        start=2.5e-9):
+    """I and Q as sines whose rising crossings lie at fin * t = divide * k + offset(t), Q a quarter cycle later.
+
+    offset is in input periods and q_extra in output cycles. Both outputs sit at -1 before start.
+    """
+    time = np.arange(0, stop, STEP)
+    cycles = (fin * time - offset(time)) / divide
+    lo_i = np.sin(2 * np.pi * cycles)
+    lo_q = np.sin(2 * np.pi * (cycles - 0.25 - q_extra(time)))
+    quiet = time < start
+    return Waveforms(time, np.where(quiet, -1.0, lo_i), np.where(quiet, -1.0, lo_q), np.full_like(time, 0.005))
+
+
+def ripple(peak_to_peak, cycles=8, centre=0.3):
+    """A ripple of peak_to_peak input periods on the folded phase, with a period of cycles output cycles."""
+    return lambda time: centre + peak_to_peak / 2 * np.cos(np.pi * (FIN * time - centre) / cycles)
+
+
+def edge_near(at, share=0.0):
+    """The rising crossing of I nearest at, or the point share of an output cycle after it."""
+    return (2 * np.round((FIN * at - 0.3) / 2) + 0.3) / FIN + share * PERIOD
+
+
+def bump(size, at, width=40e-12):
+    """One edge moved by size input periods, the rising crossing of I nearest at."""
+    edge = edge_near(at)
+    return lambda time: 0.3 + size * np.exp(-0.5 * ((time - edge) / width) ** 2)
+
+
+def slip(step, at):
+    """The output shifted by step input periods over 100 ps, just after the rising crossing of I nearest at."""
+    begin = edge_near(at) + 20e-12
+    return lambda time: 0.3 + step * np.clip((time - begin) / 100e-12, 0, 1)
+
+
+def test_lock_passes_a_locked_run_with_ripple():
+    locked = run(offset=ripple(0.01))
+    found = measure.lock(locked, FIN, ENABLE)
+    assert len(found.rises) == measure.LOCKED_CYCLES + 1
+    assert found.spread == pytest.approx(0.01, abs=5e-4)
+    assert measure.ratio(locked, FIN, ENABLE) == pytest.approx(2.0, abs=7e-4)
+
+
+def test_lock_passes_where_four_cycles_read_outside_the_ratio_limits():
+    locked = run(offset=ripple(0.01))
+    four = FIN * measure.output_period(locked, 4)
+    assert not 1.999 <= four <= 2.001
+    assert 1.999 <= measure.ratio(locked, FIN, ENABLE) <= 2.001
+
+
+def test_lock_folds_a_phase_that_wraps_round_the_input_period():
+    wrapped = run(offset=ripple(0.01, centre=0.998))
+    assert measure.lock(wrapped, FIN, ENABLE).spread == pytest.approx(0.01, abs=5e-4)
+
+
+@pytest.mark.parametrize("error", [0.003, -0.003])
+def test_lock_fails_a_divider_running_free_either_side(error):
+    free = run(offset=lambda time: 0.3 - error * FIN * time)
+    assert measure.folded_spread(measure.crossings(free.time, free.lo_i, "rise")[-17:], FIN) == pytest.approx(
+        0.096, abs=2e-3)
+    with pytest.raises(MeasureError, match="not locked"):
+        measure.lock(free, FIN, ENABLE)
+
+
+@pytest.mark.parametrize("drift", [0.016, -0.016])
+def test_ratio_over_the_lock_window_in_either_direction(drift):
+    slow = run(offset=lambda time: 0.3 + drift * time / (16 * PERIOD))
+    assert measure.ratio(slow, FIN, ENABLE) == pytest.approx(2 + drift / 16, abs=2e-5)
+
+
+@pytest.mark.parametrize("step", [1.0, -1.0])
+def test_lock_counts_a_slip_near_the_end(step):
+    slipped = run(offset=slip(step, 10.5e-9))
+    assert measure.folded_spread(measure.crossings(slipped.time, slipped.lo_i, "rise")[-17:], FIN) < 1e-3
+    with pytest.raises(MeasureError, match="slipped"):
+        measure.lock(slipped, FIN, ENABLE)
+
+
+def test_lock_fails_a_divide_by_four():
+    with pytest.raises(MeasureError, match="not 2"):
+        measure.lock(run(divide=4, stop=20e-9), FIN, ENABLE)
+
+
+def test_lock_fails_with_i_and_q_swapped():
+    swapped = run()
+    swapped.lo_i, swapped.lo_q = swapped.lo_q, swapped.lo_i
+    with pytest.raises(MeasureError, match="Q follows I by 270"):
+        measure.lock(swapped, FIN, ENABLE)
+
+
+@pytest.mark.parametrize("size", [0.035, -0.035])
+@pytest.mark.parametrize("at", [5.8e-9, 11.5e-9])
+def test_lock_catches_one_stray_edge_early_or_late_either_way(size, at):
+    with pytest.raises(MeasureError, match="not locked"):
+        measure.lock(run(offset=bump(size, at)), FIN, ENABLE)
+
+
+@pytest.mark.parametrize("size", [0.02, -0.02])
+def test_lock_spread_of_one_stray_edge(size):
+    assert measure.lock(run(offset=bump(size, 8e-9)), FIN, ENABLE).spread == pytest.approx(0.02, abs=5e-4)
+
+
+@pytest.mark.parametrize("at", [5.8e-9, 11.5e-9])
+@pytest.mark.parametrize("extra_deg", [25.0, -25.0])
+def test_lock_catches_one_late_or_early_q_edge(at, extra_deg):
+    edge = edge_near(at, 0.25)
+    shifted = lambda time: extra_deg / 360 * np.exp(-0.5 * ((time - edge) / 60e-12) ** 2)  # noqa: E731
+    with pytest.raises(MeasureError, match="Q follows I"):
+        measure.lock(run(q_extra=shifted), FIN, ENABLE)
+
+
+def test_lock_allows_q_within_its_tolerance():
+    assert measure.lock(run(q_extra=lambda time: 15.0 / 360 + 0 * time), FIN, ENABLE)
+
+
+def test_lock_fails_a_run_too_short_for_its_cycles():
+    with pytest.raises(MeasureError, match="fewer than the 17"):
+        measure.lock(run(stop=8.5e-9), FIN, ENABLE)
+
+
+def test_lock_leaves_out_the_edges_before_enable():
+    early = run(stop=8.5e-9, start=0.0)
+    assert measure.lock(early, FIN, 0.0)
+    with pytest.raises(MeasureError):
+        measure.lock(early, FIN, ENABLE)
+
+
+def test_lock_judges_the_end_of_the_run():
+    late_drift = run(offset=lambda time: 0.3 + 0.003 * FIN * np.clip(time - 7e-9, 0, None))
+    with pytest.raises(MeasureError, match="not locked"):
+        measure.lock(late_drift, FIN, ENABLE)
+
+
+def test_lock_fails_a_stuck_output():
+    stuck = run()
+    stuck.lo_i[:] = 0.4
+    with pytest.raises(MeasureError):
+        measure.lock(stuck, FIN, ENABLE)
+
+
+def test_lock_fails_when_q_never_moves():
+    flat = run()
+    flat.lo_q[:] = -1.0
+    with pytest.raises(MeasureError, match="0 rising crossings of Q"):
+        measure.lock(flat, FIN, ENABLE)
 
 
 @pytest.mark.parametrize("periods", [(PERIOD, 2 * PERIOD), (2 * PERIOD, PERIOD)])
 def test_ratio_fails_when_i_and_q_differ_in_either_order(periods):
     with pytest.raises(MeasureError):
-        measure.ratio(waves(stop=20e-9, period_i=periods[0], period_q=periods[1]), FIN)
+        measure.ratio(waves(stop=20e-9, period_i=periods[0], period_q=periods[1]), FIN, 0.0)
 
 
-def test_ratio_fails_on_a_stuck_output():
-    stuck = waves()
-    stuck.lo_i[:] = 0.4
-    with pytest.raises(MeasureError):
-        measure.ratio(stuck, FIN)
+def test_ratio_of_square_outputs():
+    assert measure.ratio(waves(), FIN, 0.0) == pytest.approx(2.0, abs=1e-6)
 
 
 # PHASE
@@ -366,10 +505,44 @@ def test_bad_supply_fails(tmp_path, text):
 
 
 def test_command_takes_the_frequency_from_the_bench(tmp_path, capsys):
-    write(tmp_path / "lo.txt", waves(stop=20e-9))
-    (tmp_path / "stimulus.txt").write_text(f"{FIN / 2} 5e-9\n")
+    write(tmp_path / "lo.txt", run(fin=FIN / 2, stop=20e-9))
+    (tmp_path / "stimulus.txt").write_text(f"{FIN / 2} 2e-9\n")
     assert measure.main([str(tmp_path), "--only", "ratio"]) == 0
-    assert capsys.readouterr().out.strip() == "ratio = 1"
+    assert capsys.readouterr().out.strip() == "ratio = 2"
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 2e-9\n")
+    assert measure.main([str(tmp_path), "--only", "ratio"]) == 1
+
+
+def test_command_prints_no_ratio_for_a_run_that_is_not_locked(tmp_path, capsys):
+    write(tmp_path / "lo.txt", run(offset=lambda time: 0.3 + 0.003 * FIN * time))
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 2e-9\n")
+    assert measure.main([str(tmp_path), "--only", "ratio"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "not locked" in printed.err
+
+
+def test_whole_command_fails_for_a_run_that_slips(tmp_path, capsys):
+    write(tmp_path / "lo.txt", run(offset=slip(1.0, 17e-9), stop=20e-9))
+    write_lines(tmp_path, lines(stop=20e-9))
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 2e-9\n")
+    assert measure.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("missing", ["lo.txt", "stimulus.txt"])
+def test_ratio_fails_without_its_input(tmp_path, missing):
+    write(tmp_path / "lo.txt", run())
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 2e-9\n")
+    (tmp_path / missing).unlink()
+    assert measure.main([str(tmp_path), "--only", "ratio"]) == 1
+
+
+@pytest.mark.parametrize("name", ["lock_truncated.txt", "garbled.txt"])
+def test_ratio_fails_on_a_garbled_file(tmp_path, name):
+    (tmp_path / "lo.txt").write_text((CASES / name).read_text())
+    (tmp_path / "stimulus.txt").write_text(f"{FIN} 2e-9\n")
+    assert measure.main([str(tmp_path), "--only", "ratio"]) == 1
 
 
 def test_command_reads_the_signoff_folder(tmp_path, capsys, monkeypatch):
