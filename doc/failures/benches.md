@@ -56,4 +56,4 @@ We checked the change on the extracted core with the schematic bias, buffer and 
 | divide, 600 mVpp, 1.2 Vpp and 300 mVpp | tt | 2.0000 at all three | 2.0000 at all three, spread under 0.001 | 280 s |
 | divide, 20 mismatch samples at 300 mVpp, worst I/Q phase error | tt | 2.121 deg, sample 6 (14 ns) | 2.120 deg, sample 6, spread 0.002 to 0.004 | 2644 s with the 20 samples at 600 mVpp (-j 2) |
 
-Every run of the two sensitivity bisections got the same verdict from both tests. At ff 1.98 V -40 C the run at 40 mVpp fails the lock test with a slip (a cycle of 1.33 input periods at 19.07 ns). No run near the lowest dividing drive at ss 1.62 V -40 C was made, because the sensitivity bench's floor of 40 mVpp divides there. The model bench, whose bisection reaches that region, was not run.
+Every run of the two sensitivity bisections got the same verdict from both tests. At ff 1.98 V -40 C the run at 40 mVpp fails the lock test with a slip (a cycle of 1.33 input periods at 19.07 ns). The sensitivity bench's floor of 40 mVpp divides at ss 1.62 V -40 C, so its bisection does not reach the drives where the ripple was seen. Two single runs there at 22.0 and 20.5 mVpp (the sensitivity bench's 25 ns deck on the corner files of its signoff run, at d262c65, 62 s each) divide with about 1.1 ps of edge ripple and a spread of 0.005 input period. Both read 1.9997 over 16 cycles and 1.9996 over four. The model bench, whose bisection reaches that region, was not run.
