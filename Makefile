@@ -78,10 +78,11 @@ unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and any failure fails the target. They run side by side. saldiv holds
-# about nine tenths of the CPU time, so it takes all eight cores, and the other three take one each;
-# the core and leakage configurations end within a minute.
+# about nine tenths of the CPU time, so it takes all eight cores. The low-resistor die takes two,
+# so that its serial sensitivity search ends before saldiv does, and the core and leakage
+# configurations take one each and end within a minute.
 JOBS_saldiv := 8
-JOBS_saldiv_lowres := 1
+JOBS_saldiv_lowres := 2
 JOBS_saldiv_core := 1
 JOBS_saldiv_leak := 1
 

@@ -99,15 +99,17 @@ def least_drive(divides_at, start, top, floor, steps):
     """Bisect for the least drive that divides, assuming that every larger drive divides too.
 
     Returns the lowest drive seen to divide, within (top - floor) / 2**steps above the threshold.
+    The floor is tried first, because the divider divides there at most corners and one run then
+    settles the search.
     """
+    if divides_at(floor):
+        return floor
+    low = floor
     high = start
     if not divides_at(high):
         high = top
         if not divides_at(high):
             raise SimulationError(f"the divider does not divide at {top:g} mVpp")
-    low = floor
-    if divides_at(low):
-        return low
     for _ in range(steps):
         middle = (low + high) / 2
         if divides_at(middle):

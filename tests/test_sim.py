@@ -24,8 +24,10 @@ def test_least_drive_climbs_to_the_top_drive():
     assert 800 <= found <= 800 + (1200 - 40) / 2**6
 
 
-def test_least_drive_reports_the_floor():
-    assert sim.least_drive(threshold(10.0, []), 600, 1200, 40, 6) == 40
+def test_least_drive_reports_the_floor_after_one_run():
+    seen = []
+    assert sim.least_drive(threshold(10.0, seen), 600, 1200, 40, 6) == 40
+    assert seen == [40]
 
 
 def test_least_drive_fails_when_nothing_divides():
