@@ -141,14 +141,14 @@ C {lab_pin.sym} 180 70 0 0 {name=l75 lab=NB_BUF}
 C {lab_pin.sym} 180 130 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 140 100 0 0 {name=l77 lab=EN_N}
 C {lab_pin.sym} 180 100 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPC2C L=0.2 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MPC2C L=0.2 W=2 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 360 30 0 0 {name=l79 lab=NB_C2C}
 C {lab_pin.sym} 360 -30 0 0 {name=l80 lab=VDD}
 C {lab_pin.sym} 320 0 0 0 {name=l81 lab=PGATE}
 C {lab_pin.sym} 360 0 0 0 {name=l82 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=MDC2C L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=MDC2C L=1 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 360 70 0 0 {name=l83 lab=NB_C2C}
 C {lab_pin.sym} 360 130 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 320 100 0 0 {name=l85 lab=NB_C2C}
@@ -159,3 +159,5 @@ C {lab_pin.sym} 480 70 0 0 {name=l87 lab=NB_C2C}
 C {lab_pin.sym} 480 130 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 440 100 0 0 {name=l89 lab=EN_N}
 C {lab_pin.sym} 480 100 0 0 {name=l90 lab=VSS}
+T {NB_C2C diode of three 2 um by 1 um fingers at 60 uA, the length of the converters' tails} 300 170 0 0 0.2 0.2 {}
+T {The long tails put about 70 um2 of gate on the line, which needs 180 uA to settle within 5 ns} 300 190 0 0 0.2 0.2 {}

@@ -13,15 +13,16 @@ C {ipin.sym} -400 -400 0 0 {name=p6 lab=INN}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=LOP}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=LON}
 T {INPUT PAIR} -200 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RL1 W=1 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RL1 W=2 L=8.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -570 0 0 {name=l2 lab=DN}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -600 0 0 {name=RL2 W=1 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -600 0 0 {name=RL2 W=2 L=8.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -630 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} 200 -570 0 0 {name=l5 lab=DP}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=VSS}
-T {RL about 1.42k, 1.0 V full swing} 260 -660 0 0 0.2 0.2 {}
+T {RL about 1.6k, for more swing at ss -40 C on the same current.} 260 -680 0 0 0.2 0.2 {}
+T {Drawn 2 um wide so that its own mismatch moves the delay less.} 260 -660 0 0 0.2 0.2 {}
 C {capa.sym} 400 -600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 -630 0 0 {name=l7 lab=DN}
 C {lab_pin.sym} 400 -570 0 0 {name=l8 lab=VSS}
@@ -43,13 +44,14 @@ C {lab_pin.sym} 180 -400 0 0 {name=l17 lab=INN}
 C {lab_pin.sym} 220 -400 0 0 {name=l18 lab=VSS}
 T {W kept small for the latch load, about 10 fF per side.} -20 -340 0 0 0.2 0.2 {}
 T {One instance a side, so mismatch is drawn on the whole width.} -20 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MT W=24 L=0.25 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
-ad=3.48 as=4.06 pd=27.48 ps=32.06 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MT W=28 L=1 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.06 as=4.64 pd=32.06 ps=36.64 nrd=0.0103571 nrs=0.0103571 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 -230 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 120 -170 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 80 -200 0 0 {name=l21 lab=NB_C2C}
 C {lab_pin.sym} 120 -200 0 0 {name=l22 lab=VSS}
-T {12 units, 720 uA} 160 -180 0 0 0.2 0.2 {}
+T {840 uA, 14/3 of MDC2C. L = 1 um because its threshold sets the swing} 160 -180 0 0 0.2 0.2 {}
+T {and so the delay, which set most of the I/Q phase sigma at L = 0.25 um.} 160 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MX1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -430 0 0 {name=l23 lab=DN}
@@ -62,15 +64,16 @@ C {lab_pin.sym} 820 -430 0 0 {name=l27 lab=DP}
 C {lab_pin.sym} 820 -370 0 0 {name=l28 lab=TAILX}
 C {lab_pin.sym} 780 -400 0 0 {name=l29 lab=DN}
 C {lab_pin.sym} 820 -400 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MTX W=10 L=0.25 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=13.74 ps=13.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MTX W=6 L=1 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -230 0 0 {name=l31 lab=TAILX}
 C {lab_pin.sym} 720 -170 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 680 -200 0 0 {name=l33 lab=NB_C2C}
 C {lab_pin.sym} 720 -200 0 0 {name=l34 lab=VSS}
-T {Cross pair on 5 units (300 uA) raises the pair's gain,} 560 -340 0 0 0.2 0.2 {}
+T {Cross pair on 180 uA raises the pair's gain,} 560 -340 0 0 0.2 0.2 {}
 T {so the first stage sees a larger swing at ss -40 C.} 560 -320 0 0 0.2 0.2 {}
 T {Its loop gain stays below one, with no hysteresis at any corner.} 560 -300 0 0 0.2 0.2 {}
+T {120 uA of its tail moved to MT gave the first stage more swing.} 560 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MTU W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -130 0 0 {name=l35 lab=VDD}
@@ -103,10 +106,10 @@ T {A lone 22.5 um PMOS would leak about 1.3 uA at ff 1.98 V 85 C.} 100 440 0 0 0
 T {It is shared by both lines, because only one line rises at a time,} 100 460 0 0 0.2 0.2 {}
 T {and is wide so that the driver supply drops less than 50 mV.} 100 480 0 0 0.2 0.2 {}
 T {LOP SIDE} 1000 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CCP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l51 lab=GP}
 C {lab_pin.sym} 1000 -570 0 0 {name=l52 lab=DP}
-C {sky130_fd_pr/res_high_po.sym} 1200 -620 0 0 {name=RFP W=0.35 L=6.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -620 0 0 {name=RFP W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -650 0 0 {name=l53 lab=AP}
 C {lab_pin.sym} 1200 -590 0 0 {name=l54 lab=GP}
 C {lab_pin.sym} 1180 -620 0 0 {name=l55 lab=VSS}
@@ -153,17 +156,18 @@ C {lab_pin.sym} 1920 -470 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 1880 -500 0 0 {name=l82 lab=AP}
 C {lab_pin.sym} 1920 -500 0 0 {name=l83 lab=VSS}
 T {c0 (top plate) on the inverter input} 870 -540 0 0 0.2 0.2 {}
-T {RF x CC is 0.74 ns at tt and 0.96 ns at ss 85 C} 870 -520 0 0 0.2 0.2 {}
+T {CC 12 um square, about 300 fF, so less of the swing is lost on the first stage's gate.} 870 -520 0 0 0.2 0.2 {}
+T {RF 0.69 um wide for its head and body mismatch, about 7.1k at tt.} 870 -500 0 0 0.2 0.2 {}
 T {First stage is wide because it drives the driver directly} 1320 -240 0 0 0.2 0.2 {}
 T {and its bias current sets the delay spread between I and Q copies.} 1320 -220 0 0 0.2 0.2 {}
 T {F is pulled to VDD while EN is low to avoid a floating stack node.} 1320 -200 0 0 0.2 0.2 {}
 T {22.5 um with the header for a 10-90 % rise of 76 ps at ss -40 C.} 1860 -760 0 0 0.2 0.2 {}
 T {MND sets the single-ended duty at VDD/2, 49.0 to 51.4 % over the corners.} 1860 -740 0 0 0.2 0.2 {}
 T {LON SIDE} 1000 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CCN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l84 lab=GN}
 C {lab_pin.sym} 1000 130 0 0 {name=l85 lab=DN}
-C {sky130_fd_pr/res_high_po.sym} 1200 80 0 0 {name=RFN W=0.35 L=6.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 80 0 0 {name=RFN W=0.69 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 50 0 0 {name=l86 lab=AN}
 C {lab_pin.sym} 1200 110 0 0 {name=l87 lab=GN}
 C {lab_pin.sym} 1180 80 0 0 {name=l88 lab=VSS}
