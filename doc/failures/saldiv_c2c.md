@@ -9,15 +9,17 @@ The converter is an NMOS pair with resistor loads and a cross-coupled NMOS pair 
 | Device | Size | Reason |
 |---|---|---|
 | M1, M2 | 6/0.15 um, 3 fingers | input load on the core, 10 fF a side |
-| MT | 24/0.25 um, 12 units of NB_C2C | 720 uA |
-| RL1, RL2 | res_high_po 1 x 3.2 um, 1.42 kohm | 1.0 V full swing |
+| MT | 28/1 um, 14 fingers | 840 uA, long for a small threshold part in the phase sigma |
+| RL1, RL2 | res_high_po 2 x 8.7 um, 1.62 kohm at tt | swing at ss -40 C, wide for matching |
 | MX1, MX2 | 3/0.15 um | gain of the pair at ss -40 C, loop gain below one |
-| MTX | 10/0.25 um, 5 units | 300 uA |
-| CCP, CCN | MIM 7 x 7 um, 102 fF | with RF, 0.74 ns at tt and 0.96 ns at ss 1.62 V 85 C |
-| RFP, RFN | res_high_po 0.35 x 6.27 um, 7.2 kohm | self-bias of the first stage |
+| MTX | 6/1 um, 3 fingers | 180 uA |
+| CCP, CCN | MIM 12 x 12 um, 295 fF at tt | less of the swing lost on the first stage's gate |
+| RFP, RFN | res_high_po 0.69 x 14 um, 7.1 kohm at tt | self-bias of the first stage, wide for matching |
 | MP1, MN1, ME | 24, 12 and 24 um | first stage, NAND with EN |
 | MPD, MND | 22.5 and 10 um | driver, rise at ss -40 C and single-ended duty |
 | MH | 192 um, 48 fingers | driver supply switch |
+| MDC2C | 6/1 um, 3 fingers, in the bias block | NB_C2C diode at 60 uA a 2 um finger, the tails' length |
+| MPC2C | 6 x 2/0.2 um, in the bias block | 180 uA, so NB_C2C settles within 5 ns under the long tails |
 
 ## Four CMOS stages moved with the supply
 
@@ -49,33 +51,90 @@ Sizes found with single-finger devices lost about 20 ps and 0.2 mA once the wide
 
 ## Results
 
-Block bench, from `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 --at vdd=V,V+0.05` (V-0.05 at 1.98 V) on the converter's schematic. Delay is from the input crossing to the LO crossing, the mean of the rising and falling edges, and pushing is its change over the 50 mV.
-
-| Corner | Delay | Pushing | Current | Input C |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 112.5 ps | -85 ps/V | 2.03 mA | 10.0 fF |
-| ss, 1.62 V, -40 C | 166.8 ps | -197 ps/V | 1.66 mA | 10.5 fF |
-| ss, 1.62 V, 85 C | 150.2 ps | -134 ps/V | 1.74 mA | 9.8 fF |
-| ff, 1.98 V, -40 C | 76.6 ps | -57 ps/V | 2.51 mA | 9.8 fF |
-
-The first converter gave 141.3 ps, -132 ps/V and 1.78 mA at tt in the same bench. In the whole divider at tt and 600 mVpp the LO I edge, taken against the VCO's zero crossing and folded modulo one input period, moves by -102 ps/V between 1.80 and 1.85 V (`signoff sim signoff/saldiv.toml divide --corner tt --samples 0 --at vdd=1.8,1.85`, extracted core). The converter's own -85 ps/V misses the 80 ps/V aimed at, and the divider's -102 ps/V is just over its 100 ps/V budget. The differential duty is 50.0 % and the parked outputs stay below 0.06 mV at every corner.
-
-Divide bench, from `signoff sim signoff/saldiv.toml divide --corner C --samples 0 --at vin=0.3,0.6,1.2` with the extracted core. Each figure is the worst over the three drives and the four LO lines.
+Divide bench, from `signoff sim signoff/saldiv.toml divide --corner C --samples 0 -j 1` at 9cab724, with the extracted core and the converters' schematic. Each figure is the worst over the three drives (300 mVpp, 600 mVpp, 1.2 Vpp) and the four LO lines. The figures in brackets are the same runs at 4e65ecf at the two slow corners, and the CI run of fae70d8 elsewhere.
 
 | Corner | Rise | Fall | Duty at VDD/2 | Supply at 600 mVpp | Settle |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 46.7 ps | 30.9 ps | 51.14 to 51.27 % | 8.02 mA | 4.5 ns |
-| ss, 1.62 V, -40 C | 76.4 ps | 47.8 ps | 48.99 to 49.05 % | 6.70 mA | 5.2 ns |
-| ss, 1.62 V, 85 C | 65.3 ps | 41.1 ps | 50.82 to 50.86 % | 7.22 mA | 5.6 ns |
-| ff, 1.98 V, -40 C | 41.6 ps | 27.0 ps | 51.25 to 51.43 % | 9.37 mA | 3.2 ns |
+| tt, 1.8 V, 27 C | 43.9 ps | 27.8 ps | 51.30 to 51.43 % | 8.75 mA (8.71) | 4.9 ns |
+| ss, 1.62 V, -40 C | 57.4 ps (74.8) | 32.5 ps (42.2) | 48.73 to 48.89 % (48.84 to 48.90) | 7.36 mA (7.29) | 5.8 ns |
+| ss, 1.62 V, 85 C | 67.5 ps (65.2) | 37.9 ps (38.4) | 50.24 to 50.39 % (50.70 to 50.76) | 7.49 mA (7.64) | 5.6 ns |
+| ff, 1.98 V, -40 C | 37.1 ps | 23.9 ps | 51.50 to 51.56 % (at most 51.62) | 10.16 mA | 3.8 ns |
 
-Every row of the divide bench is met at the three drives and four corners, and the differential duty stays within 50.00 to 50.02 %.
+Every row of the divide bench is met at the three drives and four corners but the 7.2 mA budget, which was missed before. The differential duty stays within 49.99 to 50.01 %. The slowest rise is now at ss 1.62 V 85 C, where the converter draws a little less than before, and it is 12.5 ps inside the 80 ps row.
 
-With EN low at ff 1.98 V 85 C and low resistors and capacitors, the whole divider draws 206 nA (`signoff sim crossed/saldiv_crossed.toml divide --corner ff_1v98_85_rlow --samples 0`), against 3.8 uA with the first converter. The converter's own bench gives 104 nA there (`signoff sim crossed/saldiv_crossed.toml c2c --corner ff_1v98_85_rlow --samples 0`).
+In the whole divider at tt and 600 mVpp the LO I edge, taken against the VCO's zero crossing and folded modulo one input period, moves by -98.2 ps/V (`signoff sim signoff/saldiv.toml pushing --corner tt --samples 0 -j 1` at 9cab724), against -98.5 ps/V in the CI run of fae70d8 and the 100 ps/V row. With EN low at ff 1.98 V 85 C and low resistors and capacitors the whole divider draws 206.6 nA (`signoff sim signoff/saldiv_leak.toml divide_off --samples 0 -j 1` at 9cab724), against 206.4 nA before.
+
+The converter's block bench biases its tail from its own 2/0.25 um diode, which no longer mirrors the 1 um tails. In `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 -j 1` at 9cab724 the tail therefore runs short (1.59 mA at tt). Its rows are still met at every corner, with a differential duty of 50.00 to 50.01 % and parked outputs of at most 0.048 mV (ss 1.62 V 85 C), but its delay and current describe the converter only once that diode is 2/1 um. The table below comes from a development copy of the bench with that diode, at V and V+0.05 (V-0.05 at 1.98 V). Delay is from the input crossing to the LO crossing, the mean of the rising and falling edges, and pushing is its change over the 50 mV. The figures in brackets are the committed bench before this change.
+
+| Corner | Delay | Pushing | Current | Input C |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 114.4 ps (112.5) | -82 ps/V (-85) | 2.03 mA (2.03) | 10.0 fF |
+| ss, 1.62 V, -40 C | 166.9 ps (166.8) | -192 ps/V (-197) | 1.65 mA (1.66) | 10.5 fF |
+| ss, 1.62 V, 85 C | 153.5 ps (150.2) | -146 ps/V (-134) | 1.67 mA (1.74) | 9.6 fF |
+| ff, 1.98 V, -40 C | 81.7 ps (76.6) | -53 ps/V (-57) | 2.47 mA (2.51) | 9.9 fF |
+
+The first converter gave 141.3 ps, -132 ps/V and 1.78 mA at tt in the same bench. With EN low at ff 1.98 V 85 C and low resistors and capacitors the converter's own bench gave 104 nA before this change (`signoff sim crossed/saldiv_crossed.toml c2c --corner ff_1v98_85_rlow --samples 0`), which was not run again.
 
 ## Delay spread between I and Q copies
 
 The 20-sample run at tt (`signoff sim signoff/saldiv.toml c2c --corner tt --samples 20`) gives a sigma of 1.16 ps for the mean of the rising and falling delays. Most of it is the bench's own bias diode, whose mismatch moves the tail current and which the I and Q converters share in the divider. 5 % more bias current shortens the delay by 0.86 ps. Rerun with NB_C2C held at its nominal 0.920 V (development deck, the same 20 samples), the sigma is 0.47 ps, over the 0.28 ps share of the phase budget. The skew between rising and falling delays has a sigma of 0.50 ps and cancels in the mean phase.
+
+## Phase sigma of the converters
+
+The model's phase sigma row is to hold the core, the buffer and both converters in quadrature. The converters' share is `python3 -m saldiv.spread`, sqrt(2) times one copy's sigma of its mean delay at 2.48 GHz, run as a command bench through `signoff sim` with the cells, extracted core and four corners of `signoff/saldiv.toml`. It is a schematic figure. With the sizes before this change (4e65ecf) the converters gave 0.66 degree at tt, 1.35 at ss 1.62 V -40 C, 0.73 at ss 1.62 V 85 C and 0.62 at ff 1.98 V -40 C, so the divider would miss 0.8 degree at both slow corners. We aimed at 0.6 degree or less at every corner, which leaves the whole divider a little under 0.8.
+
+At ss 1.62 V -40 C the pair's tail MT gave 1.13 degrees alone. The first stage's NMOS and PMOS followed with 0.33 and 0.29 degree a side, then the feedback resistors with 0.22 and the driver NMOS with 0.14. At tt and ff 1.98 V -40 C the cross pair's tail (0.26 and 0.33), RF (0.27 a side) and the loads RL (0.16 to 0.20 a side) came first.
+
+### Why the delay follows the swing
+
+At ss 1.62 V -40 C the supply is only a little above the sum of the two thresholds, so the self-biased first stage is a linear amplifier with a gain of about 1.8 at 2.48 GHz. In the spread deck its input swung 0.68 Vpp and its output 1.25 Vpp of the 1.62 V supply, against 1.69 Vpp of 1.8 V at tt. The driver switches on that partial, slow swing, so its delay follows the swing, and the swing follows the pair's current. A threshold step on MT moved the mean delay by 0.53 ps per mV there. The first stage's own thresholds move its transconductance, which is why MN1 and MP1 count at the slow corners and hardly at ff.
+
+For a tail in strong inversion at a fixed current, the current moves by 2/Vov per volt of threshold, and Vov goes as sqrt(L/W). The tail's part therefore scales as 1/L whatever its width. Four times the gate area gave MT 0.545 degree as 48/0.5 um and 0.241 as 24/1 um. What is left after the tails only shrinks with more swing into the first stage.
+
+### Attempts
+
+Each line is one development run of the spread deck at ss 1.62 V -40 C on a copy of the netlist with the stated change, measured by the method of `saldiv.spread`. The NB_C2C diode always has the tails' length, and until the last line it carries 60 uA. "First stage" gives the NMOS and the PMOS part of one side.
+
+| Change against the previous sizes | Converters (deg) | MT (deg) | First stage (deg) | Note |
+|---|---|---|---|---|
+| none | 1.350 | 1.132 | 0.329, 0.288 | |
+| MT 48/0.5, MTX 20/0.5, MDC2C 4/0.5 um | 0.905 | 0.545 | 0.322, 0.283 | NB_C2C settles in 6.3 ns |
+| the same, RF 0.69 um wide at its resistance | 0.887 | 0.554 | 0.333, 0.294 | RF 0.224 to 0.108 |
+| and the first stage 1.5 times as wide | 0.933 | 0.637 | 0.324, 0.289 | gates take swing from CC |
+| and CC 10 um square instead | 0.812 | 0.528 | 0.297, 0.258 | |
+| and MT at 900 uA instead | 0.670 | 0.345 | 0.272, 0.243 | 0.16 mA more a converter |
+| MT 24/1, MTX 10/1, MDC2C 2/1 um, RF 0.69 wide, CC 10 | 0.641 | 0.241 | 0.287, 0.249 | the widths kept |
+| the same with RL 2 um wide | 0.645 | 0.244 | 0.291, 0.253 | |
+| and 14 units of current in MT, 3 in MTX | 0.628 | 0.201 | 0.291, 0.252 | the same 1.02 mA |
+| or RL 15 % higher | 0.612 | 0.226 | 0.274, 0.240 | |
+| or CC 12 um square | 0.623 | 0.242 | 0.278, 0.242 | |
+| or the first stage at L = 0.18 um | 0.732 | 0.314 | 0.308, 0.291 | slower, rise 64 ps |
+| 14 and 3 units, RL 15 % higher and CC 12 together | 0.569 | 0.174 | 0.263, 0.229 | adopted |
+| and 15 units in MT | 0.542 | 0.141 | 0.253, 0.220 | 60 uA more a converter |
+| or 15 units in MT, 2 in MTX | 0.581 | 0.163 | 0.273, 0.237 | with the final bias leg |
+
+At the other corners the 1 um tails with 2 um wide loads read 0.336 degree at tt, 0.466 at ss 1.62 V 85 C and 0.255 at ff 1.98 V -40 C, and 0.310, 0.447 and 0.221 with the tail split, the higher RL and CC 12 um square added. With the final bias leg and RF at 14 um the same sizes read 0.579 degree at ss 1.62 V -40 C in the development run and 0.590 through `signoff sim`.
+
+The long tails put 68 um2 of gate on NB_C2C for both converters, four times as much as before. A development copy of the bias bench with the tails at their new sizes (the bench's own stand-ins are still 0.25 um long) settled NB_C2C in 9.7 ns at ss 1.62 V -40 C on the old 60 uA leg, and in 4.6 ns there and 5.1 ns at ss 1.62 V 85 C on 120 uA. On 180 uA (MPC2C six units, MDC2C three 2/1 um fingers) NB_C2C settles in 2.4 to 3.2 ns at the four corners. The slowest line is then VB_TRK at 4.13 ns (ss 1.62 V -40 C), against 3.97 ns before, because PGATE carries four more PMOS units. The bias block draws 0.50 mA at tt in that bench, 0.10 mA more than before.
+
+### Adopted sizes
+
+- MT 28/1 um and MTX 6/1 um, in 2 um fingers, carry 840 and 180 uA, the same 1.02 mA as before. At L = 1 um MT gives 0.19 degree at ss 1.62 V -40 C, and the tail node's lowest point there is 0.31 V against 0.33 V before. The 14 to 3 split gives the first stage the most swing (15 to 2 gave no more).
+- RL 2 x 8.7 um is 1.62 kohm at tt, 14 % higher for swing at ss 1.62 V -40 C, and twice as wide. Its part at tt and ff 1.98 V -40 C is a quarter of what it was.
+- CC 12 um square (295 fF at tt) with the tail split and the higher RL lifts the first stage's input swing at ss 1.62 V -40 C from 0.68 to 0.74 Vpp and its output from 1.25 to 1.38 Vpp (spread deck). With RF it sets a 2.1 ns time constant at tt, and the divider still settles within 5.8 ns.
+- RFP and RFN, 0.69 x 14 um, are 7.1 kohm at tt against 7.2 before, and their head and body mismatch halves.
+- More current in MT would buy more margin (0.54 degree at 60 uA more a converter) but is not needed for the row, and the supply budget is already missed.
+
+The converters' share, from `signoff sim` of the spread bench at each corner with `--samples 0` at 9cab724 (schematic converters), and the whole divider with the core's 0.39 to 0.44 degree from the model_phase_sigma row of the CI run of fae70d8 (model fitted on the extracted core):
+
+| Corner | Converters before | Converters after | One converter after | Buffer | Whole divider after |
+|---|---|---|---|---|---|
+| tt | 0.662 deg | 0.313 deg | 0.248 ps | 0.165 deg | 0.54 deg |
+| ss 1.62 V -40 C | 1.350 deg | 0.590 deg | 0.467 ps | 0.169 deg | 0.75 deg |
+| ss 1.62 V 85 C | 0.727 deg | 0.449 deg | 0.356 ps | 0.170 deg | 0.65 deg |
+| ff 1.98 V -40 C | 0.622 deg | 0.222 deg | 0.176 ps | 0.173 deg | 0.48 deg |
+
+At ss 1.62 V -40 C the first stage still gives 0.27 and 0.24 degree a side, MT 0.19 and the driver NMOS 0.12. A further cut needs more swing into the first stage, or a first stage that switches rather than amplifies at that corner.
 
 ## Smaller core swing
 
