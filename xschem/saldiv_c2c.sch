@@ -161,8 +161,8 @@ T {RF 0.69 um wide for its head and body mismatch, about 7.1k at tt.} 870 -500 0
 T {First stage is wide because it drives the driver directly} 1320 -240 0 0 0.2 0.2 {}
 T {and its bias current sets the delay spread between I and Q copies.} 1320 -220 0 0 0.2 0.2 {}
 T {F is pulled to VDD while EN is low to avoid a floating stack node.} 1320 -200 0 0 0.2 0.2 {}
-T {22.5 um with the header for a 10-90 % rise of 76 ps at ss -40 C.} 1860 -760 0 0 0.2 0.2 {}
-T {MND sets the single-ended duty at VDD/2, 49.0 to 51.4 % over the corners.} 1860 -740 0 0 0.2 0.2 {}
+T {22.5 um with the header for the 10-90 % rise, 67.5 ps at worst (ss 85 C).} 1860 -760 0 0 0.2 0.2 {}
+T {MND sets the single-ended duty at VDD/2, 48.7 to 51.6 % over the corners.} 1860 -740 0 0 0.2 0.2 {}
 T {LON SIDE} 1000 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CCN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l84 lab=GN}
