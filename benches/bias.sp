@@ -33,10 +33,10 @@ cl2 gl2 0 152f
 * BUFFER AND CML-TO-CMOS TAILS
 xmb tail nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=98 nf=49 ad=14.5 as=14.5 pd=114.5 ps=114.5
 * each converter's pair tail and its cross-coupled pair's tail
-xmc1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xmc2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xmx1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xmx2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xmc1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64
+xmc2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64
+xmx1 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmx2 tail nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * BUFFER INPUT BIAS
 * 30 kohm into each 1 pF input coupling capacitor
@@ -61,7 +61,7 @@ vuc unit uc 0
 xut ut vb_trk 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xul ul vb_lat 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xub ub nb_buf 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xuc uc nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xuc uc nb_c2c 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

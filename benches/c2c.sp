@@ -13,7 +13,7 @@ Ven en 0 pulse(0 {vdd} 2n 20p 20p 1 2)
 
 * BIAS LINE
 Ibias aux nb 120u
-XD nb nb 0 0 sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XD nb nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 Sgnd nb 0 0 en swgnd
 .model swgnd sw vt={-vdd/2} vh=0 ron=1 roff=1e12
 
