@@ -10,7 +10,6 @@ import math
 import os
 import re
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +29,7 @@ MOST_RUNS = 10
 LATCH = ROOT / "xschem" / "saldiv_latch.sch"
 CLOCK_BENCH = ROOT / "benches" / "model_clock.inc"
 PAIRS_BENCH = ROOT / "benches" / "model_pairs.inc"
+NETWORK_BENCH = ROOT / "benches" / "model_network.inc"
 
 
 # TRANSISTOR CHECK
@@ -146,14 +146,13 @@ def main(argv=None):
         clock_track, clock_latch = fit.fit_clock(clock_folder, fin)
         pairs_folder = sim.run_deck(corner, "fit_pairs", {"vb_trk": clock_track.level}, PAIRS_BENCH)
         tracking, ac_gain = fit.fit_latch(pairs_folder, temperature)
+        network_folder = sim.run_deck(corner, "fit_network", {"vin": 0}, NETWORK_BENCH)
+        network = fit.fit_network(network_folder, pairs_folder, temperature)
         # The AC run sees the latch pair off. Its capacitance while it conducts is taken from the
-        # divider's free run, whose period scales with the node capacitance alone.
+        # divider's free run.
         free_core = fit.free_run_period(clock_folder)
-        free_model = model.Divider(tracking, clock_track, clock_latch).free_period_s()
-        if free_model is None:
-            raise fit.FitError("the model does not run free, so its capacitance cannot be fitted")
-        latch = replace(tracking, c_node=tracking.c_node * free_core / free_model)
-        divider = model.Divider(latch, clock_track, clock_latch)
+        divider = fit.match_free_run(model.Divider(tracking, clock_track, clock_latch, network=network), free_core)
+        latch = divider.latch
 
         # MODEL FIGURES
         predicted = divider.sensitivity_mv(fin)
@@ -187,6 +186,10 @@ def main(argv=None):
         "track_tail": vars(latch.track_tail), "latch_tail": vars(latch.latch_tail),
         "track_pair": vars(latch.track_pair), "latch_pair": vars(latch.latch_pair),
         "clock_track": vars(clock_track), "clock_latch": vars(clock_latch),
+        "buffer_output": {"r_out": network.r_out, "c_out": network.c_out},
+        "track_gate": vars(network.track), "latch_gate": vars(network.latch),
+        "track_half": vars(network.track_half), "latch_half": vars(network.latch_half),
+        "supply_v": network.supply,
         "phase_parts_deg": parts,
         "hold_depth_v": list(depths), "least_latch_width_um": widths,
     }

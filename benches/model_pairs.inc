@@ -45,6 +45,7 @@ set wr_singlescale
 set appendwrite
 
 * TRACKING PAIR
+* the pair's inputs and common source are written too, for its devices' own current against gate-source voltage
 * outputs held at the common mode, input swept, tail gate stepped
 foreach gate 0 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.9 1.0 1.1 1.2
   alter vgtm dc = $gate
@@ -54,6 +55,10 @@ foreach gate 0 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.9 1.0 1.1 1.2
   let into_p = i(vsense_p)
   let into_n = i(vsense_n)
   wrdata tracking.txt sweep gate_v into_p into_n
+  let in_p = v(xdut.qn)
+  let in_n = v(xdut.qp)
+  let source = v(xdut.xcore.xmaster_tail_trk)
+  wrdata tracking_source.txt sweep gate_v in_p in_n source
 end
 alter vgtm dc = 0
 
@@ -67,6 +72,10 @@ foreach gate 0 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.9 1.0 1.1 1.2
   let into_p = i(vsense_p)
   let into_n = i(vsense_n)
   wrdata latching.txt sweep gate_v into_p into_n
+  let in_p = v(xdut.ip)
+  let in_n = v(xdut.in)
+  let source = v(xdut.xcore.xmaster_tail_lat)
+  wrdata latching_source.txt sweep gate_v in_p in_n source
 end
 alter vglm dc = 0
 

@@ -1,15 +1,19 @@
 """Model parameters fitted from the block benches' data files."""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import curve_fit, least_squares
 
-from saldiv.model import BOLTZMANN_OVER_Q, Clock, Latch, Pair, Tail, zero_crossings
+from saldiv.model import BOLTZMANN_OVER_Q, Clock, Divider, Gate, Half, Latch, Network, Pair, Tail, zero_crossings
 
 LEAST_TAIL = 20e-6       # A, tail current below which a pair's scale is not fitted
 AC_DROP_DB = 12.0        # the single-pole fit uses the tracking gain down to this far below its DC value
+HALF_ERROR = 0.08        # rms relative error of the pair devices' fit that still passes
+FREE_RUN_MATCH = 0.002   # relative error of the model's free-running period that ends its capacitance fit
+FREE_RUN_TRIES = 6
 
 
 class FitError(Exception):
@@ -148,6 +152,110 @@ def fit_latch(folder, temperature):
     return latch, ac_gain
 
 
+def fit_half(currents, sources, temperature):
+    """One device of a pair, from its sweeps' total current against its inputs and common source.
+
+    currents is the sweep table of pair_currents, sources has the columns sweep, sweep, gate,
+    input P, input N and common source for the same points.
+    """
+    thermal = BOLTZMANN_OVER_Q * (temperature + 273.15)
+    _, sweeps = pair_currents(currents)
+    rows = []
+    for gate, (sweep, _, total) in sweeps.items():
+        points = sources[sources[:, 2] == gate]
+        if points.shape[0] != len(sweep) or not np.allclose(points[:, 0], sweep):
+            raise FitError(f"the common-source sweep at gate {gate} V does not match the current sweep")
+        rows.append(np.column_stack([total, points[:, 3:6]]))
+    rows = np.vstack(rows)
+    rows = rows[rows[:, 0] >= LEAST_TAIL]
+    if len(rows) < 10:
+        raise FitError("too few points with the pair conducting to fit its devices")
+    total, input_p, input_n, source = rows.T
+
+    def error(values):
+        half = Half(*values, thermal)
+        return (half.current(input_p, source) + half.current(input_n, source)) / total - 1
+
+    solution = least_squares(error, x0=(1e-4, 0.5, 1.4, 0.2), bounds=([1e-7, 0.0, 1.0, 0.0], [1e-1, 1.2, 3.0, 1.0]))
+    if not solution.success or np.sqrt(np.mean(solution.fun ** 2)) > HALF_ERROR:
+        raise FitError("the pair's devices do not fit their common-source sweep")
+    return Half(*solution.x, thermal)
+
+
+def parallel(table, column):
+    """Conductance and capacitance of the admittance in columns column (real) and column + 1
+    (imaginary) against the frequency in column 0, by least squares over the run."""
+    omega = 2 * np.pi * table[:, 0]
+    real, imaginary = table[:, column], table[:, column + 1]
+    return float(np.mean(real)), float(np.sum(omega * imaginary) / np.sum(omega ** 2))
+
+
+def read_levels(path, names):
+    """Named operating-point values, one "name value" a line."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    values = {}
+    for line in lines:
+        try:
+            name, value = line
+            values[name] = float(value)
+        except ValueError:
+            raise FitError(f"{path} has a line that is not a name and a number") from None
+    missing = set(names) - set(values)
+    if missing:
+        raise FitError(f"{path} lacks {', '.join(sorted(missing))}")
+    if not all(math.isfinite(values[name]) for name in names):
+        raise FitError(f"{path} holds a value that is not finite")
+    return values
+
+
+def fit_gate(folder, kind, column):
+    """Network of one tail gate (kind trk or lat) from its AC runs; column picks the gate's probe in
+    the buffer runs."""
+    folder = Path(folder)
+    couplings = []
+    for output in ("clk", "clkb"):
+        buffer = read_table(folder / f"buffer_{output}.txt", 7, 10)
+        couplings.append(-parallel(buffer, column)[1])
+    gate = read_table(folder / f"gate_{kind}.txt", 5, 10)
+    source = read_table(folder / f"source_{kind}.txt", 5, 10)
+    conductance, total = parallel(gate, 1)
+    _, into_drain = parallel(gate, 3)
+    _, at_source = parallel(source, 1)
+    _, into_gate = parallel(source, 3)
+    coupling, drain_gate, gate_drain = float(np.mean(couplings)), -into_drain, -into_gate
+    values = Gate(coupling, 1 / conductance if conductance > 0 else -1.0, total - coupling - gate_drain,
+                  gate_drain, drain_gate, at_source - drain_gate)
+    if not all(value > 0 for value in vars(values).values()):
+        raise FitError(f"the {kind} tail gate's network has a value that is not positive: {values}")
+    return values
+
+
+def fit_network(network_folder, pairs_folder, temperature):
+    """Buffer outputs, tail-gate networks and pair devices of the kick model."""
+    network_folder, pairs_folder = Path(network_folder), Path(pairs_folder)
+    levels = read_levels(network_folder / "levels.txt", ["supply"])
+    outputs = []
+    for output in ("clk", "clkb"):
+        buffer = read_table(network_folder / f"buffer_{output}.txt", 7, 10)
+        # the output's own admittance is what the drive delivers less what the two shorted gates take
+        own = buffer[:, 1:3] + buffer[:, 3:5] + buffer[:, 5:7]
+        outputs.append(parallel(np.column_stack([buffer[:, 0], own]), 1))
+    conductance, capacitance = np.mean(outputs, axis=0)
+    if not (conductance > 0 and capacitance > 0):
+        raise FitError("the buffer's output admittance is not a positive conductance and capacitance")
+    halves = []
+    for kind in ("tracking", "latching"):
+        currents = read_table(pairs_folder / f"{kind}.txt", 5, 20)
+        sources = read_table(pairs_folder / f"{kind}_source.txt", 6, 20)
+        halves.append(fit_half(currents, sources, temperature))
+    return Network(1 / conductance, capacitance, fit_gate(network_folder, "trk", 3),
+                   fit_gate(network_folder, "lat", 5), halves[0], halves[1], levels["supply"])
+
+
 def free_run_period(folder, settle=2e-9):
     """Period of the core's free run (time, master output), from its crossings after settle."""
     table = read_table(Path(folder) / "free_run.txt", 2, 100)
@@ -159,6 +267,22 @@ def free_run_period(folder, settle=2e-9):
     if len(where) < 5:
         raise FitError("the core does not run free, so its period is not known")
     return 2 * float(np.mean(np.diff(where)))
+
+
+def match_free_run(divider, period, tolerance=FREE_RUN_MATCH, tries=FREE_RUN_TRIES):
+    """The divider with its node capacitance scaled until the model runs free at period.
+
+    Without the gate networks the period scales exactly with the node capacitance and one step
+    does. The networks' own capacitances do not scale, so the step is repeated.
+    """
+    for _ in range(tries):
+        free = divider.free_period_s()
+        if free is None:
+            raise FitError("the model does not run free, so its capacitance cannot be fitted")
+        if abs(free / period - 1) <= tolerance:
+            return divider
+        divider = replace(divider, latch=replace(divider.latch, c_node=divider.latch.c_node * period / free))
+    raise FitError(f"the model's free run is not within {100 * tolerance:g} % of the core's after {tries} steps")
 
 
 # BUFFER

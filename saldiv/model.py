@@ -10,6 +10,7 @@ STEPS_PER_CYCLE = 64
 CYCLES = 64
 JUDGED_CYCLES = 24               # the last input cycles, where lock is judged
 LOCK_SPREAD = 0.05               # of an input period, spread of the crossing phase when locked
+LOCK_DRIFT = 5e-4                # input periods per input cycle, the transistor check's 1.999 to 2.001
 LEAST_SWING = 0.02               # V, differential latch output that a converter still resolves
 TOP_MV = 1200.0                  # the port's largest drive
 CEILING_MV = 4800.0              # the model's own search stops here
@@ -31,6 +32,32 @@ class Tail:
     def current(self, gate):
         x = (np.asarray(gate, dtype=float) - self.vth) / (2 * self.slope * self.thermal)
         return self.i_spec * np.logaddexp(0.0, x) ** 2
+
+
+# PAIR DEVICE
+@dataclass
+class Half:
+    """Current of one device of a pair against its gate and its source (the pair's common source).
+
+    I = i_spec * ln(1 + exp((vg - vs - vth - body vs) / (2 n Ut)))^2
+
+    The body term carries the threshold's rise with the source above the bulk.
+    """
+    i_spec: float
+    vth: float
+    slope: float          # n
+    body: float
+    thermal: float        # Ut = kT/q
+
+    def current(self, gate, source):
+        x = (gate - (1 + self.body) * source - self.vth) / (2 * self.slope * self.thermal)
+        return self.i_spec * np.logaddexp(0.0, x) ** 2
+
+    def source(self, gate, current):
+        """Source voltage at which the device carries current with its gate at gate."""
+        root = np.sqrt(np.maximum(current, 1e-15) / self.i_spec)
+        overdrive = 2 * self.slope * self.thermal * (root + np.log(-np.expm1(-root)))
+        return (gate - self.vth - overdrive) / (1 + self.body)
 
 
 # DIFFERENTIAL PAIR
@@ -131,6 +158,83 @@ class Latch:
         return float(v[above[-1]]) if len(above) else 0.0
 
 
+# TAIL-GATE NETWORKS
+@dataclass
+class Gate:
+    """A tail gate's network and its tail's common-source node, all capacitances in farads.
+
+    The gate hangs on a buffer output through c_coupling, on its bias line through r_bias and on
+    ground through c_gate. The tail couples its gate and drain (the common source) through charges
+    that are not reciprocal in saturation: the gate takes c_gate_drain dVd/dt from the drain, and
+    the drain c_drain_gate dVg/dt from the gate. The common-source node has c_source to ground.
+    """
+    c_coupling: float
+    r_bias: float
+    c_gate: float
+    c_gate_drain: float
+    c_drain_gate: float
+    c_source: float
+
+
+@dataclass
+class Network:
+    """The buffer's outputs, the four tail-gate networks and the pairs' devices, for the kick of the
+    core's own switching on its tail gates.
+
+    Each buffer output is a current source into r_out and c_out. CLK feeds the master's tracking
+    gate and the slave's latch gate, CLKB the other two. The output common mode of each latch
+    follows supply - R (I_T + I_L) / 2.
+    """
+    r_out: float
+    c_out: float
+    track: Gate
+    latch: Gate
+    track_half: Half
+    latch_half: Half
+    supply: float
+
+    # node order of the capacitive block: the four common sources, the four gates, CLK, CLKB;
+    # tails in the order master tracking, master latch, slave tracking, slave latch
+    def gates(self):
+        return (self.track, self.latch, self.track, self.latch)
+
+    def mass(self):
+        """Capacitance matrix of the block, from its nodes' charge balance."""
+        matrix = np.zeros((10, 10))
+        feeds = (0, 1, 1, 0)        # CLK, CLKB, CLKB, CLK
+        for index, gate in enumerate(self.gates()):
+            source, node, output = index, 4 + index, 8 + feeds[index]
+            matrix[source, source] += gate.c_source + gate.c_drain_gate
+            matrix[source, node] -= gate.c_drain_gate
+            matrix[node, source] -= gate.c_gate_drain
+            matrix[node, node] += gate.c_gate + gate.c_gate_drain + gate.c_coupling
+            matrix[node, output] -= gate.c_coupling
+            matrix[output, node] -= gate.c_coupling
+            matrix[output, output] += gate.c_coupling
+        matrix[8, 8] += self.c_out
+        matrix[9, 9] += self.c_out
+        return matrix
+
+    def response(self, frequency, transconductance, conductance):
+        """Small-signal gate voltages per ampere of one buffer output's source current.
+
+        transconductance and conductance hold, per tail of the ordering above, the tail's gm and the
+        pair's conductance out of its common source at the balanced point. Returns the complex
+        voltage of each of the four gates with CLK driven by +1 A and CLKB by -1 A.
+        """
+        omega = 2 * np.pi * frequency
+        admittance = 1j * omega * self.mass().astype(complex)
+        for index, gate in enumerate(self.gates()):
+            admittance[index, index] += conductance[index]
+            admittance[index, 4 + index] += transconductance[index]
+            admittance[4 + index, 4 + index] += 1 / gate.r_bias
+        admittance[8, 8] += 1 / self.r_out
+        admittance[9, 9] += 1 / self.r_out
+        drive = np.zeros(10, dtype=complex)
+        drive[8], drive[9] = 1.0, -1.0
+        return np.linalg.solve(admittance, drive)[4:8]
+
+
 # MISMATCH
 # offsets of one sample, in volts: threshold shifts of the four tails and input offsets of the four pairs
 OFFSETS = ("track_tail_master", "latch_tail_master", "track_tail_slave", "latch_tail_slave",
@@ -143,6 +247,7 @@ class Divider:
     clock_track: Clock
     clock_latch: Clock
     offsets: dict = field(default_factory=dict)
+    network: Network = None     # None drives the tail gates from ideal sources
 
     def simulate(self, drive, frequency, offsets=None, cycles=CYCLES, steps=STEPS_PER_CYCLE):
         """Integrate the master-slave loop, by fourth-order Runge-Kutta in input cycles.
@@ -159,10 +264,20 @@ class Divider:
             if name not in offset:
                 raise KeyError(f"unknown offset {name}")
             offset[name] = np.broadcast_to(np.asarray(value, float), (cases,))
-        latch = self.latch
         amp_track = self.clock_track.amplitude(drive, frequency)
         amp_latch = self.clock_latch.amplitude(drive, frequency)
         period = 1.0 / frequency
+
+        if self.network is not None:
+            slope, start = self.network_loop(amp_track, frequency, offset)
+        else:
+            slope, start = self.ideal_loop(amp_track, amp_latch, period, offset)
+        phase, states = integrate(slope, start, 1.0 / steps, cycles * steps)
+        return phase, states[:, 0, :].T, states[:, 1, :].T
+
+    def ideal_loop(self, amp_track, amp_latch, period, offset):
+        """The latches' outputs alone, with the tail gates driven by ideal sine sources."""
+        latch = self.latch
 
         def tails(phase):
             swing = np.sin(2 * np.pi * phase)
@@ -186,16 +301,99 @@ class Divider:
                                     offset["track_pair_slave"], offset["latch_pair_slave"]),
             ])
 
-        start = np.zeros((2, cases))
+        start = np.zeros((2, amp_track.shape[0]))
         # a small start away from the balanced point, which ngspice leaves through its seeded noise
         start[0] = 1e-3
-        phase, states = integrate(slope, start, 1.0 / steps, cycles * steps)
-        return phase, states[:, 0, :].T, states[:, 1, :].T
+        return slope, start
+
+    def balanced(self, offset):
+        """Tail currents, output common modes and common sources at the balanced point with the
+        gates at their levels, per tail in the network's order."""
+        latch, network = self.latch, self.network
+        levels = (self.clock_track.level, self.clock_latch.level) * 2
+        names = ("track_tail_master", "latch_tail_master", "track_tail_slave", "latch_tail_slave")
+        tails = [device.current(level - offset[name]) for device, level, name
+                 in zip((latch.track_tail, latch.latch_tail) * 2, levels, names)]
+        common = [network.supply - latch.r_load * (tails[0] + tails[1]) / 2,
+                  network.supply - latch.r_load * (tails[2] + tails[3]) / 2]
+        # the master's tracking pair sees the slave's outputs, every latch pair its own
+        inputs = (common[1], common[0], common[0], common[1])
+        halves = (network.track_half, network.latch_half) * 2
+        sources = [half.source(gate, tail / 2) for half, gate, tail in zip(halves, inputs, tails)]
+        return levels, tails, common, sources
+
+    def network_loop(self, amp_track, frequency, offset):
+        """Outputs, output common modes, common sources, tail gates and buffer outputs, with the
+        buffer's source current scaled so that the master's tracking gate carries the fitted clock."""
+        latch, network = self.latch, self.network
+        cases = amp_track.shape[0]
+        levels, tails, common, sources = self.balanced({name: 0.0 for name in OFFSETS})
+        gates = network.gates()
+        step = 1e-4
+        transconductance = [(device.current(level + step) - device.current(level - step)) / (2 * step)
+                            for device, level in zip((latch.track_tail, latch.latch_tail) * 2, levels)]
+        halves = (network.track_half, network.latch_half) * 2
+        inputs = (common[1], common[0], common[0], common[1])
+        conductance = [2 * (half.current(gate, source - step) - half.current(gate, source + step)) / (2 * step)
+                       for half, gate, source in zip(halves, inputs, sources)]
+        response = np.array([network.response(f, transconductance, conductance)
+                             for f in np.unique(frequency)])
+        where = np.searchsorted(np.unique(frequency), frequency)
+        reach = response[where, 0]
+        # the source's phase is turned so that the master's tracking gate follows sin as before
+        current = amp_track / np.abs(reach)
+        turn = -np.angle(reach)
+        inverse = np.linalg.inv(network.mass())
+        period = 1.0 / frequency
+        r_bias = np.array([gate.r_bias for gate in gates])[:, None]
+        level = np.array(levels)[:, None]
+        tail_offsets = np.array([offset[name] for name in
+                                 ("track_tail_master", "latch_tail_master", "track_tail_slave", "latch_tail_slave")])
+        track_tail, latch_tail = latch.track_tail, latch.latch_tail
+        track_half, latch_half = network.track_half, network.latch_half
+
+        def slope(phase, state):
+            master, slave, common_m, common_s = state[:4]
+            source, gate, clock = state[4:8], state[8:12], state[12:14]
+            tail = np.array([track_tail.current(gate[0] - tail_offsets[0]),
+                             latch_tail.current(gate[1] - tail_offsets[1]),
+                             track_tail.current(gate[2] - tail_offsets[2]),
+                             latch_tail.current(gate[3] - tail_offsets[3])])
+            # the master's inputs are the slave's outputs crossed over
+            pair = np.array([track_half.current(common_s - slave / 2, source[0])
+                             + track_half.current(common_s + slave / 2, source[0]),
+                             latch_half.current(common_m + master / 2, source[1])
+                             + latch_half.current(common_m - master / 2, source[1]),
+                             track_half.current(common_m + master / 2, source[2])
+                             + track_half.current(common_m - master / 2, source[2]),
+                             latch_half.current(common_s + slave / 2, source[3])
+                             + latch_half.current(common_s - slave / 2, source[3])])
+            drive = current * np.sin(2 * np.pi * phase + turn)
+            flows = np.concatenate([pair - tail, (level - gate) / r_bias,
+                                    [drive - clock[0] / network.r_out, -drive - clock[1] / network.r_out]])
+            rates = inverse @ flows
+            outputs = np.array([
+                latch.rate(master, -slave, pair[0], pair[1], offset["track_pair_master"], offset["latch_pair_master"]),
+                latch.rate(slave, master, pair[2], pair[3], offset["track_pair_slave"], offset["latch_pair_slave"]),
+                ((network.supply - common_m) / latch.r_load - (pair[0] + pair[1]) / 2) / latch.c_node,
+                ((network.supply - common_s) / latch.r_load - (pair[2] + pair[3]) / 2) / latch.c_node,
+            ])
+            return period * np.concatenate([outputs, rates])
+
+        levels, tails, common, sources = self.balanced(offset)
+        start = np.zeros((14, cases))
+        # a small start away from the balanced point, which ngspice leaves through its seeded noise
+        start[0] = 1e-3
+        start[2], start[3] = common
+        start[4:8] = np.broadcast_to(np.array(sources), (4, cases))
+        start[8:12] = np.array(levels)[:, None]
+        return slope, start
 
     def free_period_s(self, cycles=CYCLES):
         """Period of the master's own oscillation with no clock, None if it does not oscillate.
 
-        With no clock the loop is autonomous and its period scales exactly with the node capacitance.
+        With no clock and no gate networks the loop is autonomous, and its period scales exactly with
+        the node capacitance.
         """
         reference = 5e9
         phase, master, _ = self.simulate(0.0, reference, cycles=cycles)
@@ -290,7 +488,13 @@ def locked(phase, value, judged=JUDGED_CYCLES):
         return False
     fraction = np.exp(2j * np.pi * where)
     spread = math.sqrt(max(0.0, -2 * math.log(max(abs(np.mean(fraction)), 1e-12)))) / (2 * np.pi)
-    return spread <= LOCK_SPREAD
+    if spread > LOCK_SPREAD:
+        return False
+    # A slow slip near the free-running frequency keeps the spread small over the judged cycles, so
+    # the crossings' drift is held to the ratio that the transistor check accepts.
+    cycle = np.arange(judged)
+    drift = np.polyfit(cycle, where - cycle, 1)[0]
+    return abs(drift) <= LOCK_DRIFT
 
 
 def signed_delay_deg(phase, master, slave, judged=JUDGED_CYCLES):

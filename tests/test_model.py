@@ -267,3 +267,210 @@ def test_model_free_period_scales_with_capacitance():
     assert base is not None
     doubled = model.Divider(replace(latch, c_node=2 * latch.c_node), clock, clock).free_period_s()
     assert doubled == pytest.approx(2 * base, rel=0.01)
+
+
+# TAIL-GATE NETWORKS
+def known_network(r_out=640.0, c_out=24e-15):
+    track = model.Gate(133e-15, 1980.0, 34e-15, 4.7e-15, 12e-15, 33e-15)
+    latch = model.Gate(131e-15, 2010.0, 30e-15, 4.3e-15, 10.7e-15, 32e-15)
+    half = model.Half(2.8e-5, 0.61, 1.2, 0.16, THERMAL)
+    return model.Network(r_out, c_out, track, latch, half, replace(half, vth=0.53, body=0.25), 1.8)
+
+
+def test_half_source_inverts_its_current():
+    half = model.Half(2.8e-5, 0.61, 1.2, 0.16, THERMAL)
+    source = float(half.source(1.43, 200e-6))
+    assert float(half.current(1.43, source)) == pytest.approx(200e-6, rel=1e-9)
+    assert float(half.source(1.43, 400e-6)) < source < float(half.source(1.53, 200e-6))
+
+
+def half_tables(half, gates=(0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2), common=1.65):
+    """Pair sweeps of a known device, with a common source that moves with gate and input."""
+    currents, sources = [], []
+    sweep = np.linspace(-0.4, 0.4, 41)
+    for gate in (0.0,) + tuple(gates):
+        source = 0.9 - 0.3 * gate + 0.2 * np.abs(sweep)
+        input_p, input_n = common + sweep / 2, common - sweep / 2
+        if gate:
+            into_p, into_n = half.current(input_p, source), half.current(input_n, source)
+        else:
+            into_p = into_n = 0 * sweep
+        for row in zip(sweep, sweep, 0 * sweep + gate, into_p, into_n, input_p, input_n, source):
+            currents.append(row[:5])
+            sources.append(row[:3] + row[5:])
+    return np.array(currents), np.array(sources)
+
+
+def test_half_fit_recovers_a_known_device():
+    half = model.Half(2.8e-5, 0.61, 1.2, 0.16, THERMAL)
+    currents, sources = half_tables(half)
+    fitted = fit.fit_half(currents, sources, 27)
+    assert fitted.vth == pytest.approx(0.61, abs=0.01)
+    assert fitted.body == pytest.approx(0.16, abs=0.02)
+    assert float(fitted.current(1.6, 0.7)) == pytest.approx(float(half.current(1.6, 0.7)), rel=0.02)
+
+
+def test_half_fit_fails_on_a_mismatched_sweep():
+    currents, sources = half_tables(model.Half(2.8e-5, 0.61, 1.2, 0.16, THERMAL))
+    with pytest.raises(fit.FitError):
+        fit.fit_half(currents, sources[sources[:, 2] != 0.9], 27)
+
+
+def test_parallel_known_answer():
+    frequency = np.geomspace(1e9, 2e10, 14)
+    omega = 2 * np.pi * frequency
+    table = np.column_stack([frequency, np.full(14, 1.5e-3), omega * 300e-15])
+    conductance, capacitance = fit.parallel(table, 1)
+    assert conductance == pytest.approx(1.5e-3)
+    assert capacitance == pytest.approx(300e-15)
+
+
+def test_read_levels_rejects_missing_and_garbled(tmp_path):
+    (tmp_path / "levels.txt").write_text("supply 1.62\nlevel_trk 0.85\n")
+    assert fit.read_levels(tmp_path / "levels.txt", ["supply"])["supply"] == pytest.approx(1.62)
+    with pytest.raises(fit.FitError):
+        fit.read_levels(tmp_path / "absent.txt", ["supply"])
+    with pytest.raises(fit.FitError):
+        fit.read_levels(CASES / "model_levels_garbled.txt", ["supply"])
+    with pytest.raises(fit.FitError):
+        fit.read_levels(CASES / "model_levels_no_supply.txt", ["supply"])
+
+
+def network_files(folder, network, gm=(3.2e-3, 2.8e-3), conductance=(5.8e-3, 4.9e-3)):
+    """The AC runs of model_network.inc for a known network."""
+    frequency = np.geomspace(1e9, 2e10, 14)
+    omega = 2 * np.pi * frequency
+    track, latch = network.track, network.latch
+    own = 1 / network.r_out + 1j * omega * network.c_out
+    for name in ("clk", "clkb"):
+        into_track, into_latch = -1j * omega * track.c_coupling, -1j * omega * latch.c_coupling
+        drive = own - into_track - into_latch
+        np.savetxt(folder / f"buffer_{name}.txt", np.column_stack(
+            [frequency, drive.real, drive.imag, into_track.real, into_track.imag, into_latch.real, into_latch.imag]))
+    for kind, gate, transconductance, at_source in (("trk", track, gm[0], conductance[0]),
+                                                    ("lat", latch, gm[1], conductance[1])):
+        drive = 1 / gate.r_bias + 1j * omega * (gate.c_coupling + gate.c_gate + gate.c_gate_drain)
+        drain = transconductance - 1j * omega * gate.c_drain_gate
+        np.savetxt(folder / f"gate_{kind}.txt",
+                   np.column_stack([frequency, drive.real, drive.imag, drain.real, drain.imag]))
+        source = at_source + 1j * omega * (gate.c_source + gate.c_drain_gate)
+        into_gate = -1j * omega * gate.c_gate_drain
+        np.savetxt(folder / f"source_{kind}.txt",
+                   np.column_stack([frequency, source.real, source.imag, into_gate.real, into_gate.imag]))
+    (folder / "levels.txt").write_text(f"supply {network.supply}\n")
+    for kind, half in (("tracking", network.track_half), ("latching", network.latch_half)):
+        currents, sources = half_tables(half)
+        np.savetxt(folder / f"{kind}.txt", currents)
+        np.savetxt(folder / f"{kind}_source.txt", sources)
+
+
+def test_network_fit_recovers_known_values(tmp_path):
+    known = known_network()
+    network_files(tmp_path, known)
+    fitted = fit.fit_network(tmp_path, tmp_path, 27)
+    assert fitted.r_out == pytest.approx(640.0, rel=1e-6)
+    assert fitted.c_out == pytest.approx(24e-15, rel=1e-6)
+    assert fitted.supply == pytest.approx(1.8)
+    for name in ("c_coupling", "r_bias", "c_gate", "c_gate_drain", "c_drain_gate", "c_source"):
+        assert getattr(fitted.track, name) == pytest.approx(getattr(known.track, name), rel=1e-6)
+        assert getattr(fitted.latch, name) == pytest.approx(getattr(known.latch, name), rel=1e-6)
+    assert fitted.latch_half.vth == pytest.approx(0.53, abs=0.01)
+
+
+def test_network_fit_fails_on_a_negative_capacitance_or_a_missing_run(tmp_path):
+    known = known_network()
+    network_files(tmp_path, replace(known, track=replace(known.track, c_gate=-30e-15)))
+    with pytest.raises(fit.FitError):
+        fit.fit_network(tmp_path, tmp_path, 27)
+    network_files(tmp_path, known)
+    (tmp_path / "source_lat.txt").unlink()
+    with pytest.raises(fit.FitError):
+        fit.fit_network(tmp_path, tmp_path, 27)
+
+
+def test_network_mass_ties_each_buffer_output_to_its_two_gates():
+    mass = known_network().mass()
+    # CLK feeds the master's tracking gate and the slave's latch gate, CLKB the other two
+    assert mass[8, 4] < 0 and mass[8, 7] < 0 and mass[8, 5] == 0 and mass[8, 6] == 0
+    assert mass[9, 5] < 0 and mass[9, 6] < 0 and mass[9, 4] == 0 and mass[9, 7] == 0
+    # the drain answers the gate with c_drain_gate, the gate the drain with the smaller c_gate_drain
+    assert mass[0, 4] == pytest.approx(-12e-15) and mass[4, 0] == pytest.approx(-4.7e-15)
+    assert mass[1, 5] == pytest.approx(-10.7e-15) and mass[5, 1] == pytest.approx(-4.3e-15)
+
+
+def test_network_response_known_answer():
+    network = known_network()
+    frequency = 4.96e9
+    omega = 2 * np.pi * frequency
+    # common sources shorted and no transconductance, so each gate is a divider behind its coupling cap
+    gates = network.response(frequency, [0.0] * 4, [1e6] * 4)
+    branch = {}
+    for name, gate in (("track", network.track), ("latch", network.latch)):
+        own = 1 / gate.r_bias + 1j * omega * (gate.c_gate + gate.c_gate_drain)
+        coupling = 1j * omega * gate.c_coupling
+        branch[name] = (coupling * own / (coupling + own), coupling / (coupling + own))
+    output = 1 / (1 / network.r_out + 1j * omega * network.c_out + branch["track"][0] + branch["latch"][0])
+    assert gates[0] == pytest.approx(output * branch["track"][1], rel=1e-6)
+    assert gates[3] == pytest.approx(output * branch["latch"][1], rel=1e-6)
+    assert gates[2] == pytest.approx(-gates[0], rel=1e-6)
+    assert gates[1] == pytest.approx(-gates[3], rel=1e-6)
+
+
+def network_divider(kick_factor=1.0):
+    tail = model.Tail(2.5e-5, 0.62, 1.25, THERMAL)
+    latch = model.Latch(1000.0, 60e-15, tail, tail, model.Pair(0.07, 0.01), model.Pair(0.07, 0.01))
+    network = known_network()
+    network = replace(network, track=replace(network.track, c_gate_drain=network.track.c_gate_drain * kick_factor),
+                      latch=replace(network.latch, c_gate_drain=network.latch.c_gate_drain * kick_factor))
+    clock = model.Clock(0.9, 0.45, 4.96e9, 2.7e9, 0.24, 2.0)
+    return model.Divider(latch, clock, clock, network=network)
+
+
+def gate_swing(divider, cycles=24):
+    zero = {name: np.zeros(1) for name in model.OFFSETS}
+    slope, start = divider.network_loop(np.zeros(1), np.array([4.96e9]), zero)
+    phase, states = model.integrate(slope, start, 1 / 64, cycles * 64)
+    late = phase >= cycles / 2
+    return float(np.ptp(states[late, 8, 0])), float(np.ptp(states[late, 0, 0]))
+
+
+def test_core_kicks_its_gates_only_through_the_gate_drain_charge():
+    kicked, swing = gate_swing(network_divider())
+    assert swing > 0.2
+    assert kicked > 2e-3
+    quiet, swing = gate_swing(network_divider(1e-6))
+    assert swing > 0.2
+    assert quiet < 1e-3 * kicked
+
+
+def test_network_divider_starts_balanced():
+    divider = network_divider()
+    levels, tails, common, sources = divider.balanced({name: 0.0 for name in model.OFFSETS})
+    assert common[0] == pytest.approx(1.8 - 1000.0 * (tails[0] + tails[1]) / 2)
+    half = divider.network.track_half
+    assert 2 * float(half.current(common[1], sources[0])) == pytest.approx(tails[0], rel=1e-9)
+
+
+def test_matching_the_free_run_scales_the_capacitance():
+    latch = simple_latch()
+    clock = model.Clock(0.9, 0.45, 4.96e9, 2.7e9, 0.24, 2.0)
+    divider = model.Divider(latch, clock, clock)
+    period = 1.2 * divider.free_period_s()
+    matched = fit.match_free_run(divider, period)
+    assert matched.latch.c_node == pytest.approx(1.2 * latch.c_node, rel=0.01)
+    assert matched.free_period_s() == pytest.approx(period, rel=fit.FREE_RUN_MATCH)
+
+
+def test_matching_the_free_run_fails_without_oscillation():
+    weak = model.Tail(1e-9, 1.0, 1.3, THERMAL)
+    latch = replace(simple_latch(), track_tail=weak, latch_tail=weak)
+    clock = model.Clock(0.9, 0.45, 4.96e9, 2.7e9, 0.24, 2.0)
+    with pytest.raises(fit.FitError):
+        fit.match_free_run(model.Divider(latch, clock, clock), 4e-10)
+
+
+def test_slow_slip_is_not_lock():
+    phase, value = square_cycles(period=2.004)     # spread 0.014 of a cycle over the judged cycles
+    assert not model.locked(phase, value)
+    phase, value = square_cycles(period=2.0005)
+    assert model.locked(phase, value)
