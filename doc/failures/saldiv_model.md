@@ -1,25 +1,28 @@
 # saldiv model design failures
 
-The model (`saldiv/model.py`) integrates the master and slave latches as tracking amplifiers and regenerative stages whose tail currents follow their tail-gate clocks. `benches/model.py` fits its parameters at each corner from two block benches. They run on the extracted core, with the schematic bias, buffer and converters:
+The model (`saldiv/model.py`) integrates the master and slave latches as tracking amplifiers and regenerative stages whose tail currents follow their tail-gate clocks. Since the fifth attempt it also carries the tail-gate networks and the pairs' common sources, so that the core's own switching kicks its tail gates as it does in the transistors. `benches/model.py` fits its parameters at each corner from three block benches. They run on the extracted core, with the schematic bias, buffer and converters:
 - `benches/model_clock.inc` gives the tail-gate clocks against drive and frequency, with the latch outputs held. It also gives the whole divider's free-running period with no drive.
-- `benches/model_pairs.inc` gives the tail and pair currents from DC sweeps and the tracking pole from an AC run.
+- `benches/model_pairs.inc` gives the tail and pair currents from DC sweeps, the pairs' common-source voltages in the same sweeps, and the tracking pole from an AC run.
+- `benches/model_network.inc` gives the buffer outputs' admittance and the tail-gate and common-source capacitances from AC runs at the balanced point, with the latch outputs held.
 
-The row model_agreement compares the model's least dividing drive at 4.96 GHz with a transistor bisection that the same bench runs. It stays on `signoff/pending`. Four attempts are recorded below, and the last one is kept.
+The row model_agreement compares the model's least dividing drive at 4.96 GHz with a transistor bisection that the same bench runs. Five attempts are recorded below, and the fifth is kept.
 
 ## Agreement at 4.96 GHz
 
-The CI run of the kept model (the fourth attempt below), with the final converters, gave these figures. The transistor figure is the least drive seen to divide, within 0.5 dB of the highest drive seen to fail below it.
+The fifth attempt gave these figures in `signoff sim signoff/saldiv.toml model --corner X` runs at 733bd33 on the extracted core. The transistor figure is the least drive seen to divide, within 0.5 dB of the highest drive seen to fail below it. The last column is the fourth attempt in the CI run of fae70d8.
 
-| Corner | Model (mVpp) | Transistors (mVpp) | Fails at (mVpp) | Error (dB) |
-|---|---|---|---|---|
-| tt | 8.75 | 11.01 | 10.40 | 2.0 |
-| ss 1.62 V -40 C | 12.73 | 21.37 | 20.18 | 4.5 |
-| ss 1.62 V 85 C | 48.67 | 72.82 | 68.74 | 3.5 |
-| ff 1.98 V -40 C | 44.31 | 49.72 | 46.93 | 1.0 |
+| Corner | Model (mVpp) | Transistors (mVpp) | Fails at (mVpp) | Error (dB) | Fourth attempt (dB) |
+|---|---|---|---|---|---|
+| tt | 34.00 | 32.10 | 30.30 | 0.5 | 2.5 |
+| ss 1.62 V -40 C | 13.45 | 12.70 | 11.99 | 0.5 | 3.0 |
+| ss 1.62 V 85 C | 3.539 | 3.748 | 3.539 | 0.5 | 4.5 |
+| ff 1.98 V -40 C | 45.55 | 40.60 | 38.32 | 1.0 | 1.5 |
 
-The CI run before the converters changed gave 0.5, 14, 3.0 and 1.0 dB. Its 14 dB at ss 1.62 V -40 C came from the bisection's check. The transistor runs at 27.7, 43.9, 55.3 and 58.6 mVpp settled within 8.4 ns and divided with a period ripple of about 2 ps, which left the ratio over the last four output cycles at 1.9988 to 2.0016, just outside the 1.999 to 2.001 that the check asks for within its 25 ns run, so that bisection ended at 62.07 mVpp. With the final converters the same corner divides from 21.37 mVpp up in every run of the bisection. The check is fragile near the edge at ss 1.62 V 85 C too: one run failed at 67.29 mVpp where another divided at 67.24 mVpp.
+The transistor bisection lands on the bracket that its start sets, so the same design gives slightly different transistor figures from different model predictions. Runs of the same bench at 6845e0b, which started from other predictions, put the transistors at 32.56 mVpp (tt), 12.68 (ss 1.62 V -40 C), 3.82 (ss 1.62 V 85 C) and 41.86 (ff 1.98 V -40 C).
 
-The sweep (`make sweep`, `doc/sensitivity_sweep.csv`) puts the model 0 to 2.0 dB below the transistors from 3.00 to 5.00 GHz at tt and 3.0 to 6.0 dB below from 5.25 to 6.00 GHz. At ss 1.62 V 85 C it is 0 to 4.0 dB below over the whole range. It is furthest off just above the dip, where the curve is steepest (4.61 against 9.20 mVpp at 5.25 GHz, tt).
+The transistor check is fragile near the edge. In an earlier CI run one run failed at 67.29 mVpp at ss 1.62 V 85 C where another divided at 67.24 mVpp, and at ss 1.62 V -40 C a period ripple of about 2 ps once left the ratio just outside 1.999 to 2.001 at drives well above the edge.
+
+The committed sweep (`make sweep`, `doc/sensitivity_sweep.csv`) is of an older model and design and was not run again with this one.
 
 ## First attempt: node capacitance from the tracking AC run
 
@@ -37,10 +40,55 @@ Development decks located the remaining gap. The extracted core was driven by id
 
 The attempt added a kick term to each tail gate. It was proportional to the magnitudes of the master and slave outputs, with the coefficients regressed from a free run of the whole divider. They explained 73 % of the tracking gate's swing and 84 % of the latch gate's. The model's sensitivity at tt fell to 5.4 mVpp, further from the transistors (6.6 dB), so the term was not kept. A regression on all four tail-node voltages explained 95 to 98 % of the gates' swing, but its coefficients alternate in sign between strongly correlated nodes, so it does not identify the network either.
 
-## Fourth attempt, kept: capacitance from the whole divider's free run
+## Fourth attempt: capacitance from the whole divider's free run
 
 The free run moved into the clock bench, where the whole divider runs with the buffer in place, no drive and its latch outputs let go. This free-running frequency includes the buffer's loading and kick, and is 1 % above the core's with ideal gate sources (2.571 against 2.546 GHz at tt). Before the CI run it put the model at 11.03 against 11.48 mVpp at tt (0.4 dB) and 47.6 against 71.28 mVpp at ss 1.62 V 85 C (3.5 dB), from `signoff sim` runs of the model_fit bench against the transistor figures of the earlier attempts.
 
+## Fifth attempt, kept: the tail-gate networks
+
+Each tail gate now has its network in the model, and each pair its common source as a state. The state holds the two latch outputs, their two common modes, the four common sources, the four tail gates and the two buffer outputs:
+- Each buffer output is a current source into its fitted output resistance and capacitance. CLK feeds the master's tracking gate and the slave's latch gate through their coupling MIMs, and CLKB the other two (`spice/saldiv.spice` and the buffer schematic).
+- Each gate has its bias resistor to its line, its own capacitance to ground, and the tail's charge coupling to its drain.
+- Each common source takes the pair's current and gives the tail's. The pair's current is the sum of its two devices, each an EKV device with a body term, fitted to the pair sweeps with the common source recorded (2.5 % rms). The differential current keeps the fitted tanh of the earlier attempts, on the pair's own current.
+- Each latch's output common mode follows supply - R (I_T + I_L) / 2 through the node capacitance.
+
+The capacitive coupling between the nodes is one constant matrix, which the model inverts once. The buffer's source current is scaled so that, in the small-signal network at the balanced point, the master's tracking gate carries the fitted clock. The latch gate's clock then follows from the network alone.
+
+We fitted the network from AC runs of the whole divider at its balanced point. Each node is driven or shorted for AC through 1 F, so the operating point stays, and the currents into the shorted nodes give the couplings. The values at tt:
+
+| Value | Tracking tail | Latch tail |
+|---|---|---|
+| coupling MIM | 132.7 fF | 132.7 fF |
+| bias resistor | 1.98 kohm | 1.98 kohm |
+| gate to ground | 34.0 fF | 30.2 fF |
+| gate charge per drain volt (the kick) | 4.7 fF | 4.3 fF |
+| drain charge per gate volt | 12.1 fF | 10.7 fF |
+| common source to ground | 32.9 fF | 32.8 fF |
+
+The buffer output is 639 ohm and 24 fF. Driven differentially, with both outputs moving, it is about 450 ohm, and the model keeps the single-ended value.
+
+The first build took one reciprocal 12 fF between gate and drain from the gate-driven run. Its gates then moved 17 mV peak to peak in the free run, against 6.9 mV (tracking) and 6.3 mV (latch) in the transistors. That figure comes from a development deck, the clock bench's free run at tt with the gates, common sources and buffer outputs saved (extracted core), and the model sat 1.1 dB above the transistors at tt (36.53 mVpp) and 1.8 dB at ff 1.98 V -40 C (49.75 mVpp). In saturation the tail's gate hardly sees its drain, while its drain sees its gate through the channel charge, so the two couplings differ by a factor of 2.5. With both couplings measured, at twice the output frequency the model's gates move 3.4 and 3.2 mV and CLK 3.0 mV, against 3.3, 3.1 and 2.9 mV in the transistors, and the common sources move 47 and 39 mV against 53 and 47 mV. The output common mode moves 2.5 mV against 12.6 mV, which the model does not follow. Note that the 36 to 51 mV of kick that the earlier attempts measured came from an earlier sizing of the core and buffer.
+
+Two further changes came with the networks:
+- The networks' own capacitances do not scale with the node capacitance, so the free-run fit is repeated until the model's free run is within 0.2 % of the divider's (two or three steps, at most six). At tt the node capacitance is 76 fF against 60 fF from the AC run, so the latch pair's capacitance while it conducts and the common-mode loading are still lumped into it.
+- The model judged lock by the spread of its crossing phase over the last 24 input cycles. A slip of 0.7 % of frequency passed, while the transistor check asks for a ratio within 1.999 to 2.001. The model now also holds the crossings' drift to 5e-4 input periods a cycle. This changes nothing far from the dip. At ss 1.62 V 85 C, where 4.96 GHz lies at the dip's bottom, it moved the first build from 1.71 to 3.20 mVpp, and the model without gate networks from 6.42 to 6.64 mVpp.
+
+The common-source time constant is about 45 fF over 5.8 mS, 7.7 ps at tt, against a step of 3.15 ps at 4.96 GHz. Fourth-order Runge-Kutta is stable up to 2.8 time constants, and at tt and ff 1.98 V -40 C the model's edge is the same at 64, 128 and 256 steps per input cycle, so the step stays at 1/64 of an input period. The fitting and the model's own figures add about 50 s a corner to the bench (the network deck runs in 2 s). The model bench took 486 s of CPU at tt (user plus system from `/usr/bin/time`, three transistor runs), 308 s at ss 1.62 V 85 C, 416 s at ss 1.62 V -40 C and 560 s at ff 1.98 V -40 C, with one other bench running beside it.
+
+The free run now lies above the band at tt (2.97 GHz) and ff 1.98 V -40 C (3.61 GHz), so 4.96 GHz sits on the dip's lower flank there. At ss 1.62 V 85 C the divider still runs free at 2.50 GHz, so 4.96 GHz lies at the dip's bottom. Both the transistors and the model divide on under 4 mVpp there, and the figure depends most on how each judges lock. It helped at tt, where the earlier models' largest error was on the steep flank, and it made ss 1.62 V 85 C the corner where the lock judgement matters most.
+
+The other model rows stay inside their limits at the four corners. The clock fit did not change, so model_clock_amplitude_300mv reads as before (166.7 mV at tt). The model's sensitivity is at most 45.55 mVpp (at most 300), its phase sigma 0.40 to 0.45 deg at 600 mVpp (at most 0.8) and its fmax 8.3 to 12.6 GHz (at least 5.5). At tt fmax fell from 12.48 to 10.14 GHz because the node capacitance grew. The least latch width is unchanged, because the hold bound uses the latch's DC fits alone.
+
+## Latch width on the low-resistor die
+
+The row model_latch_width on the slow, hot die with low resistors reads 11.14 um against the drawn 10 um, so it is still missed (`signoff sim signoff/saldiv_lowres.toml model_fit --corner ss_1v62_85_rlow` at 733bd33, extracted core). The figure did not move, because the hold bound is static. It uses the DC fits of the tails and the pairs at the gates' levels, 100 mV toward hold, and the gate networks and common sources play no part in it. The bound also takes the tracking pair as steered fully against the held state, which the hold bench does not do, so it stays more pessimistic than the transistors, which hold 282 mV there.
+
 ## Where this leaves the model
 
-The model follows the transistors' free-running frequency, tracking gain and time constant, clock fits and the shape of the sensitivity curve. Away from its minimum it asks for less drive than the transistors, by a factor of about 1.2 to 1.5. The 400 ohm case suggests why: the core's kick on its own tail gates, through the impedance of the gate networks, pulls the divider toward its own frequency, and the model has no gate network. A fix needs the tail-gate networks (the buffer's outputs, the coupling capacitors and the bias resistors) in the model, driven by modelled tail-node voltages. That is not built.
+With the tail-gate networks the model meets the 2 dB of model_agreement at all four locked corners, with errors of 0.5 to 1.0 dB. It follows the transistors' free-running frequency, the tail-gate kick and the common-source swing of the whole divider's free run, and its clock fits as before. No CI run has confirmed these figures yet.
+
+Some of the model is still lumped or left out:
+- The node capacitance is 26 % above the AC run's at tt, fitted from the free run. It also carries the latch pair's capacitance while it conducts.
+- The output common mode moves a fifth as much as in the transistors.
+- The buffer output is linear, with its single-ended admittance at rest, and its source follows the fitted limiting clock. This is close for the few tens of mVpp near the edge and an approximation at full drive.
+- At ss 1.62 V 85 C, 4.96 GHz lies at the dip's bottom. There the model and the transistors both divide on under 4 mVpp, and their figures depend on how each judges lock.
