@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit, least_squares
 
-from saldiv.model import BOLTZMANN_OVER_Q, Clock, Divider, Gate, Half, Latch, Network, Pair, Tail, zero_crossings
+from saldiv.model import BOLTZMANN_OVER_Q, Clock, Gate, Half, Latch, Network, Pair, Tail, zero_crossings
 
 LEAST_TAIL = 20e-6       # A, tail current below which a pair's scale is not fitted
 AC_DROP_DB = 12.0        # the single-pole fit uses the tracking gain down to this far below its DC value

@@ -77,7 +77,7 @@ The common-source time constant is about 45 fF over 5.8 mS, 7.7 ps at tt, agains
 
 The free run now lies above the band at tt (2.97 GHz) and ff 1.98 V -40 C (3.61 GHz), so 4.96 GHz sits on the dip's lower flank there. At ss 1.62 V 85 C the divider still runs free at 2.50 GHz, so 4.96 GHz lies at the dip's bottom. Both the transistors and the model divide on under 4 mVpp there, and the figure depends most on how each judges lock. It helped at tt, where the earlier models' largest error was on the steep flank, and it made ss 1.62 V 85 C the corner where the lock judgement matters most.
 
-The other model rows stay inside their limits at the four corners. The clock fit did not change, so model_clock_amplitude_300mv reads as before (166.7 mV at tt). The model's sensitivity is at most 45.55 mVpp (at most 300), its phase sigma 0.40 to 0.45 deg at 600 mVpp (at most 0.8) and its fmax 8.3 to 12.6 GHz (at least 5.5). At tt fmax fell from 12.48 to 10.14 GHz because the node capacitance grew. The least latch width is unchanged, because the hold bound uses the latch's DC fits alone.
+The other model rows stay inside their limits at the four corners. The clock fit did not change, so model_clock_amplitude_300mv reads as before (166.7 mV at tt). The planted fault with the tracking-tail MIMs drawn at a tenth still fails it, with 11.19 mV (`signoff sim signoff/saldiv.toml model_fit --corner tt` on a patched copy of 733bd33), and the network fit holds there. The model's sensitivity is at most 45.55 mVpp (at most 300), its phase sigma 0.40 to 0.45 deg at 600 mVpp (at most 0.8) and its fmax 8.3 to 12.6 GHz (at least 5.5). At tt fmax fell from 12.48 to 10.14 GHz because the node capacitance grew. The least latch width is unchanged, because the hold bound uses the latch's DC fits alone.
 
 ## Latch width on the low-resistor die
 
