@@ -73,7 +73,7 @@ Two further changes came with the networks:
 - The networks' own capacitances do not scale with the node capacitance, so the free-run fit is repeated until the model's free run is within 0.2 % of the divider's (two or three steps, at most six). At tt the node capacitance is 76 fF against 60 fF from the AC run, so the latch pair's capacitance while it conducts and the common-mode loading are still lumped into it.
 - The model judged lock by the spread of its crossing phase over the last 24 input cycles. A slip of 0.7 % of frequency passed, while the transistor check asks for a ratio within 1.999 to 2.001. The model now also holds the crossings' drift to 5e-4 input periods a cycle. This changes nothing far from the dip. At ss 1.62 V 85 C, where 4.96 GHz lies at the dip's bottom, it moved the first build from 1.71 to 3.20 mVpp, and the model without gate networks from 6.42 to 6.64 mVpp.
 
-The common-source time constant is about 45 fF over 5.8 mS, 7.7 ps at tt, against a step of 3.15 ps at 4.96 GHz. Fourth-order Runge-Kutta is stable up to 2.8 time constants, and at tt and ff 1.98 V -40 C the model's edge is the same at 64, 128 and 256 steps per input cycle, so the step stays at 1/64 of an input period. The fitting and the model's own figures add about 50 s a corner to the bench (the network deck runs in 2 s). The model bench took 486 s of CPU at tt (user plus system from `/usr/bin/time`, three transistor runs), 308 s at ss 1.62 V 85 C, 416 s at ss 1.62 V -40 C and 560 s at ff 1.98 V -40 C, with one other bench running beside it. The model_fit bench took 259 s at tt at 4bedb55, against 287 s in the CI run of fae70d8 with three other benches beside it.
+The common-source time constant is about 45 fF over 5.8 mS, 7.7 ps at tt, against a step of 3.15 ps at 4.96 GHz. Fourth-order Runge-Kutta is stable up to 2.8 time constants, and at tt and ff 1.98 V -40 C the model's edge is the same at 64, 128 and 256 steps per input cycle, so the step stays at 1/64 of an input period. The fitting and the model's own figures add about 50 s a corner to the bench (the network deck runs in 2 s). The model bench took 486 s of CPU at tt (user plus system from `/usr/bin/time`, three transistor runs), 308 s at ss 1.62 V 85 C, 416 s at ss 1.62 V -40 C and 560 s at ff 1.98 V -40 C, with one other bench running beside it. The model_fit bench took 259 s at tt at 35dc471, against 287 s in the CI run of fae70d8 with three other benches beside it.
 
 The free run now lies above the band at tt (2.97 GHz) and ff 1.98 V -40 C (3.61 GHz), so 4.96 GHz sits on the dip's lower flank there. At ss 1.62 V 85 C the divider still runs free at 2.50 GHz, so 4.96 GHz lies at the dip's bottom. Both the transistors and the model divide on under 4 mVpp there, and the figure depends most on how each judges lock. It helped at tt, where the earlier models' largest error was on the steep flank, and it made ss 1.62 V 85 C the corner where the lock judgement matters most.
 
