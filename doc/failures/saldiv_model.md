@@ -18,7 +18,7 @@ The fifth attempt gave these figures in `signoff sim signoff/saldiv.toml model -
 | ss 1.62 V 85 C | 3.539 | 3.748 | 3.539 | 0.5 | 4.5 |
 | ff 1.98 V -40 C | 45.55 | 40.60 | 38.32 | 1.0 | 1.5 |
 
-The transistor bisection lands on the bracket that its start sets, so the same design gives slightly different transistor figures from different model predictions. Runs of the same bench at 6845e0b, which started from other predictions, put the transistors at 32.56 mVpp (tt), 12.68 (ss 1.62 V -40 C), 3.82 (ss 1.62 V 85 C) and 41.86 (ff 1.98 V -40 C).
+The transistor bisection lands on the bracket that its start sets, so the same design gives slightly different transistor figures from different model predictions. Earlier runs of the same bench on the same design started from other predictions (at 6845e0b for tt, with development versions of this model for the other corners). They put the transistors at 32.56 mVpp (tt), 12.68 (ss 1.62 V -40 C), 3.82 (ss 1.62 V 85 C) and 41.86 (ff 1.98 V -40 C).
 
 The transistor check is fragile near the edge. In an earlier CI run one run failed at 67.29 mVpp at ss 1.62 V 85 C where another divided at 67.24 mVpp, and at ss 1.62 V -40 C a period ripple of about 2 ps once left the ratio just outside 1.999 to 2.001 at drives well above the edge.
 
