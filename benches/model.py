@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from saldiv import fit, model, sim  # noqa: E402
+from saldiv import fit, model, sim, spread  # noqa: E402
 
 FIN = 4.96e9
 NOMINAL_V = 0.6
@@ -135,6 +135,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true",
                         help="fit and print the model's own figures, with no transistor check")
+    parser.add_argument("--clock-only", action="store_true", help="fit and print the tail-gate clocks alone")
     args = parser.parse_args(argv)
     try:
         corner = sim.Corner.from_environment()
@@ -144,6 +145,8 @@ def main(argv=None):
         # FIT
         clock_folder = sim.run_deck(corner, "fit_clock", {"vin": NOMINAL_V, "fin": fin}, CLOCK_BENCH)
         clock_track, clock_latch = fit.fit_clock(clock_folder, fin)
+        if args.clock_only:
+            return 0 if report(clock_figures(clock_track, clock_latch, fin)) else 1
         pairs_folder = sim.run_deck(corner, "fit_pairs", {"vb_trk": clock_track.level}, PAIRS_BENCH)
         tracking, ac_gain = fit.fit_latch(pairs_folder, temperature)
         network_folder = sim.run_deck(corner, "fit_network", {"vin": 0}, NETWORK_BENCH)
@@ -159,8 +162,11 @@ def main(argv=None):
         fmax = divider.fmax_hz(NOMINAL_V)
         sizes = latch_sizes()
         sigmas = offset_sigmas(kit_mismatch(corner.header), sizes)
-        sigma_nominal, parts = mismatch_sigma(divider, NOMINAL_V, fin, sigmas)
-        sigma_lowest, _ = mismatch_sigma(divider, LOWEST_V, fin, sigmas)
+        core_nominal, parts = mismatch_sigma(divider, NOMINAL_V, fin, sigmas)
+        core_lowest, _ = mismatch_sigma(divider, LOWEST_V, fin, sigmas)
+        coefficients = spread.kit_mismatch(corner.header)
+        converters = spread.c2c_block(corner, fin, coefficients)
+        buffers = {drive: spread.buffer_block(corner, fin, drive, coefficients) for drive in (NOMINAL_V, LOWEST_V)}
         drawn_width = sizes["M3"][0]
         depths = np.linspace(0.05, 0.3, 11)
         widths = [model.least_latch_width(latch, clock_track, clock_latch, depth, drawn_width) for depth in depths]
@@ -191,6 +197,7 @@ def main(argv=None):
         "track_half": vars(network.track_half), "latch_half": vars(network.latch_half),
         "supply_v": network.supply,
         "phase_parts_deg": parts,
+        "buffer_phase_parts_deg": buffers[NOMINAL_V]["parts_deg"], "c2c_phase_parts_deg": converters["parts_deg"],
         "hold_depth_v": list(depths), "least_latch_width_um": widths,
     }
     Path(corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
@@ -200,16 +207,21 @@ def main(argv=None):
     figures = {
         "vin_mvpp_model": predicted,
         "fmax_ghz": fmax / 1e9,
-        "clock_trk_300mv_mv": 1000 * float(clock_track.amplitude(LOWEST_V, fin)),
-        "clock_lat_300mv_mv": 1000 * float(clock_latch.amplitude(LOWEST_V, fin)),
+        **clock_figures(clock_track, clock_latch, fin),
         "latch_width_min_um": least_width,
         "tracking_gain": latch.tracking_gain(bias_track),
         "tau_track_ps": latch.tau_track * 1e12,
         "free_run_ghz": 1e-9 / free_core,
     }
-    for name, value in (("phase_sigma_deg", sigma_nominal), ("phase_sigma_300mv_deg", sigma_lowest)):
-        if value is not None:
-            figures[name] = value
+    # the whole divider's sigma, left out where the model does not divide at that drive
+    for name, core, drive in (("phase_sigma_deg", core_nominal, NOMINAL_V),
+                              ("phase_sigma_300mv_deg", core_lowest, LOWEST_V)):
+        if core is not None:
+            figures[name] = math.hypot(core, buffers[drive]["phase_sigma_deg"], converters["phase_sigma_deg"])
+    if core_nominal is not None:
+        figures["phase_sigma_core_deg"] = core_nominal
+    figures["phase_sigma_buffer_deg"] = buffers[NOMINAL_V]["phase_sigma_deg"]
+    figures["phase_sigma_c2c_deg"] = converters["phase_sigma_deg"]
     regeneration = latch.tau_regen(bias_latch)
     if math.isfinite(regeneration):
         figures["tau_regen_ps"] = regeneration * 1e12
@@ -239,6 +251,11 @@ def main(argv=None):
     if failing is not None:
         figures["vin_fail_mvpp"] = failing
     return 0 if report(figures) else 1
+
+
+def clock_figures(clock_track, clock_latch, fin):
+    return {"clock_trk_300mv_mv": 1000 * float(clock_track.amplitude(LOWEST_V, fin)),
+            "clock_lat_300mv_mv": 1000 * float(clock_latch.amplitude(LOWEST_V, fin))}
 
 
 def report(figures):

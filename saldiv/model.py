@@ -10,7 +10,7 @@ STEPS_PER_CYCLE = 64
 CYCLES = 64
 JUDGED_CYCLES = 24               # the last input cycles, where lock is judged
 LOCK_SPREAD = 0.05               # of an input period, spread of the crossing phase when locked
-LOCK_DRIFT = 5e-4                # input periods per input cycle, the transistor check's 1.999 to 2.001
+LOCK_DRIFT = 5e-4                # input periods per input cycle, 0.016 over the transistors' 32-cycle lock window
 LEAST_SWING = 0.02               # V, differential latch output that a converter still resolves
 TOP_MV = 1200.0                  # the port's largest drive
 CEILING_MV = 4800.0              # the model's own search stops here
@@ -491,7 +491,7 @@ def locked(phase, value, judged=JUDGED_CYCLES):
     if spread > LOCK_SPREAD:
         return False
     # A slow slip near the free-running frequency keeps the spread small over the judged cycles, so
-    # the crossings' drift is held to the ratio that the transistor check accepts.
+    # the crossings' drift is held to about half of the transistor lock test's 0.03 input period.
     cycle = np.arange(judged)
     drift = np.polyfit(cycle, where - cycle, 1)[0]
     return abs(drift) <= LOCK_DRIFT

@@ -276,7 +276,25 @@ def c2c_sigmas(folder, fin, devices, coefficients):
             "parts_deg": phase_parts}
 
 
-# ENTRY POINT
+# ENTRY POINTS
+def buffer_block(corner, fin=FIN, drive=DRIVE_V, coefficients=None):
+    """The buffer's I/Q phase sigma (deg) at drive (Vpp) and fin, with its parts by device."""
+    coefficients = coefficients or kit_mismatch(corner.header)
+    params = {"vin": drive, "fin": fin, "tstop": BUFFER_STOP_S, "vth_step": VTH_STEP_V,
+              "res_step": RES_STEP, "tail_drain": TAIL_DRAIN_V}
+    folder = sim.run_deck(corner, f"spread_buffer_{1000 * drive:g}mv", params, BUFFER_BENCH)
+    return buffer_sigmas(folder, fin, cell_devices(corner.netlist, "saldiv_buffer"), coefficients)
+
+
+def c2c_block(corner, fin=FIN, coefficients=None):
+    """The two converters' I/Q phase sigma (deg) at fin / 2, with their parts by device."""
+    coefficients = coefficients or kit_mismatch(corner.header)
+    params = {"fout": fin / 2, "vsw": LATCH_SWING_V, "sharpness": LATCH_SHARPNESS,
+              "rsource": LATCH_RESISTANCE, "tstop": C2C_STOP_S, "vth_step": VTH_STEP_V, "res_step": RES_STEP}
+    folder = sim.run_deck(corner, "spread_c2c", params, C2C_BENCH)
+    return c2c_sigmas(folder, fin, cell_devices(corner.netlist, "saldiv_c2c"), coefficients)
+
+
 def block_sigmas(corner, fin=FIN, drive=DRIVE_V):
     """I/Q phase sigma (deg) of the buffer and of the two converters, with their parts by device.
 
@@ -284,19 +302,7 @@ def block_sigmas(corner, fin=FIN, drive=DRIVE_V):
     change for one sigma of that device, so the parts of a block add in quadrature to its sigma.
     """
     coefficients = kit_mismatch(corner.header)
-
-    # BUFFER
-    params = {"vin": drive, "fin": fin, "tstop": BUFFER_STOP_S, "vth_step": VTH_STEP_V,
-              "res_step": RES_STEP, "tail_drain": TAIL_DRAIN_V}
-    folder = sim.run_deck(corner, "spread_buffer", params, BUFFER_BENCH)
-    buffer = buffer_sigmas(folder, fin, cell_devices(corner.netlist, "saldiv_buffer"), coefficients)
-
-    # CONVERTERS
-    params = {"fout": fin / 2, "vsw": LATCH_SWING_V, "sharpness": LATCH_SHARPNESS,
-              "rsource": LATCH_RESISTANCE, "tstop": C2C_STOP_S, "vth_step": VTH_STEP_V, "res_step": RES_STEP}
-    folder = sim.run_deck(corner, "spread_c2c", params, C2C_BENCH)
-    c2c = c2c_sigmas(folder, fin, cell_devices(corner.netlist, "saldiv_c2c"), coefficients)
-    return {"buffer": buffer, "c2c": c2c}
+    return {"buffer": buffer_block(corner, fin, drive, coefficients), "c2c": c2c_block(corner, fin, coefficients)}
 
 
 def main(argv=None):
