@@ -85,17 +85,6 @@ def transistor_sensitivity(divides_at, start, top=model.TOP_MV, floor=model.FLOO
 
 
 # KIT AND DRAWN SIZES
-def kit_mismatch(header):
-    """The kit's threshold mismatch coefficient of nfet_01v8 (V um), from its global parameters."""
-    for line in Path(header).read_text().splitlines():
-        if line.startswith(".include") and line.rstrip().endswith("models_global.spice"):
-            text = Path(line.split(None, 1)[1].strip()).read_text()
-            found = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([-+0-9.eE]+)", text)
-            if found:
-                return float(found.group(1))
-    raise fit.FitError(f"no nfet_01v8 threshold mismatch in the kit files that {header} includes")
-
-
 def latch_sizes(path=LATCH):
     """W and L of each device of the latch schematic, by name."""
     sizes = {}
@@ -161,10 +150,10 @@ def main(argv=None):
         predicted = divider.sensitivity_mv(fin)
         fmax = divider.fmax_hz(NOMINAL_V)
         sizes = latch_sizes()
-        sigmas = offset_sigmas(kit_mismatch(corner.header), sizes)
+        coefficients = spread.kit_mismatch(corner.header)
+        sigmas = offset_sigmas(coefficients["nfet"], sizes)
         core_nominal, parts = mismatch_sigma(divider, NOMINAL_V, fin, sigmas)
         core_lowest, _ = mismatch_sigma(divider, LOWEST_V, fin, sigmas)
-        coefficients = spread.kit_mismatch(corner.header)
         converters = spread.c2c_block(corner, fin, coefficients)
         buffers = {drive: spread.buffer_block(corner, fin, drive, coefficients) for drive in (NOMINAL_V, LOWEST_V)}
         drawn_width = sizes["M3"][0]

@@ -196,17 +196,6 @@ def test_search_fails_when_nothing_divides():
         model_bench.transistor_sensitivity(edge_at(5000.0, []), 600.0)
 
 
-def test_kit_mismatch_needs_its_line(tmp_path):
-    header = tmp_path / "header.spice"
-    globals_file = tmp_path / "models_global.spice"
-    globals_file.write_text("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT\n")
-    header.write_text(f".include {globals_file}\n")
-    assert model_bench.kit_mismatch(header) == pytest.approx(3.356e-3)
-    globals_file.write_text("+ sw_mm_vth0_nokit = 1e-3\n")
-    with pytest.raises(fit.FitError):
-        model_bench.kit_mismatch(header)
-
-
 def test_fundamental_ignores_a_harmonic_and_the_mean():
     frequency = 4.96e9
     time = np.linspace(1e-9, 2e-9, 1001)
