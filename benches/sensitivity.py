@@ -11,7 +11,6 @@ from saldiv import sim  # noqa: E402
 FIN = 4.96e9
 START_MV = 600.0      # nominal drive, which must divide
 TOP_MV = 1200.0       # the port's largest drive
-FLOOR_MV = 40.0
 STEPS = 6
 
 
@@ -30,7 +29,7 @@ def main(argv=None):
     try:
         corner = sim.Corner.from_environment()
         figure = sim.least_drive(lambda millivolts: divides_at(corner, millivolts), START_MV, TOP_MV,
-                                 FLOOR_MV, args.steps)
+                                 sim.SENSITIVITY_FLOOR_MV, args.steps)
     except sim.SimulationError as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ from saldiv import measure
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "saldiv.spice"
 BENCH = ROOT / "benches" / "saldiv_bench.inc"
+SENSITIVITY_FLOOR_MV = 40.0   # the sensitivity search's lowest drive, printed when that divides
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 

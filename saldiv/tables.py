@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from saldiv.sim import SENSITIVITY_FLOOR_MV
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_1v62_m40", "ss_1v62_85", "ff_1v98_m40")
 SOURCE = {
@@ -18,6 +20,8 @@ SOURCE = {
 }
 # the model's fit bench also runs the whole divider free, on transistors
 ROW_SOURCE = {"free_run": "extracted"}
+# figures whose search stops at a floor, so a value there is a bound
+FLOORS = {"sensitivity.vin_mvpp": SENSITIVITY_FLOOR_MV}
 WHERE = re.compile(r"^(?P<corner>\w+?)(?P<at>(?: \w+=[^ ]+)*)(?: sample (?P<sample>\d+))?$")
 
 
@@ -143,6 +147,14 @@ def at_text(at):
     return ", ".join(words)
 
 
+def value_text(row, value, digits=5, long=False):
+    """A value as the tables print it, a figure at its search's floor as the bound that it is."""
+    floor = FLOORS.get(row["figure"])
+    if floor is not None and value <= floor:
+        return f"{floor:g} or less (the search's floor)" if long else f"<= {floor:g} (floor)"
+    return f"{value:.{digits}g}"
+
+
 def table(rows, values):
     heading = "| Row | Drive or frequency | Limit | " + " | ".join(CORNERS) + " | Unit | From |"
     lines = [heading, "|" + "---|" * (len(CORNERS) + 5)]
@@ -152,7 +164,7 @@ def table(rows, values):
             cells = []
             for corner in CORNERS:
                 found = values.get((name, corner, at))
-                cells.append(f"{worst(row, found):.5g}" if found else "")
+                cells.append(value_text(row, worst(row, found)) if found else "")
             bench = row["figure"].split(".")[0]
             lines.append(f"| {name} | {at_text(at)} | {limit_text(row)} | " + " | ".join(cells)
                          + f" | {row.get('unit', '')} | {ROW_SOURCE.get(name, SOURCE.get(bench, bench))} |")
@@ -184,7 +196,7 @@ def spec_summary(rows, path):
         status = ("met" if met(row, value) else "missed") + (", stretch" if row.get("stretch") else "")
         bench = row["figure"].split(".")[0]
         limit = " ".join(filter(None, (limit_text(row), row.get("unit"))))
-        lines.append(f"| {row.get('about', name)} | {limit} | {value:.5g} | "
+        lines.append(f"| {row.get('about', name)} | {limit} | {value_text(row, value, long=True)} | "
                      f"{where_text(corner, at, sample)} | {status} | {ROW_SOURCE.get(name, SOURCE.get(bench, bench))} |")
     return "\n".join(lines) + "\n"
 

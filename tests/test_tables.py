@@ -126,3 +126,12 @@ def test_summary_reads_only_the_configuration_itself(tmp_path):
     assert list(tables.own_rows(tmp_path / "outer.toml")) == ["outer"]
     with pytest.raises(tables.TableError):
         tables.own_rows(tmp_path / "absent.toml")
+
+
+def test_a_figure_at_the_search_floor_reads_as_a_bound():
+    row = {"name": "sensitivity", "figure": "sensitivity.vin_mvpp", "max": 300}
+    assert tables.value_text(row, 40.0) == "<= 40 (floor)"
+    assert tables.value_text(row, 40.0, long=True) == "40 or less (the search's floor)"
+    assert tables.value_text(row, 48.8) == "48.8"
+    other = {"name": "model_sensitivity", "figure": "model.vin_mvpp_model", "max": 300}
+    assert tables.value_text(other, 40.0) == "40"
