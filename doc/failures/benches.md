@@ -57,3 +57,12 @@ We checked the change on the extracted core with the schematic bias, buffer and 
 | divide, 20 mismatch samples at 300 mVpp, worst I/Q phase error | tt | 2.121 deg, sample 6 (14 ns) | 2.120 deg, sample 6, spread 0.002 to 0.004 | 2644 s with the 20 samples at 600 mVpp (-j 2) |
 
 Every run of the two sensitivity bisections got the same verdict from both tests. At ff 1.98 V -40 C the run at 40 mVpp fails the lock test with a slip (a cycle of 1.33 input periods at 19.07 ns). The sensitivity bench's floor of 40 mVpp divides at ss 1.62 V -40 C, so its bisection does not reach the drives where the ripple was seen. Two single runs there at 22.0 and 20.5 mVpp (the sensitivity bench's 25 ns deck on the corner files of its signoff run, at d262c65, 62 s each) divide with about 1.1 ps of edge ripple and a spread of 0.005 input period. Both read 1.9997 over 16 cycles and 1.9996 over four. The model bench, whose bisection reaches that region, was not run.
+
+## CI back under its time aim
+
+The lock test's longer band and mismatch runs add about 5 CPU minutes, and the model bench grew by its network fit and the buffer's and converters' mismatch decks. Three changes took more than that back:
+- The model's own rows (its sensitivity, phase sigma, free run and latch width) moved from the model_fit bench onto the model bench, which printed the same figures before its transistor search, so each corner fits the model once instead of twice.
+- The planted MIM fault reruns its row at every corner. Its row, the fitted tracking-tail clock at 300 mVpp, moved onto a bench that runs the clock fit alone (54 s of CPU at tt, against 259 s for the whole fit), and the faults step fell from 4.8 minutes to 64 s.
+- The sensitivity search tries its 40 mVpp floor first, so one run settles it where the divider divides there, as it did at every locked corner in that run.
+
+The CI run of fe04751 on a clean clone took 29.95 minutes, 3 s inside the aim. That margin is small against the spread between runs: an earlier CI run of an unchanged commit took 45.7 minutes on the same machine.

@@ -9,20 +9,20 @@ The row model_agreement compares the model's least dividing drive at 4.96 GHz wi
 
 ## Agreement at 4.96 GHz
 
-The fifth attempt gave these figures in `signoff sim signoff/saldiv.toml model --corner X` runs at 733bd33 on the extracted core. The transistor figure is the least drive seen to divide, within 0.5 dB of the highest drive seen to fail below it. The last column is the fourth attempt in the CI run of fae70d8.
+The fifth attempt, in the CI run of fe04751 (model bench, extracted core, with the converters' long tails and the lock test of the benches), gave these figures. The transistor figure is the least drive seen to divide, within 0.5 dB of the highest drive seen to fail below it. The fifth attempt's own development runs at 733bd33, before the converters and the lock test changed, and the fourth attempt in the CI run of fae70d8 are beside it.
 
-| Corner | Model (mVpp) | Transistors (mVpp) | Fails at (mVpp) | Error (dB) | Fourth attempt (dB) |
-|---|---|---|---|---|---|
-| tt | 34.00 | 32.10 | 30.30 | 0.5 | 2.5 |
-| ss 1.62 V -40 C | 13.45 | 12.70 | 11.99 | 0.5 | 3.0 |
-| ss 1.62 V 85 C | 3.539 | 3.748 | 3.539 | 0.5 | 4.5 |
-| ff 1.98 V -40 C | 45.55 | 40.60 | 38.32 | 1.0 | 1.5 |
+| Corner | Model (mVpp) | Transistors (mVpp) | Fails at (mVpp) | Error (dB) | At 733bd33 (dB) | Fourth attempt (dB) |
+|---|---|---|---|---|---|---|
+| tt | 32.89 | 31.05 | 29.31 | 0.5 | 0.5 | 2.5 |
+| ss 1.62 V -40 C | 12.59 | 11.89 | 11.22 | 0.5 | 0.5 | 3.0 |
+| ss 1.62 V 85 C | 2.982 | 4.212 | 3.977 | 3.0 | 0.5 | 4.5 |
+| ff 1.98 V -40 C | 44.80 | 39.93 | 37.70 | 1.0 | 1.0 | 1.5 |
 
-The transistor bisection lands on the bracket that its start sets, so the same design gives slightly different transistor figures from different model predictions. Earlier runs of the same bench on the same design started from other predictions (at 6845e0b for tt, with development versions of this model for the other corners). They put the transistors at 32.56 mVpp (tt), 12.68 (ss 1.62 V -40 C), 3.82 (ss 1.62 V 85 C) and 41.86 (ff 1.98 V -40 C).
+The row is met at three corners and missed at ss 1.62 V 85 C, where it stays on `signoff/pending`. There the divider runs free at 2.491 GHz (2.50 GHz at 733bd33), 0.44 % above half the input, so 4.96 GHz lies at the bottom of the sensitivity dip, and both the model and the transistors divide on a few mVpp. The transistor runs at 3.35, 3.75 and 3.98 mVpp failed the lock test, but not by running free: the folded phase of LO I converges monotonically in each of them (from 0.51 to 0.449 input period over the last 20 output cycles at 3.35 mVpp) and still moves 0.043, 0.035 and 0.032 input period over the last 16 cycles, against the test's 0.03. The run at 4.21 mVpp moves 0.0286. So at this corner the transistor figure is the least drive that locks within the 23 ns after EN, and it is set by the rate at which the phase settles as much as by the drive. The model, with the same fit, judges lock over its last 24 of 64 input cycles. Two variants were tried on the CI run's fitted parameters (development script, not committed): the transistor test's own criterion (0.03 input period peak to peak over the last 16 output cycles) over 64 input cycles gave 2.45 mVpp, and over 114 input cycles, as long as a transistor run lasts after EN, 1.03 mVpp. Both move the model further from the transistors, so its lock judgement was left as it was. The model pulls into lock at a smaller drive than the transistors at the dip's bottom. Its free run matches theirs within 0.05 % there, so the difference lies in the strength of the injection near the free-running frequency, which the model does not fit directly.
 
-The transistor check is fragile near the edge. In an earlier CI run one run failed at 67.29 mVpp at ss 1.62 V 85 C where another divided at 67.24 mVpp, and at ss 1.62 V -40 C a period ripple of about 2 ps once left the ratio just outside 1.999 to 2.001 at drives well above the edge.
+The transistor search lands on the bracket that its start sets, so the same design gives slightly different transistor figures from different model predictions. Earlier runs of the same bench on the same design started from other predictions (at 6845e0b for tt, with development versions of this model for the other corners). They put the transistors at 32.56 mVpp (tt), 12.68 (ss 1.62 V -40 C), 3.82 (ss 1.62 V 85 C) and 41.86 (ff 1.98 V -40 C).
 
-The committed sweep (`make sweep`, `doc/sensitivity_sweep.csv`) is of an older model and design and was not run again with this one.
+Before the lock test, the transistor check called a run dividing when its ratio over the last four output cycles lay within 1.999 to 2.001. In an earlier CI run one run failed at 67.29 mVpp at ss 1.62 V 85 C where another divided at 67.24 mVpp, and at ss 1.62 V -40 C a period ripple of about 2 ps once left the ratio just outside that window at drives well above the edge. The testbench notes describe the lock test that replaced it.
 
 ## First attempt: node capacitance from the tracking AC run
 
@@ -85,19 +85,19 @@ The row model_latch_width on the slow, hot die with low resistors reads 11.14 um
 
 ## Where this leaves the model
 
-With the tail-gate networks the model meets the 2 dB of model_agreement at all four locked corners, with errors of 0.5 to 1.0 dB. It follows the transistors' free-running frequency, the tail-gate kick and the common-source swing of the whole divider's free run, and its clock fits as before. No CI run has confirmed these figures yet.
+With the tail-gate networks the model meets the 2 dB of model_agreement at tt, ss 1.62 V -40 C and ff 1.98 V -40 C, with errors of 0.5 to 1.0 dB in the CI run of fe04751, and misses it by 1 dB at ss 1.62 V 85 C, where 4.96 GHz lies at the dip's bottom. It follows the transistors' free-running frequency, the tail-gate kick and the common-source swing of the whole divider's free run, and its clock fits as before.
 
 Some of the model is still lumped or left out:
 - The node capacitance is 26 % above the AC run's at tt, fitted from the free run. It also carries the latch pair's capacitance while it conducts.
 - The output common mode moves a fifth as much as in the transistors.
 - The buffer output is linear, with its single-ended admittance at rest, and its source follows the fitted limiting clock. This is close for the few tens of mVpp near the edge and an approximation at full drive.
-- At ss 1.62 V 85 C, 4.96 GHz lies at the dip's bottom. There the model and the transistors both divide on under 4 mVpp, and their figures depend on how each judges lock.
+- At ss 1.62 V 85 C, 4.96 GHz lies at the dip's bottom. There the model and the transistors both divide on under 5 mVpp, the transistors' phase settles slowly, and the model pulls into lock at a smaller drive than they do. The injection near the free-running frequency is not fitted directly, and a bench that measures the lock range there (the least drive that holds the divider a known fraction off its free run) would be the next step.
 
 ## Phase sigma of the buffer and the converters
 
-The model's phase sigma covers the core's tails and pairs only. `saldiv/spread.py` adds the buffer's and the converters' shares from the kit's threshold mismatch of nfet_01v8 and pfet_01v8 and its body and head mismatch of res_high_po, each device moved by one step in a block bench (`benches/model_spread_buffer.inc`, `benches/model_spread_c2c.inc`). The buffer is loaded by stand-ins of the core's four tails, as in the buffer bench, and its share is 180 degrees per unit of clock duty at the tail gates. Each converter is loaded by its switch quad and driven by a limited sine of 0.5 V through 400 ohm, and its share is sqrt(2) times one copy's sigma of the mean of its rising and falling delays. Left out are MIM mismatch, the bias block, the buffer's tails and the resistors that carry no DC current, and the converter's devices that are off while EN is high.
+The model's phase sigma covered the core's tails and pairs only. `saldiv/spread.py` adds the buffer's and the converters' shares from the kit's threshold mismatch of nfet_01v8 and pfet_01v8 and its body and head mismatch of res_high_po, each device moved by one step in a block bench (`benches/model_spread_buffer.inc`, `benches/model_spread_c2c.inc`). The buffer is loaded by stand-ins of the core's four tails, as in the buffer bench, and its share is 180 degrees per unit of clock duty at the tail gates. Each converter is loaded by its switch quad and driven by a limited sine of 0.5 V through 400 ohm, and its share is sqrt(2) times one copy's sigma of the mean of its rising and falling delays. Left out are MIM mismatch, the bias block, the buffer's tails and the resistors that carry no DC current, and the converter's devices that are off while EN is high. The model bench adds the three shares in quadrature and prints the whole divider's sigma for the row model_phase_sigma.
 
-The figures below are schematic figures from `python3 -m saldiv.spread`, run as a command bench through `signoff sim` at 36491de, at 600 mVpp and 4.96 GHz. The core's share is the model_phase_sigma row of the CI run of fae70d8, and the last column adds the three in quadrature.
+The first figures, with the converters as they were, missed the row's 0.8 degree at both slow corners. They are schematic figures from `python3 -m saldiv.spread`, run as a command bench through `signoff sim` at 36491de, at 600 mVpp and 4.96 GHz, with the core's share from the CI run of fae70d8:
 
 | Corner | Buffer (deg) | Converters (deg) | One converter (ps) | Core, model (deg) | Whole divider (deg) |
 |---|---|---|---|---|---|
@@ -106,14 +106,16 @@ The figures below are schematic figures from `python3 -m saldiv.spread`, run as 
 | ss 1.62 V 85 C | 0.170 | 0.727 | 0.576 | 0.438 | 0.87 |
 | ff 1.98 V -40 C | 0.173 | 0.622 | 0.492 | 0.386 | 0.75 |
 
-At tt the whole divider's 0.79 degree sits beside the rms of 0.88 degree of the 20 mismatch samples of the same CI run (extracted core). An rms of 20 samples is uncertain by about 16 %. The two decks take 24 to 29 s of CPU a corner, user plus system time of the whole `signoff sim` run from `/usr/bin/time`, two runs side by side.
+At ss 1.62 V -40 C the converter's input-pair tail (24/0.25 um) gave 1.13 degrees alone. Its threshold sets the pair's current and so the swing that reaches the self-biased first stages, and at that corner their delay follows the swing steeply. The converter's tails became 28/1 um and 6/1 um at the same total current, with wider feedback resistors and larger loads (the converter's design-failure notes hold the attempts). In the CI run of fe04751 the model bench gives, in degrees:
 
-Once joined, the row's 0.8 degree will be missed at both slow corners. The converters carry most of the sigma:
-- At ss 1.62 V -40 C the input pair's tail (MT, 24/0.25 um) gives 1.13 degrees alone. Its threshold sets the pair's current and so the swing that reaches the self-biased inverters, and at this corner their delay follows that swing steeply.
-- The feedback resistors of the first inverters (RFP, RFN) give 0.22 to 0.27 degree each at every corner.
-- In the buffer, the limiting pair (M4, M5) gives 0.10 to 0.11 degree each. The first pair (M1, M2) still gives 0.04 to 0.07 degree each at 600 mVpp, although the interstage capacitors block its offset. At 300 mVpp it gives 0.03 degree at tt, which points to its compression at the larger drive. The buffer's whole share at 300 mVpp is 0.103 degree at tt and 0.105 at ss 1.62 V 85 C.
+| Corner | Buffer | Converters | Core | Whole divider |
+|---|---|---|---|---|
+| tt | 0.165 | 0.313 | 0.412 | 0.543 |
+| ss 1.62 V -40 C | 0.169 | 0.590 | 0.449 | 0.760 |
+| ss 1.62 V 85 C | 0.170 | 0.449 | 0.438 | 0.650 |
+| ff 1.98 V -40 C | 0.173 | 0.222 | 0.399 | 0.489 |
 
-A fix needs more area in the converter's tail and feedback resistors at the same current and resistance, or a tail current that holds steadier at the slow cold corner. None of these has been simulated.
+The row is met at every corner, with least margin at ss 1.62 V -40 C. At tt the whole divider's 0.54 degree sits beside the rms of 0.75 degree of the 20 mismatch samples of the same CI run (extracted core). The two decks take 24 to 29 s of CPU a corner (user plus system time of the whole `signoff sim` run of the spread command at 36491de), and the model bench runs the buffer's deck at 600 and 300 mVpp.
 
 Two parts of the method failed first:
 - A single step on one device of the converter's input pair, cross pair or loads unbalances DN against DP at the operating point, and the coupling capacitors took more than 2 ns to block it. Both devices of such a pair are now moved together, and each carries half of the change.
