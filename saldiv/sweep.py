@@ -2,7 +2,6 @@
 division at 300 mVpp above that up to 8 GHz."""
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
@@ -64,45 +63,28 @@ def read_point(log):
 
 
 # 300 MVPP POINTS
-def read_check(values, folder, where):
-    """One point above 6 GHz from the band bench: (None, 300 or None, None or 300, status).
+def read_check(folder):
+    """One point above 6 GHz from the band bench's run folder: (None, 300 or None, None or 300, status).
 
-    values maps the band row's where to its ratio, from the run's values.csv. A point with no value
-    divides only if its post says nothing else went wrong: a post that ran and refused the run as
-    unlocked is a failure to divide, and a missing post is a failed simulation.
+    The measurement's own log holds the ratio of a locked run, or the reason why the run is not
+    locked. A log with neither, or no log, is a failed simulation.
     """
-    if where in values:
-        ratio = values[where]
-        if RATIO[0] <= ratio <= RATIO[1]:
-            return None, CHECK_MV, None, DIVIDES_AT_CHECK
-        return None, None, CHECK_MV, FAILS_AT_CHECK
     try:
         post = (Path(folder) / "post.log").read_text()
     except OSError:
         return None, None, None, FAILED
-    if post.startswith("measure:"):
+    ratios = [line.split("=", 1)[1] for line in post.splitlines() if line.startswith("ratio =")]
+    if len(ratios) == 1:
+        try:
+            ratio = float(ratios[0])
+        except ValueError:
+            return None, None, None, FAILED
+        if RATIO[0] <= ratio <= RATIO[1]:
+            return None, CHECK_MV, None, DIVIDES_AT_CHECK
+        return None, None, CHECK_MV, FAILS_AT_CHECK
+    if not ratios and post.startswith("measure:"):
         return None, None, CHECK_MV, FAILS_AT_CHECK
     return None, None, None, FAILED
-
-
-def read_band_values(path):
-    """Ratio of the band row by where, from a values.csv; a missing file is no values at all."""
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except FileNotFoundError:
-        return {}
-    except OSError as error:
-        raise SweepError(f"cannot read {path}: {error}") from None
-    values = {}
-    for record in records:
-        if record.get("row") != "band":
-            continue
-        try:
-            values[record["where"].strip()] = float(record["value"])
-        except (KeyError, ValueError):
-            raise SweepError(f"{path}: cannot read the band record {record}") from None
-    return values
 
 
 def top_frequency(points, corner):
@@ -127,10 +109,6 @@ def top_text(corner, fin, ended):
 
 def folder_name(corner, frequency):
     return f"{corner}_fin_{frequency:.1f}"
-
-
-def where_name(corner, frequency):
-    return f"{corner} fin={frequency:.1f}"
 
 
 def write_csv(path, points, commands, tops=()):
@@ -172,11 +150,10 @@ def main(argv=None):
             for frequency in FREQUENCIES:
                 log = ROOT / args.runs / "spec" / "model" / folder_name(corner, frequency) / "command.log"
                 points.append((corner, frequency, read_point(log)))
-        values = read_band_values(ROOT / args.above_runs / "spec" / "values.csv")
         for corner in CORNERS:
             for frequency in ABOVE:
                 folder = ROOT / args.above_runs / "spec" / "band" / folder_name(corner, frequency)
-                points.append((corner, frequency, read_check(values, folder, where_name(corner, frequency))))
+                points.append((corner, frequency, read_check(folder)))
         tops = [(corner, *top_frequency(points, corner)) for corner in CORNERS]
     except SweepError as error:
         print(f"sweep: {error}", file=sys.stderr)

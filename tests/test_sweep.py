@@ -56,33 +56,28 @@ def test_run_folders_follow_signoff_names():
 
 # 300 MVPP POINTS ABOVE 6 GHZ
 
+def check(tmp_path, text):
+    (tmp_path / "post.log").write_text(text)
+    return sweep.read_check(tmp_path)
+
+
 def test_check_point_divides_only_inside_the_ratio_window(tmp_path):
-    where = sweep.where_name("tt", 6.5e9)
-    assert sweep.read_check({where: 2.0002}, tmp_path, where) == (None, 300.0, None, sweep.DIVIDES_AT_CHECK)
-    assert sweep.read_check({where: 2.003}, tmp_path, where) == (None, None, 300.0, sweep.FAILS_AT_CHECK)
-    assert sweep.read_check({where: 1.998}, tmp_path, where) == (None, None, 300.0, sweep.FAILS_AT_CHECK)
+    assert check(tmp_path, "ratio = 2.0002\n") == (None, 300.0, None, sweep.DIVIDES_AT_CHECK)
+    assert check(tmp_path, "ratio = 2.003\n") == (None, None, 300.0, sweep.FAILS_AT_CHECK)
+    assert check(tmp_path, "ratio = 1.998\n") == (None, None, 300.0, sweep.FAILS_AT_CHECK)
 
 
 def test_check_point_refused_as_unlocked_fails_to_divide(tmp_path):
-    (tmp_path / "post.log").write_text("measure: LO I wanders over 0.28 input periods against the VCO\n")
-    assert sweep.read_check({}, tmp_path, "tt fin=7000000000.0")[3] == sweep.FAILS_AT_CHECK
+    text = "measure: the output cycle from 12.48 ns spans 2.90 input periods, not 2\n"
+    assert check(tmp_path, text) == (None, None, 300.0, sweep.FAILS_AT_CHECK)
 
 
-def test_check_point_without_a_post_is_a_failed_simulation(tmp_path):
-    assert sweep.read_check({}, tmp_path, "tt fin=7000000000.0")[3] == sweep.FAILED
-    (tmp_path / "post.log").write_text("Traceback (most recent call last):\n")
-    assert sweep.read_check({}, tmp_path, "tt fin=7000000000.0")[3] == sweep.FAILED
-
-
-def test_band_values_read_by_where(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nband,tt fin=6250000000.0,2.0001,,x\n"
-                    "divides,tt,2.0,,x\nband,ss_1v62_85 fin=6500000000.0,1.97,,x\n")
-    assert sweep.read_band_values(path) == {"tt fin=6250000000.0": 2.0001, "ss_1v62_85 fin=6500000000.0": 1.97}
-    assert sweep.read_band_values(tmp_path / "absent.csv") == {}
-    path.write_text("row,where,value,unit,netlist\nband,tt fin=6250000000.0,lots,,x\n")
-    with pytest.raises(sweep.SweepError):
-        sweep.read_band_values(path)
+def test_check_point_without_a_figure_is_a_failed_simulation(tmp_path):
+    assert sweep.read_check(tmp_path)[3] == sweep.FAILED
+    assert check(tmp_path, "Traceback (most recent call last):\n")[3] == sweep.FAILED
+    assert check(tmp_path, "ratio = lots\n")[3] == sweep.FAILED
+    assert check(tmp_path, "ratio = 2.0\nratio = 2.0\n")[3] == sweep.FAILED
+    assert check(tmp_path, "")[3] == sweep.FAILED
 
 
 def point(corner, ghz, lowest, status):
