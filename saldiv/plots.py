@@ -284,28 +284,38 @@ def plot_sweep(data, path, source):
                  label=f"specification, {data['spec_mvpp']:g} mVpp")
 
     corners = list(dict.fromkeys(point["corner"] for point in data["points"]))
-    for corner, colour in zip(corners, CORNER_COLOURS * len(corners)):
+    checks = (sweep.DIVIDES_AT_CHECK, sweep.FAILS_AT_CHECK)
+    for index, (corner, colour) in enumerate(zip(corners, CORNER_COLOURS * len(corners))):
         points = sorted((point for point in data["points"] if point["corner"] == corner),
                         key=lambda point: point["fin_ghz"])
         fin = np.array([point["fin_ghz"] for point in points])
         model = np.array([point["model_mvpp"] for point in points])
         transistor = np.array([point["transistor_mvpp"] for point in points])
         fail = np.array([point["transistor_fail_mvpp"] for point in points])
+        checked = np.array([point["status"] in checks for point in points])
         axes.plot(fin, model, color=colour, linewidth=1.2, label=f"{corner}, model")
-        axes.plot(fin, transistor, color=colour, marker="o", markersize=4, linestyle="none",
+        axes.plot(fin[~checked], transistor[~checked], color=colour, marker="o", markersize=4, linestyle="none",
                   label=f"{corner}, transistors divide")
-        axes.plot(fin, fail, color=colour, marker="x", markersize=5, linestyle="none",
+        axes.plot(fin[~checked], fail[~checked], color=colour, marker="x", markersize=5, linestyle="none",
                   label=f"{corner}, transistors fail")
+        # the checks at one drive of every corner fall on one line, so each corner's marks are their own size
+        if checked.any():
+            size = 6 + 4 * index
+            for values, marker, verdict in ((transistor, "o", "divides"), (fail, "x", "fails")):
+                if np.any(np.isfinite(values[checked])):
+                    axes.plot(fin[checked], values[checked], color=colour, marker=marker, markersize=size,
+                              fillstyle="none", linestyle="none", label=f"{corner}, {verdict} at the checked drive")
         lost = np.array([point["status"] == "simulation failed" for point in points])
         if lost.any():
             axes.plot(fin[lost], model[lost], color=colour, marker="$?$", markersize=7, linestyle="none",
                       label=f"{corner}, simulation failed")
 
     axes.set_yscale("log")
+    axes.set_ylim(top=30 * data["spec_mvpp"])
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("least dividing drive (mVpp)")
     axes.set_title("Sensitivity against input frequency", fontsize=10)
-    axes.legend(fontsize=6.5, loc="upper left", ncol=2)
+    axes.legend(fontsize=6, loc="upper left", ncol=2)
     description = "least dividing differential drive against input frequency, model and transistors"
     if data["notes"]:
         description += f" (the sweep says: {' / '.join(data['notes'])})"

@@ -66,3 +66,7 @@ The lock test's longer band and mismatch runs add about 5 CPU minutes, and the m
 - The sensitivity search tries its 40 mVpp floor first, so one run settles it where the divider divides there, as it did at every locked corner in that run.
 
 The CI run of fe04751 on a clean clone took 29.95 minutes, 3 s inside the aim. That margin is small against the spread between runs: an earlier CI run of an unchanged commit took 45.7 minutes on the same machine.
+
+## The sweep's 300 mVpp points read as failed simulations
+
+`make sweep` first read its points above 6 GHz from the band runs' `spec/values.csv`, which `signoff sim` leaves with no band record when `--at` sets the row's frequencies afresh. Every one of the 16 points was then written as a failed simulation, although the runs had ended and their measurement had printed a ratio or the reason for no lock. The reader now takes each point from its run's own measurement log, where a line `ratio = X` inside 1.999 to 2.001 divides, a refusal by the lock test fails, and anything else is a failed simulation, with tests for each case. The same runs, read again, divide at 300 mVpp up to 8.00 GHz at tt and 7.00 GHz at ss 1.62 V 85 C.
