@@ -82,6 +82,7 @@ Both targets install the Python packages of `requirements.txt` first, netlist th
 | every row at every corner, the project's own rows, the sensitivity curve, LO waveforms, pushing, power-down, mismatch, noise, the model and the bench times | `doc/datasheet.md` |
 | the plan's review findings and what covers each | `doc/design_review.rst` |
 | design failures, with cause and fix | `doc/failures/` |
+| the sensitivity from 3 to 6 GHz, transistors and model, and division at 300 mVpp up to 8 GHz | `doc/sensitivity_sweep.csv` (`make sweep`, outside CI) |
 | crossings of supply, temperature, process and passives that the locked corners leave out | `doc/crossed_corners.md` (`make crossed`) |
 | the sign-off configurations and the open items | `signoff/`, `signoff/pending` |
 | schematics, the top netlist, the core's layout script, the benches, the model | `xschem/`, `spice/`, `layout/`, `benches/`, `saldiv/` |
