@@ -328,7 +328,7 @@ The fourth model, with ideal sources on the tail gates, was 1.5 to 4.5 dB off in
 | bias | deck | bias block with the buffer's gate networks and the converters' tails as load | 4 s |
 | buffer | deck | buffer on the bias block with the latch tails as load, at 300 mVpp, 600 mVpp and 1.2 Vpp | 13 s |
 | c2c | deck | one converter into the mixer load | 9 s |
-| divide_off (`signoff/saldiv_leak.toml`) | deck | the divide bench stopped at 5.2 ns, just after EN rises at 5 ns | 22 s at ff 1.98 V 85 C (CI run of fae70d8) |
+| divide_off (`signoff/saldiv_leak.toml`) | deck | the divide bench stopped at 5.2 ns, just after EN rises at 5 ns | 22 s at ff 1.98 V 85 C (a `signoff sim` run at fae70d8, not timed again) |
 
 Every bench that holds the core simulates the core's extraction. The CPU times are user plus system time of `signoff sim signoff/saldiv.toml BENCH --corner tt --samples 0 -j 1`, taken with `/usr/bin/time` at 533ed93, two benches at a time while `make sweep` ran on six more cores, so each reads somewhat higher than it would alone. The model_fit figure comes from a `signoff sim` run at 1420eea. Transistor runs take longer at the slow corners, and the searches take more runs there.
 
