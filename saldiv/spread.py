@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from saldiv import measure, sim
+from saldiv import measure, model, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER_BENCH = ROOT / "benches" / "model_spread_buffer.inc"
@@ -114,13 +114,10 @@ def threshold_sigma(kind, coefficient, width, length):
     shift, while pfet_01v8 adds its mismatch term after them.
     """
     if kind == "nfet":
-        geometry = ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965)
-                    * (0.001 * 56 / (width * length) + 0.999))
-    elif kind == "pfet":
-        geometry = 1.0
-    else:
-        raise ValueError(f"no threshold mismatch for {kind}")
-    return coefficient * geometry / math.sqrt(width * length)
+        return model.threshold_sigma(coefficient, width, length)
+    if kind == "pfet":
+        return coefficient / math.sqrt(width * length)
+    raise ValueError(f"no threshold mismatch for {kind}")
 
 
 def resistor_sigma(coefficients, width, length, body, head):
