@@ -12,7 +12,6 @@ CORNERS = ("tt", "ss_1v62_85")
 FREQUENCIES = [3e9 + 0.25e9 * step for step in range(13)]     # model bench, 3.00 to 6.00 GHz
 ABOVE = [6.25e9 + 0.25e9 * step for step in range(8)]         # band bench at 300 mVpp, 6.25 to 8.00 GHz
 CHECK_MV = 300.0                                              # the band bench's own drive
-RATIO = (1.999, 2.001)
 HEADER = "corner,fin_ghz,model_mvpp,transistor_mvpp,transistor_fail_mvpp,status"
 MET = "met"
 NO_DIVISION = "no division at 1200 mVpp"
@@ -66,8 +65,8 @@ def read_point(log):
 def read_check(folder):
     """One point above 6 GHz from the band bench's run folder: (None, 300 or None, None or 300, status).
 
-    The measurement's own log holds the ratio of a locked run, or the reason why the run is not
-    locked. A log with neither, or no log, is a failed simulation.
+    The measurement prints a ratio only for a run that passes its lock test, and otherwise the
+    reason why the run is not locked. A log with neither, or no log, is a failed simulation.
     """
     try:
         post = (Path(folder) / "post.log").read_text()
@@ -76,12 +75,10 @@ def read_check(folder):
     ratios = [line.split("=", 1)[1] for line in post.splitlines() if line.startswith("ratio =")]
     if len(ratios) == 1:
         try:
-            ratio = float(ratios[0])
+            float(ratios[0])
         except ValueError:
             return None, None, None, FAILED
-        if RATIO[0] <= ratio <= RATIO[1]:
-            return None, CHECK_MV, None, DIVIDES_AT_CHECK
-        return None, None, CHECK_MV, FAILS_AT_CHECK
+        return None, CHECK_MV, None, DIVIDES_AT_CHECK
     if not ratios and post.startswith("measure:"):
         return None, None, CHECK_MV, FAILS_AT_CHECK
     return None, None, None, FAILED
