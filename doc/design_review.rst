@@ -176,7 +176,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R23
      - minor
      - At ss 1.62 V -40 C the converter's first CMOS stage runs nearly linear, so its driver is fed a sine, the LO lines rose in 74.8 ps against 80 and the edge moved 254 ps/V with the supply.
-     - The converter's delay mismatch showed the same cause (its delay followed the first stage's swing steeply at that corner). Its input pair's tail and the cross pair's tail became 1 um long at the same total current, its loads 1.62 kohm and its feedback resistors wider, and the LO lines now rise in 57 ps there (converter notes). The first stage still amplifies rather than switches at that corner. It is mended at its cause if a LO row fails once the converter is drawn.
+     - The converter's delay mismatch showed the same cause (its delay followed the first stage's swing steeply at that corner). Its input pair's tail and the cross pair's tail became 1 um long at the same total current, its loads 1.62 kohm and its feedback resistors wider, and the LO lines now rise in 57.2 ps there (CI run of fe04751, extracted core, schematic converters; the attempts are in the converter notes). The first stage still amplifies rather than switches at that corner. It is mended at its cause if a LO row fails once the converter is drawn.
      - ``lo_rise``, ``lo_fall``, ``supply_pushing`` and the stretch ``supply_pushing_corners``; ``model_phase_sigma``.
    * - R24
      - minor

@@ -48,12 +48,12 @@ The table gives each row of the specification at its worst over the four corners
 | additive phase-noise floor at 3 MHz offset, an estimate from .noise | <= -145 dBc/Hz | -157.79 | ss_1v62_85 | met, stretch | extracted, .noise estimate |
 | highest input frequency at which the model divides at nominal drive | >= 5.5 GHz | 8.27 | ss_1v62_85 | met, stretch | model |
 
-Open items, each on `signoff/pending` with its figures and the attempts behind it:
+Open items, each on `signoff/pending` with its figures and the attempts behind it. The figures are from the same CI run, on the extracted core unless marked:
 - Model agreement at ss 1.62 V 85 C: 3.0 dB against 2 (2.98 against 4.21 mVpp). The other three corners are within 0.5 to 1.0 dB. At that corner 4.96 GHz lies at the bottom of the sensitivity dip, where both divide on a few mVpp and the transistors lock slowly.
-- The clock on the tail gates at 300 mVpp: 154 to 199 mV over the corners and 131 mV on the low-resistor die, under the project's 200 mV floor.
+- The clock on the tail gates at 300 mVpp: 154 to 199 mV over the corners and 131 mV on the low-resistor die, under the project's 200 mV floor (buffer bench, schematic).
 - The free-running frequency: 2.49 GHz at ss 1.62 V 85 C and 2.72 GHz at ss 1.62 V -40 C, under the project's 2.75 GHz.
 - Supply current: 8.75 mA at tt against the revised plan's 7.2 mA (the specification's 12 mA is met).
-- The model's least latch width on the low-resistor die: 11.14 um against the drawn 10 um, where the transistors hold 282 mV against 200.
+- The model's least latch width on the low-resistor die: 11.14 um against the drawn 10 um (model), where the transistors hold 282 mV against 200.
 
 In the CI run of fe04751 `signoff run` ended SIGNOFF PASS for the drawn core and the leakage die, SIGNOFF OPEN for the low-resistor die, and SIGNOFF FAIL for `signoff/saldiv.toml`, whose one failure not on `signoff/pending` was the model's agreement at ss 1.62 V 85 C. That row has been added to the list since, and a second CI run, of 947b118, took 29.9 minutes, gave the same figures and ended SIGNOFF OPEN for `signoff/saldiv.toml`, with `.ci/run` exiting 0.
 

@@ -171,7 +171,7 @@ The plot shows the four LO lines into their switch quads over the last two outpu
 | ss 1.62 V 85 C | 67.5 | 37.3 | 50.35 to 50.36 | 7.49 |
 | ff 1.98 V -40 C | 37.0 | 23.8 | 51.53 to 51.55 | 10.15 |
 
-Rise and fall are the slowest of the four lines, and the duty range covers all four, at 600 mVpp in the CI run of fe04751 (divide bench, extracted core). At 300 mVpp and 1.2 Vpp the single-ended duty stays within 48.73 to 51.56 % at every corner. The converters' longer tails and larger loads gave the first stage more swing at ss 1.62 V -40 C, where the lines now rise in 57.2 ps against 74.7 ps before, so the slowest rise is now at ss 1.62 V 85 C. A duty just over 50 % means that the two switches of a pair overlap by a few ps at each crossing, and one just under 50 % that both are off for as long. The crossings that no locked corner holds were last run before the converters changed (`make crossed` at aa770bd), where the slow, cold die with low resistors rose in 94.4 ps with 47.6 % duty. They were not run again.
+Rise and fall are the slowest of the four lines, and the duty range covers all four, at 600 mVpp in the CI run of fe04751 (divide bench, extracted core). At 300 mVpp and 1.2 Vpp the single-ended duty stays within 48.73 to 51.56 % at every corner. The converters' longer tails and larger loads gave the first stage more swing at ss 1.62 V -40 C, where the lines now rise in 57.2 ps against 74.7 ps in the CI run of fae70d8, so the slowest rise is now at ss 1.62 V 85 C. A duty just over 50 % means that the two switches of a pair overlap by a few ps at each crossing, and one just under 50 % that both are off for as long. The crossings that no locked corner holds were last run before the converters changed (`make crossed` at aa770bd), where the slow, cold die with low resistors rose in 94.4 ps with 47.6 % duty. They were not run again.
 
 Other pin figures from the same run:
 - Input at the VCO pins, from the buffer bench (schematic) at 4.96 GHz: 3.39 to 4.27 kohm in parallel with 26.2 to 29.0 fF, differential.
@@ -241,7 +241,7 @@ Left out are the MIMs' mismatch, the bias block (common to both converters and t
 
 At 300 mVpp the whole divider's sigma at tt is 0.60 degree. Set beside the 20 samples at tt, the model's 0.54 and 0.60 degree stand against rms figures of 0.75 and 0.90 degree. The rms of 20 samples is itself uncertain by about 16 %, and part of it is the systematic error of about 0.09 degree, so the model accounts for most of the spread but not all of it. Within the buffer the limiting pair gives 0.10 to 0.11 degree a device, and the input pair still gives 0.04 to 0.07 degree a device at 600 mVpp, although the interstage capacitors block its offset.
 
-The converters carried most of the spread before their tails were lengthened (1.35 degrees at ss 1.62 V -40 C, from the pair's 24/0.25 um tail alone 1.13 degrees), because the tail's current sets the swing that reaches the self-biased first stages, and at the slow cold corner their delay follows that swing steeply. The converter's design-failure notes keep the attempts.
+The converters carried most of the spread before their tails were lengthened (1.35 degrees at ss 1.62 V -40 C, from the pair's 24/0.25 um tail alone 1.13 degrees, in a `signoff sim` run of `python3 -m saldiv.spread` at 36491de on the converter's schematic), because the tail's current sets the swing that reaches the self-biased first stages, and at the slow cold corner their delay follows that swing steeply. The converter's design-failure notes keep the attempts.
 
 ## Noise estimate
 

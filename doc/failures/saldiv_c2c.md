@@ -64,7 +64,7 @@ Every row of the divide bench is met at the three drives and four corners but th
 
 In the whole divider at tt and 600 mVpp the LO I edge, taken against the VCO's zero crossing and folded modulo one input period, moves by -98.2 ps/V (`signoff sim signoff/saldiv.toml pushing --corner tt --samples 0 -j 1` at 9cab724), against -98.5 ps/V in the CI run of fae70d8 and the 100 ps/V row. With EN low at ff 1.98 V 85 C and low resistors and capacitors the whole divider draws 206.6 nA (`signoff sim signoff/saldiv_leak.toml divide_off --samples 0 -j 1` at 9cab724), against 206.4 nA before.
 
-The converter's block bench biases its tail from its own 2/0.25 um diode, which no longer mirrors the 1 um tails. In `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 -j 1` at 9cab724 the tail therefore runs short (1.59 mA at tt). Its rows are still met at every corner, with a differential duty of 50.00 to 50.01 % and parked outputs of at most 0.048 mV (ss 1.62 V 85 C), but its delay and current describe the converter only once that diode is 2/1 um. The table below comes from a development copy of the bench with that diode, at V and V+0.05 (V-0.05 at 1.98 V). Delay is from the input crossing to the LO crossing, the mean of the rising and falling edges, and pushing is its change over the 50 mV. The figures in brackets are the committed bench before this change.
+The converter's block bench biased its tail from its own 2/0.25 um diode, which no longer mirrored the 1 um tails, and the bias bench still loaded NB_C2C with the old 0.25 um tails. Both benches repeated the converter's sizes by hand, the hazard of the design review's R24, and both were given the 1 um length at f51140f (the c2c bench's diode is now 2/1 um, two copies). Before that, in `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 -j 1` at 9cab724 the tail ran short (1.59 mA at tt). Its rows are still met at every corner, with a differential duty of 50.00 to 50.01 % and parked outputs of at most 0.048 mV (ss 1.62 V 85 C), and its delay and current described the converter only with a 2/1 um diode. The table below comes from a development copy of the bench with that diode, at V and V+0.05 (V-0.05 at 1.98 V). Delay is from the input crossing to the LO crossing, the mean of the rising and falling edges, and pushing is its change over the 50 mV. The figures in brackets are the committed bench before this change.
 
 | Corner | Delay | Pushing | Current | Input C |
 |---|---|---|---|---|
