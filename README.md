@@ -54,6 +54,7 @@ Open items, each on `signoff/pending` with its figures and the attempts behind i
 - The free-running frequency: 2.49 GHz at ss 1.62 V 85 C and 2.72 GHz at ss 1.62 V -40 C, under the project's 2.75 GHz.
 - Supply current: 8.75 mA at tt against the revised plan's 7.2 mA (the specification's 12 mA is met).
 - The model's least latch width on the low-resistor die: 11.14 um against the drawn 10 um (model), where the transistors hold 282 mV against 200.
+- The divide-by-N/N+1 prescaler on the same latch, which the specification names as later work, is not built.
 
 In the CI run of fe04751 `signoff run` ended SIGNOFF PASS for the drawn core and the leakage die, SIGNOFF OPEN for the low-resistor die, and SIGNOFF FAIL for `signoff/saldiv.toml`, whose one failure not on `signoff/pending` was the model's agreement at ss 1.62 V 85 C. That row has been added to the list since, and a second CI run, of 947b118, took 29.9 minutes, gave the same figures and ended SIGNOFF OPEN for `signoff/saldiv.toml`, with `.ci/run` exiting 0.
 
