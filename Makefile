@@ -10,7 +10,6 @@ SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
 LEAVES := saldiv_bias saldiv_buffer saldiv_latch saldiv_c2c
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/saldiv_core.spice
-LAYOUT := build/layout/saldiv_core.gds
 REQUIREMENTS := build/requirements.done
 
 .PHONY: all netlists layout layout-png requirements crossed typical sweep plots unit signoff test clean $(SIGNOFF_RUNS)
@@ -30,18 +29,22 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/saldiv_core.spice: spice/saldiv_core.spice build/netlist/saldiv_latch.spice
 	cat $^ > $@
 
-# DRAWN CORE
+# DRAWN CELLS
+# each layout/CELL.tcl draws CELL with the procedures of layout/draw.tcl
+DRAWN := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+LAYOUT := $(DRAWN:%=build/layout/%.gds)
+
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/saldiv_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# generated picture for the README, committed
-layout-png: doc/saldiv_core_layout.png
+# generated pictures for the README and the datasheet, committed
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/saldiv_core_layout.png: $(LAYOUT) layout/saldiv_core_png.py
-	klayout -zz -r layout/saldiv_core_png.py -rd gds=$(LAYOUT) -rd lyp=$(LYP) -rd png=$@
+doc/%_layout.png: build/layout/%.gds layout/layout_png.py
+	klayout -zz -r layout/layout_png.py -rd cell=$* -rd gds=$< -rd lyp=$(LYP) -rd png=$@
 
 # PYTHON PACKAGES
 requirements: $(REQUIREMENTS)

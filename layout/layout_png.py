@@ -1,5 +1,5 @@
-# Renders the drawn core to a PNG for the README, in KLayout batch mode:
-#   klayout -zz -r layout/saldiv_core_png.py -rd gds=GDS -rd lyp=LYP -rd png=PNG
+# Renders a drawn cell to a PNG for the README and the datasheet, in KLayout batch mode:
+#   klayout -zz -r layout/layout_png.py -rd cell=CELL -rd gds=GDS -rd lyp=LYP -rd png=PNG
 import sys
 
 import pya
@@ -21,8 +21,8 @@ view.load_layout(gds, 0)
 view.load_layer_props(lyp)
 
 layout = view.cellview(0).layout()
-if layout.top_cell() is None or layout.top_cell().name != "saldiv_core":
-    sys.exit("no saldiv_core top cell in " + gds)
+if layout.top_cell() is None or layout.top_cell().name != cell:
+    sys.exit("no " + cell + " top cell in " + gds)
 
 # hide what is not in the list, so the devices and wires stay readable
 iterator = view.begin_layers()
