@@ -12,9 +12,9 @@ LEAVES := saldiv_bias saldiv_buffer saldiv_latch saldiv_c2c
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/saldiv_core.spice
 REQUIREMENTS := build/requirements.done
 
-.PHONY: all netlists layout layout-png requirements crossed typical sweep plots unit signoff test clean $(SIGNOFF_RUNS)
+.PHONY: all netlists layout extracted layout-png requirements crossed typical sweep plots unit signoff test clean $(SIGNOFF_RUNS)
 
-all: netlists layout
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,22 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# EXTRACTED CELLS
+# Magic's extraction through each cell's own configuration, its fingers then joined into
+# multi-finger devices for the models configurations' benches (saldiv/merge.py)
+EXTRACTED := $(DRAWN:%=build/merged/%.spice)
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+.PRECIOUS: build/extracted/%.spice
+
+build/merged/%.spice: build/extracted/%.spice saldiv/merge.py
+	$(PYTHON) -m saldiv.merge $< $@
+
 # generated pictures for the README and the datasheet, committed
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
@@ -55,12 +71,12 @@ $(REQUIREMENTS): requirements.txt
 
 # CROSSED CORNERS
 # block benches and the divider at the crossings, outside CI
-crossed: netlists layout $(REQUIREMENTS)
+crossed: netlists layout extracted $(REQUIREMENTS)
 	signoff sim crossed/saldiv_crossed.toml bias c2c hold buffer divide pushing --samples 0 --out build/crossed
 
 # SENSITIVITY SWEEP
 # transistor bisections and the model from 3 to 6 GHz at tt and ss_1v62_85, outside CI; the CSV is committed
-sweep: netlists layout $(REQUIREMENTS)
+sweep: netlists layout extracted $(REQUIREMENTS)
 	$(PYTHON) -m saldiv.sweep --out doc/sensitivity_sweep.csv --runs build/sweep
 
 # DATASHEET PLOTS
@@ -73,11 +89,11 @@ plots: $(REQUIREMENTS)
 		--run "$(RUN)" --sweep-run "$(SWEEP_RUN)" --out doc
 
 # DIVIDER AT TYPICAL
-typical: netlists layout $(REQUIREMENTS)
+typical: netlists layout extracted $(REQUIREMENTS)
 	signoff sim typical/saldiv_typical.toml divide --corner tt --samples 0 --out build/typical
 
 # TESTS
-unit: $(REQUIREMENTS)
+unit: $(REQUIREMENTS) extracted
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and any failure fails the target. They run side by side. saldiv holds
@@ -89,7 +105,7 @@ JOBS_saldiv_lowres := 2
 JOBS_saldiv_core := 1
 JOBS_saldiv_leak := 1
 
-signoff: netlists layout $(REQUIREMENTS)
+signoff: netlists layout extracted $(REQUIREMENTS)
 	$(MAKE) --no-print-directory -k -j$(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
