@@ -70,3 +70,9 @@ The CI run of fe04751 on a clean clone took 29.95 minutes, 3 s inside the aim. T
 ## The sweep's 300 mVpp points read as failed simulations
 
 `make sweep` first read its points above 6 GHz from the band runs' `spec/values.csv`, which `signoff sim` leaves with no band record when `--at` sets the row's frequencies afresh. Every one of the 16 points was then written as a failed simulation, although the runs had ended and their measurement had printed a ratio or the reason for no lock. The reader now takes each point from its run's own measurement log, where a line `ratio = X` inside 1.999 to 2.001 divides, a refusal by the lock test fails, and anything else is a failed simulation, with tests for each case. The same runs, read again, divide at 300 mVpp up to 8.00 GHz at tt and 7.00 GHz at ss 1.62 V 85 C.
+
+## Drawn blocks quadrupled the run time
+
+With the buffer and both converters drawn, Magic's extraction gives every finger its own transistor: 135 in the buffer and 138 in each converter, against 7 and 23 in their schematics, and 82 in the core. One divide run at tt and 1.2 Vpp with all three blocks extracted took 9.0 minutes of CPU (`signoff sim signoff/saldiv.toml divide --corner tt`, first cuts of both layouts), against about 2.2 minutes with the schematic buffer and converters, which would have put CI near two hours.
+
+The models configurations now simulate each drawn cell from its own extraction with the fingers of each transistor joined into one device of the summed width and diffusion, with nf set to the finger count as the schematic draws it (`saldiv/merge.py`, built by `make extracted`, given to signoff as each cell's `extracted` netlist, which signoff matches against the schematic). Tied dummies are dropped, and every capacitor is kept. The same run then took 69 s of CPU, and printed a phase error of 0.020 deg, a rise of 57.8 ps and 9.00 mA. The core's latch hold at tt reads 491.196 mV on both forms of its extraction. The analog configurations of the drawn cells still judge Magic's own netlist, finger by finger.
