@@ -30,56 +30,10 @@ cw_tail_lat_m cklm 0 5f
 cw_tail_lat_s ckls 0 5f
 
 * RUNS
-* The nominal run, then one run for each device with its threshold or its resistance moved by one
-* step. Each run writes the tracking and latch clocks at the tail gates, differential, to its own
-* file, read by saldiv.spread.
+* The nominal run, then one run for each step of a threshold or a resistance, each writing the
+* tracking and latch clocks at the tail gates, differential, to its own file. saldiv.spread writes
+* the control block after this deck, because the buffer's devices are named differently in its
+* schematic and in its extraction.
 .csparam stop_s = {tstop}
 .csparam vth_step_v = {vth_step}
 .csparam res_step = {res_step}
-.control
-set num_threads=1
-set wr_singlescale
-
-* NOMINAL
-tran 1p $&stop_s 0 1p
-let track = v(cktm) - v(ckts)
-let latch = v(ckls) - v(cklm)
-wrdata nominal.txt track latch
-destroy all
-
-* NMOS
-foreach name m1 m4
-  let value = @m.xbuffer.x{$name}.msky130_fd_pr__nfet_01v8[delvto]
-  set saved = "$&value"
-  let value = value + vth_step_v
-  alter @m.xbuffer.x{$name}.msky130_fd_pr__nfet_01v8[delvto] = $&value
-  tran 1p $&stop_s 0 1p
-  let track = v(cktm) - v(ckts)
-  let latch = v(ckls) - v(cklm)
-  wrdata vth_{$name}.txt track latch
-  destroy all
-  alter @m.xbuffer.x{$name}.msky130_fd_pr__nfet_01v8[delvto] = $saved
-end
-
-* RESISTORS
-* The body is moved by res_step of the whole resistance, head included, and both parts of each
-* resistor are written out for the kit's mismatch of each.
-foreach name r1 r2 r11 r12
-  let body = @r.xbuffer.x{$name}.rbody[resistance]
-  let head = @r.xbuffer.x{$name}.rhead[resistance]
-  echo "$name $&body $&head" >> resistors.txt
-end
-foreach name r1 r11
-  let body = @r.xbuffer.x{$name}.rbody[resistance]
-  let head = @r.xbuffer.x{$name}.rhead[resistance]
-  set saved = "$&body"
-  let body = body + res_step * (body + head)
-  alter @r.xbuffer.x{$name}.rbody[resistance] = $&body
-  tran 1p $&stop_s 0 1p
-  let track = v(cktm) - v(ckts)
-  let latch = v(ckls) - v(cklm)
-  wrdata res_{$name}.txt track latch
-  destroy all
-  alter @r.xbuffer.x{$name}.rbody[resistance] = $saved
-end
-.endc

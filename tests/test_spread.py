@@ -45,10 +45,21 @@ def write_output(path, rise_delay, fall_delay, stop=1.75e-9):
     write_columns(path, time, square(time, PERIOD_OUT, rise_delay, PERIOD_OUT / 2 + fall_delay))
 
 
+PAIR_NAMES = ("M1", "M2", "M3", "MP", "R1", "R2", "R3")
+
+
+def schematic_devices(block):
+    return spread.match_devices(CASES / "spread_cells.spice", CASES / "spread_cells.spice", block.cell, block.names)
+
+
+def pair_devices(extracted="spread_match_extracted.spice", schematic="spread_match_schematic.spice",
+                 names=PAIR_NAMES):
+    return spread.match_devices(CASES / schematic, CASES / extracted, "spread_pair", names)
+
+
 @pytest.fixture
 def devices():
-    return {"buffer": spread.cell_devices(CASES / "spread_cells.spice", "saldiv_buffer"),
-            "c2c": spread.cell_devices(CASES / "spread_cells.spice", "saldiv_c2c")}
+    return {"buffer": schematic_devices(spread.BUFFER), "c2c": schematic_devices(spread.C2C)}
 
 
 def buffer_folder(folder, moved=None, duty=0.502):
@@ -66,8 +77,8 @@ def c2c_folder(folder, moved=(), change=1e-12):
     for step in spread.C2C_STEPS:
         extra = change if step.run in moved else 0.0
         write_output(folder / f"{step.run}.txt", 100e-12 + extra, 140e-12 + extra)
-    (folder / "resistors.txt").write_text("rl1 1121.4 299.473\nrl2 1121.4 299.473\n"
-                                          "rfp 6493.98 717.564\nrfn 6493.98 717.564\n")
+    (folder / "resistors.txt").write_text("xrl1 1121.4 299.473\nxrl2 1121.4 299.473\n"
+                                          "xrfp 6493.98 717.564\nxrfn 6493.98 717.564\n")
     return folder
 
 
@@ -153,24 +164,188 @@ def test_header_without_the_kit_fails(tmp_path):
         spread.kit_mismatch(tmp_path / "missing.spice")
 
 
-def test_cell_devices_read_the_netlist(devices):
-    assert devices["buffer"]["M4"] == ("nfet", 25.2, 0.15)
-    assert devices["buffer"]["R11"] == ("res", 2.85, 7.2)
-    assert devices["c2c"]["MP1P"] == ("pfet", 24, 0.15)
-    assert "CW1" not in devices["c2c"]
+def test_schematic_devices_map_to_themselves(devices):
+    assert devices["buffer"]["M4"].kind == "nfet"
+    assert [finger.name for finger in devices["buffer"]["M4"].fingers] == ["XM4"]
+    assert (devices["buffer"]["M4"].width, devices["buffer"]["M4"].length) == (25.2, 0.15)
+    assert (devices["buffer"]["R11"].width, devices["buffer"]["R11"].length) == (2.85, 7.2)
+    assert (devices["c2c"]["MP1P"].kind, devices["c2c"]["MP1P"].width) == ("pfet", 24)
+    assert set(devices["c2c"]) == set(spread.C2C.names)
 
 
-def test_cell_devices_fail_on_a_garbled_width_or_a_missing_cell():
+def test_extracted_fingers_map_to_their_devices():
+    devices = pair_devices()
+    names = {name: [finger.name for finger in device.fingers] for name, device in devices.items()}
+    assert names == {"M1": ["X0", "X1"], "M2": ["X2", "X3"], "M3": ["X5"], "MP": ["X6"],
+                     "R1": ["X7"], "R2": ["X8"], "R3": ["X9", "X10"]}
+    assert (devices["M1"].width, devices["M1"].length) == (4, 0.15)
+    assert (devices["MP"].width, devices["MP"].length) == (8, 0.15)
+    assert (devices["R3"].width, devices["R3"].length) == (0.35, 30)
+    assert devices["R1"].fingers[0].width == 2.85
+
+
+def test_swapped_drain_and_source_still_match():
+    first, second = pair_devices()["M1"].fingers
+    assert (first.nets[0], first.nets[2]) == (second.nets[2], second.nets[0])
+
+
+def test_dummies_are_never_taken():
+    fingers = [finger for device in pair_devices().values() for finger in device.fingers]
+    assert "X4" not in {finger.name for finger in fingers}
+    assert "X11" not in {finger.name for finger in fingers}
+
+
+def test_schematic_pair_maps_to_itself():
+    devices = pair_devices("spread_match_schematic.spice")
+    assert {name: [finger.name for finger in device.fingers] for name, device in devices.items()} == {
+        name: ["X" + name] for name in PAIR_NAMES}
+    assert devices["MP"].fingers[0].nets == ("X1_CS", "VB", "VDD", "VDD")
+
+
+def test_device_that_maps_to_nothing_fails():
+    with pytest.raises(SpreadError, match="M2"):
+        pair_devices("spread_match_unmatched.spice")
+    assert [finger.name for finger in pair_devices("spread_match_unmatched.spice", names=("M1",))["M1"].fingers] == [
+        "X0", "X1"]
+    with pytest.raises(SpreadError, match="no device XM9"):
+        pair_devices(names=("M9",))
+
+
+def test_devices_on_the_same_nets_fail():
+    with pytest.raises(SpreadError, match="cannot be told apart"):
+        pair_devices(schematic="spread_match_twins.spice")
+    assert pair_devices(schematic="spread_match_twins.spice", names=("M2", "R1"))["M2"].width == 4
+
+
+def test_garbled_extracted_line_fails():
+    with pytest.raises(SpreadError, match="X5"):
+        pair_devices("spread_match_garbled.spice")
+
+
+@pytest.mark.parametrize("good, bad", [
+    ("X5 VSS NB TAIL VSS", "X5 VSS NB TAIL"),
+    ("w=6 l=0.25", "w=6"),
+    ("w=6 l=0.25", "w= l=0.25"),
+    ("w=6 l=0.25", "w=6 l=0.25 TAIL"),
+    ("w=6 l=0.25", "w=6 l=-0.25"),
+    ("_0p35 l=15\nX10", "_0p35 l=15 m=2\nX10"),
+    ("Cw0 OUTN VSS 1.2e-15", "= OUTN VSS 1.2e-15"),
+    ("Cw0 OUTN VSS 1.2e-15", "Cw0"),
+])
+def test_each_garbled_line_fails(tmp_path, good, bad):
+    text = (CASES / "spread_match_extracted.spice").read_text()
+    assert good in text
+    (tmp_path / "extracted.spice").write_text(text.replace(good, bad, 1))
     with pytest.raises(SpreadError):
-        spread.cell_devices(CASES / "spread_cells_garbled.spice", "saldiv_buffer")
+        pair_devices(tmp_path / "extracted.spice")
+
+
+def test_resistor_chain_must_stay_on_inner_nets(tmp_path):
+    text = (CASES / "spread_match_extracted.spice").read_text()
+    (tmp_path / "tapped.spice").write_text(text.replace("X12 INP VSS", "X12 a_120_340# VSS"))
+    with pytest.raises(SpreadError, match="R3"):
+        pair_devices(tmp_path / "tapped.spice")
+    (tmp_path / "labelled.spice").write_text(text.replace("a_120_340#", "OUTN"))
+    with pytest.raises(SpreadError, match="R3"):
+        pair_devices(tmp_path / "labelled.spice")
+
+
+def test_missing_netlist_or_cell_fails():
     with pytest.raises(SpreadError):
-        spread.cell_devices(CASES / "spread_cells.spice", "saldiv_bias")
+        pair_devices("missing.spice")
     with pytest.raises(SpreadError):
-        spread.cell_devices(CASES / "missing.spice", "saldiv_buffer")
+        spread.match_devices(CASES / "spread_cells.spice", CASES / "spread_cells.spice", "saldiv_bias", ("M1",))
+
+
+def test_garbled_schematic_width_fails():
+    with pytest.raises(SpreadError):
+        spread.match_devices(CASES / "spread_cells_garbled.spice", CASES / "spread_cells.spice", "saldiv_buffer",
+                             spread.BUFFER.names)
+
+
+# SIGMAS OF FINGERS
+
+def test_fingers_spread_by_their_own_width():
+    device = pair_devices()["M1"]
+    finger = spread.threshold_sigma("nfet", 3.356e-3, 2, 0.15)
+    assert spread.transistor_sigma(3.356e-3, device) == pytest.approx(finger / math.sqrt(2), rel=1e-9)
+    whole = pair_devices("spread_match_schematic.spice")["M1"]
+    assert spread.transistor_sigma(3.356e-3, whole) == pytest.approx(
+        spread.threshold_sigma("nfet", 3.356e-3, 4, 0.15), rel=1e-9)
+
+
+def test_copies_share_one_draw():
+    device = pair_devices()["MP"]
+    assert spread.transistor_sigma(5.856e-3, device) == pytest.approx(5.856e-3 / math.sqrt(2 * 0.15), rel=1e-9)
+
+
+def test_resistor_chain_adds_its_fingers():
+    device = pair_devices()["R3"]
+    resistors = {"X9": (5000.0, 400.0), "X10": (5000.0, 400.0)}
+    one = spread.resistor_sigma(COEFFICIENTS, 0.35, 15, 5000, 400)
+    assert spread.network_sigma(COEFFICIENTS, device, resistors) == pytest.approx(one / math.sqrt(2), rel=1e-9)
+    del resistors["X10"]
+    with pytest.raises(SpreadError):
+        spread.network_sigma(COEFFICIENTS, device, resistors)
+
+
+def test_parallel_resistors_take_their_conductance_shares(tmp_path):
+    text = (CASES / "spread_match_extracted.spice").read_text()
+    text = text.replace("X11 VSS VSS VSS", "X11 OUTN VDD VSS")
+    (tmp_path / "parallel.spice").write_text(text)
+    device = pair_devices(tmp_path / "parallel.spice", names=("R1",))["R1"]
+    assert [finger.name for finger in device.fingers] == ["X7", "X11"]
+    resistors = {"X7": (1500.0, 100.0), "X11": (800.0, 100.0)}
+    first = 1600 * spread.resistor_sigma(COEFFICIENTS, 2.85, 13, 1500, 100)
+    second = 900 * spread.resistor_sigma(COEFFICIENTS, 2.85, 7.25, 800, 100)
+    total = 1 / (1 / 1600 + 1 / 900)
+    expected = total * math.hypot(first / 1600 ** 2, second / 900 ** 2)
+    assert spread.network_sigma(COEFFICIENTS, device, resistors) == pytest.approx(expected, rel=1e-9)
+
+
+def test_fingers_of_different_lengths_fail(tmp_path):
+    text = (CASES / "spread_match_extracted.spice").read_text()
+    (tmp_path / "lengths.spice").write_text(text.replace("as=0.58 ps=4.58 w=2 l=0.15", "as=0.58 ps=4.58 w=2 l=0.18"))
+    device = pair_devices(tmp_path / "lengths.spice")["M1"]
+    with pytest.raises(SpreadError):
+        spread.transistor_sigma(3.356e-3, device)
+
+
+# CONTROL BLOCK
+
+def test_control_moves_every_finger_and_puts_it_back():
+    block = spread.Block("spread_pair", "xpair", CASES / "none.inc",
+                         (spread.Step("vth_m1", ("M1",), ("M1", "M2"), -1),
+                          spread.Step("res_r3", ("R3",), ("R3",))),
+                         ("wrdata {file} v(outp)",))
+    text = spread.control(block, pair_devices())
+    run = text[text.index("* VTH_M1"):text.index("* RES_R3")]
+    for finger in ("x0", "x1"):
+        path = f"@m.xpair.{finger}.msky130_fd_pr__nfet_01v8[delvto]"
+        assert f"alter {path} = $&value" in run
+        assert run.count(f"alter {path} = $saved") == 1
+    assert "x2." not in run and "x4." not in run
+    assert run.index("tran ") < run.index("alter @m.xpair.x0.msky130_fd_pr__nfet_01v8[delvto] = $saved")
+    assert "wrdata vth_m1.txt v(outp)" in run
+    resistors = text[text.index("* RES_R3"):]
+    for finger in ("x9", "x10"):
+        assert f"alter @r.xpair.{finger}.x0.rbody[resistance] = $&value" in resistors
+    assert 'echo "X9 $&body $&head" >> resistors.txt' in text
+    assert "let head = @r.xpair.x10.x0.rhead[resistance]" in text
+    assert text.startswith(".control\nset num_threads=1") and text.rstrip().endswith(".endc")
+
+
+def test_control_names_schematic_devices_as_before(devices):
+    text = spread.control(spread.BUFFER, devices["buffer"])
+    assert "alter @m.xbuffer.xm4.msky130_fd_pr__nfet_01v8[delvto] = $&value" in text
+    assert "alter @r.xbuffer.xr11.rbody[resistance] = $&value" in text
+    assert 'echo "XR12 $&body $&head" >> resistors.txt' in text
+    runs = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
+    assert runs == ["nominal.txt"] + [f"{step.run}.txt" for step in spread.BUFFER_STEPS]
 
 
 def test_resistors_read_and_fail():
-    assert spread.read_resistors(CASES / "spread_resistors.txt")["R11"] == (849.517, 115.093)
+    assert spread.read_resistors(CASES / "spread_resistors.txt")["XR11"] == (849.517, 115.093)
     for name in ("spread_resistors_garbled.txt", "spread_resistors_short.txt", "empty.txt", "missing.txt"):
         with pytest.raises(SpreadError):
             spread.read_resistors(CASES / name)
@@ -264,15 +439,7 @@ def test_device_missing_from_the_netlist_fails(tmp_path, devices):
         spread.c2c_sigmas(folder, FIN, devices["c2c"], COEFFICIENTS)
 
 
-def test_deck_writes_every_run():
-    texts = {"buffer": (spread.BUFFER_BENCH.read_text(), spread.BUFFER_STEPS),
-             "c2c": (spread.C2C_BENCH.read_text(), spread.C2C_STEPS)}
-    for text, steps in texts.values():
-        loops = [line.split()[2:] for line in text.splitlines() if line.startswith("foreach name")]
-        words = {word for loop in loops for word in loop}
-        for step in steps:
-            if len(step.moved) == 1:
-                assert step.moved[0].lower() in words, step.run
-            else:
-                stem = step.moved[0].lower()[:-1]
-                assert stem in words and step.moved[1].lower() == stem + "2", step.run
+def test_benches_leave_the_control_block_to_the_runs():
+    for block in (spread.BUFFER, spread.C2C):
+        text = block.bench.read_text().lower()
+        assert ".control" not in text and ".csparam vth_step_v" in text and f" {block.cell}" in text
