@@ -120,3 +120,30 @@ The row is met at every corner, with least margin at ss 1.62 V -40 C. At tt the 
 Two parts of the method failed first:
 - A single step on one device of the converter's input pair, cross pair or loads unbalances DN against DP at the operating point, and the coupling capacitors took more than 2 ns to block it. Both devices of such a pair are now moved together, and each carries half of the change.
 - A 10 mV threshold step read the converter tail's part 8 % high at ss 1.62 V -40 C against a central difference. The step is now 4 mV, which reads it 3 % high.
+
+## Spread on drawn blocks
+
+The spread decks moved each device by its schematic name (`@m.xbuffer.xm1...`), and its W and L were read by that name from the cells netlist. Once the buffer or the converter has its layout key, that netlist holds its extraction instead, where Magic numbers the devices X0, X1, ... with one device per finger. Neither the alters nor the sizes would then have found their devices. The spread now takes each device that a step moves or counts from the block's schematic netlist (`build/netlist/saldiv_buffer.spice`, `build/netlist/saldiv_c2c.spice`) and finds it in the netlist that signoff gives by its kind and nets:
+- A transistor takes every device with its gate and its drain and source, in either order.
+- A resistor takes every chain of devices between its two ends. A chain passes only through nets that the schematic does not name and that join two resistor ends and nothing else, so a resistor drawn as segments in series is found too.
+- Dummies, with every terminal on one net, are never taken.
+- The bench fails when a device maps to nothing, when two schematic devices share the same nets, or when a line of a kit transistor or resistor cannot be read.
+
+The control block of each deck is written by `saldiv/spread.py` for the netlist at hand, and it moves every finger of a device by the same step. Magic writes resistors of the kit's fixed widths as `sky130_fd_pr__res_high_po_0p35` and so on, each a subcircuit with l alone around one res_high_po of that width, and other widths (the converter's 2 um loads) as res_high_po with w and l. Both forms hold rbody and rhead, one level deeper (`x0`) in the fixed-width one, and their body and head resistances are read from the run as before. ngspice ignores m on the fixed-width subcircuits, so a resistor with m other than 1 fails the bench.
+
+The kit draws the threshold mismatch of each instance from that instance's own width and length, and the nfet_01v8 geometry factors are taken at that width too. A device drawn as fingers is therefore taken as independent fingers in parallel, weighted by their widths, and not as one instance of the total width. Over the schematic's single instances this raises the sigma of the buffer's input pair (12 fingers of 3 um) by 20 % and that of its limiter pair (14 fingers of 1.8 um) by 34 %. Copies made with m share one draw and are weighted so.
+
+All figures are at tt, 600 mVpp and 4.96 GHz, in degrees. The buffer layout is the one drawn at fd5c20b, and the converter layout one still being drawn whose extraction matched its schematic. Their layout keys were added to `signoff/saldiv.toml` for these runs alone.
+
+| Blocks | Buffer | Converters | Core | Whole divider | Run |
+|---|---|---|---|---|---|
+| Both schematic | 0.1651 | 0.3125 | 0.4119 | 0.5428 | `signoff sim signoff/saldiv.toml model --corner tt` at a88496e and at fe15e07, with the same parts |
+| Buffer extracted | 0.1345 | 0.3125 | 0.5777 | 0.6704 | the same at fe15e07 |
+| Both extracted | 0.1345 | 0.4367 | not measured | not measured | `python3 -m saldiv.spread` at fe15e07 on that bench's header and cells netlist |
+
+Taken at the total width instead, the extracted figures would be 0.105 (buffer) and 0.412 (converters).
+
+What the drawn blocks showed:
+- The drawn buffer halves the limiter pair's duty change for a 4 mV step of M4 (991 to 503 ppm), and the model's tracking clock at 300 mVpp falls from 166.7 to 93.3 mV, below the 100 mV of the row model_clock_amplitude_300mv. The core's share rises with the weaker clock.
+- On the drawn converter the share rises to 0.44 degree, above the 0.35 of the plan, mostly from the first stage (MN1P and MN1N 0.21 degree each, against 0.134 on the schematic).
+- With both blocks drawn, the model bench stopped in the pairs fit. Its whole-divider DC sweeps took 3 minutes with both blocks schematic, 7 with the buffer drawn, and ran past the 900 s limit of a run with both drawn. So the converters' figure above comes from the spread alone, and the whole divider's was not measured.
