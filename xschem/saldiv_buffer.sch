@@ -35,13 +35,6 @@ T {Bottom plates (c1) face the drivers.} -300 -480 0 0 0.2 0.2 {}
 T {1 pF, large against the input pair's gate} -300 -460 0 0 0.2 0.2 {}
 T {30 kohm, off the VCO tank} -300 -180 0 0 0.2 0.2 {}
 T {The input time constant is about 35 ns. VCM is up while EN is low, so the network has settled before enable.} -300 -155 0 0 0.2 0.2 {}
-C {devices/capa.sym} 30 -400 0 0 {name=CW1 m=1 value=3f}
-C {lab_pin.sym} 30 -430 0 1 {name=l11 lab=GP}
-C {lab_pin.sym} 30 -370 0 1 {name=l12 lab=VSS}
-C {devices/capa.sym} 130 -400 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 130 -430 0 1 {name=l13 lab=GN}
-C {lab_pin.sym} 130 -370 0 1 {name=l14 lab=VSS}
-T {30 um each} 20 -470 0 0 0.2 0.2 {}
 T {INPUT PAIR} 300 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 350 -430 0 0 {name=R1 W=2.85 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 350 -460 0 1 {name=l15 lab=VDD}
@@ -72,13 +65,6 @@ C {lab_pin.sym} 450 -160 0 1 {name=l32 lab=VSS}
 T {Stays linear at 300 mVpp, so the MIMs after it block its offset.} 620 -320 0 0 0.2 0.2 {}
 T {Small enough to need no neutralization for the input resistance.} 620 -295 0 0 0.2 0.2 {}
 T {17 NB_BUF fingers} 480 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 -430 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} 700 -460 0 1 {name=l33 lab=MIDP}
-C {lab_pin.sym} 700 -400 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 800 -430 0 0 {name=CW6 m=1 value=3f}
-C {lab_pin.sym} 800 -460 0 1 {name=l35 lab=MIDN}
-C {lab_pin.sym} 800 -400 0 1 {name=l36 lab=VSS}
-T {30 um to the coupling caps} 680 -500 0 0 0.2 0.2 {}
 T {INTERSTAGE COUPLING} 1000 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -400 0 0 {name=C9 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -430 0 1 {name=l37 lab=LIMP}
@@ -96,12 +82,6 @@ C {lab_pin.sym} 1200 -220 0 1 {name=l45 lab=LIMN}
 C {lab_pin.sym} 1180 -250 0 0 {name=l46 lab=VSS}
 T {250 fF, several times the limiting pair's gate} 1000 -480 0 0 0.2 0.2 {}
 T {About 0.9 ns with high resistors and MIMs at 85 C} 1000 -180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 -400 0 0 {name=CW7 m=1 value=3f}
-C {lab_pin.sym} 1300 -430 0 1 {name=l47 lab=LIMP}
-C {lab_pin.sym} 1300 -370 0 1 {name=l48 lab=VSS}
-C {devices/capa.sym} 1400 -400 0 0 {name=CW8 m=1 value=3f}
-C {lab_pin.sym} 1400 -430 0 1 {name=l49 lab=LIMN}
-C {lab_pin.sym} 1400 -370 0 1 {name=l50 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1050 -60 0 0 {name=R15 W=0.35 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1050 -90 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1050 -30 0 1 {name=l52 lab=VB_LIM}
@@ -112,9 +92,6 @@ C {lab_pin.sym} 1050 30 0 1 {name=l54 lab=VB_LIM}
 C {lab_pin.sym} 1010 60 0 0 {name=l55 lab=NB_BUF}
 C {lab_pin.sym} 1050 90 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1050 60 0 1 {name=l57 lab=VSS}
-C {devices/capa.sym} 1200 -60 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 1200 -90 0 1 {name=l58 lab=VB_LIM}
-C {lab_pin.sym} 1200 -30 0 1 {name=l59 lab=VSS}
 T {One NB_BUF finger holds the limiting gates 0.3 V under VDD.} 1100 20 0 0 0.2 0.2 {}
 T {Tied to VDD, not VCM, so the tail keeps its headroom on the slow hot die.} 1100 45 0 0 0.2 0.2 {}
 T {LIMITING PAIR} 1600 -520 0 0 0.25 0.25 {}
@@ -147,13 +124,6 @@ C {lab_pin.sym} 1750 -160 0 1 {name=l77 lab=VSS}
 T {The tail gates are most of its load, so its current sets the clock.} 1920 -320 0 0 0.2 0.2 {}
 T {L = 0.15 keeps the input and drain capacitance low.} 1920 -295 0 0 0.2 0.2 {}
 T {31 NB_BUF fingers} 1780 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 -430 0 0 {name=CW3 m=1 value=6f}
-C {lab_pin.sym} 2000 -460 0 1 {name=l78 lab=CLK}
-C {lab_pin.sym} 2000 -400 0 1 {name=l79 lab=VSS}
-C {devices/capa.sym} 2100 -430 0 0 {name=CW4 m=1 value=6f}
-C {lab_pin.sym} 2100 -460 0 1 {name=l80 lab=CLKB}
-C {lab_pin.sym} 2100 -400 0 1 {name=l81 lab=VSS}
-T {60 um to the four tail-gate caps} 1980 -500 0 0 0.2 0.2 {}
 T {TAIL GATE COUPLING} 2300 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -400 0 0 {name=C3 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 -430 0 1 {name=l82 lab=CKTM}
