@@ -13,6 +13,11 @@
 .param wtrk=16 nftrk=8
 .param wlat=14 nflat=7
 
+* buffer tail replicas, which must follow M3 and M6 of saldiv_buffer
+.param lrep=0.25
+.param win=34 nfin=17
+.param wlim=62 nflim=31
+
 * SUPPLIES AND BIAS
 * VCM and the lines come from saldiv_bias, because the tail headroom follows VCM across the corners.
 * EN is high from the start. The input time constant is about 35 ns, so every figure is taken
@@ -51,12 +56,28 @@ cwts ckts 0 5f
 cwlm cklm 0 5f
 cwls ckls 0 5f
 
+* TAIL REPLICAS
+* The extracted buffer has no device names to probe, so each of its tails is copied outside it
+* by a device of the same size whose gate and drain follow the buffer's nets.
+egate_in gate_in 0 nb_buf 0 1
+edrain_in drain_in 0 x1.tail_in 0 1
+xrep_in drain_in gate_in 0 0 sky130_fd_pr__nfet_01v8 L={lrep} W={win} nf={nfin}
++ ad={0.29*win/nfin*floor(nfin/2)} as={0.29*win/nfin*(floor(nfin/2)+1)}
++ pd={2*(win/nfin+0.29)*floor(nfin/2)} ps={2*(win/nfin+0.29)*(floor(nfin/2)+1)}
++ nrd=0 nrs=0 sa=0 sb=0 sd=0
+egate_lim gate_lim 0 nb_buf 0 1
+edrain_lim drain_lim 0 x1.tail_lim 0 1
+xrep_lim drain_lim gate_lim 0 0 sky130_fd_pr__nfet_01v8 L={lrep} W={wlim} nf={nflim}
++ ad={0.29*wlim/nflim*floor(nflim/2)} as={0.29*wlim/nflim*(floor(nflim/2)+1)}
++ pd={2*(wlim/nflim+0.29)*floor(nflim/2)} ps={2*(wlim/nflim+0.29)*(floor(nflim/2)+1)}
++ nrd=0 nrs=0 sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
 set rndseed=1
 save v(vdd) v(cktm) v(cklm) v(ckts) v(ckls) v(x1.clk) v(x1.clkb) v(x1.tail_in) v(x1.tail_lim)
 save v(vinp) v(vinn) vvdd#branch vsrcp#branch vsrcn#branch
-save @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xrep_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xrep_lim.msky130_fd_pr__nfet_01v8[vdsat]
 
 * SMALL SIGNAL AT FIN
 op
@@ -82,9 +103,8 @@ tran 1p $&tstop 0 1p
 let tstart = 3e-9
 let tend = tstart + 20 / fin
 let vd = v(x1.clk) - v(x1.clkb)
-* Tail devices are probed by name, which holds for the schematic netlist only.
-let margin1 = v(x1.tail_in) - @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let margin2 = v(x1.tail_lim) - @m.x1.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+let margin1 = v(x1.tail_in) - @m.xrep_in.msky130_fd_pr__nfet_01v8[vdsat]
+let margin2 = v(x1.tail_lim) - @m.xrep_lim.msky130_fd_pr__nfet_01v8[vdsat]
 let fail = 0
 
 let margin1min = 99

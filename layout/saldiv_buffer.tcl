@@ -31,12 +31,14 @@ set clock_cap 8.0
 # WIRING
 set rail_w 2.0            ;# VDD and VSS rails, met1
 set tap_w 0.5
-set out_w 0.8             ;# drain risers, met3
+set out_w 0.5             ;# drain risers, met3
+set in_bus_w 0.5          ;# drain and tail buses over the pairs, met2
+set lim_bus_w 0.3
 set riser_w 0.5           ;# tail and bias risers, met3
 set out_x 1.2             ;# drain risers, under the load pads
 set pair_gap 1.2          ;# between the input and limiting rows
-set clock_w 0.5           ;# CLK and CLKB buses and their shields, met2
-set clock_pitch 0.8
+set clock_w 0.4           ;# CLK and CLKB buses, met2
+set clock_pitch 1.5
 set clock_cap_pitch 11.2  ;# tail-gate MIMs, centre to centre
 set pin_x {9.69 5.64}     ;# the core's CKT and CKL pins about its axis
 set spine_w 0.4           ;# GP and GN spines, met3
@@ -199,10 +201,9 @@ lassign [row $lim_islands $lim_xc $y_pair] lim_strips lim_fingers lim_isles
 set in_span [lindex $in_isles 1]
 set lim_span [list [lindex $lim_isles 1 0] [lindex $lim_isles 2 1]]
 
-foreach {strips span xc fw net_low net_high tail} [list \
-        $in_strips $in_span $in_xc $in_fw MIDN MIDP TAIL_IN \
-        $lim_strips $lim_span $lim_xc $lim_fw CLKB CLK TAIL_LIM] {
-    set width [expr {$fw / 3.0 - 0.2}]
+foreach {strips span xc fw width net_low net_high tail} [list \
+        $in_strips $in_span $in_xc $in_fw $in_bus_w MIDN MIDP TAIL_IN \
+        $lim_strips $lim_span $lim_xc $lim_fw $lim_bus_w CLKB CLK TAIL_LIM] {
     set bus_y($net_low) [expr {$y_pair + $fw / 6.0}]
     set bus_y($tail) [expr {$y_pair + $fw / 2.0}]
     set bus_y($net_high) [expr {$y_pair + 5.0 * $fw / 6.0}]
@@ -277,54 +278,48 @@ foreach side {in lim} xc [list $in_xc $lim_xc] nets {{MIDN MIDP} {CLKB CLK}} {
         lassign [lindex $load($side,$k) 1] px0 py0 px1 py1
         set x [expr {$xc + $sign * $out_x}]
         set pad_y [expr {$py1 - 0.4}]
-        via2 $x $bus_y($net) 2 1
-        via2 $x $pad_y 2 2
-        pad m2 $x $pad_y 0.78 0.78
-        pad via1 $x $pad_y 0.58 0.58
+        via2 $x $bus_y($net)
+        via1 $x $pad_y
+        via2 $x $pad_y
         set riser_x($net) $x
     }
 }
 
 # CLOCK BUSES
-# CLK and CLKB run the width of the tail-gate MIMs between two VDD shields.
-set y_shield1 [expr {$y_vdd + $rail_w - $clock_w / 2.0}]
-set y_clk [expr {$y_shield1 + $clock_pitch}]
+# CLK and CLKB run side by side between the inner edges of the outer MIMs, apart
+# from any other wire, because their load sets the clock's amplitude.
+set y_clk [expr {$y_vdd + $rail_w + 0.6}]
 set y_clkb [expr {$y_clk + $clock_pitch}]
-set y_shield2 [expr {$y_clkb + $clock_pitch}]
 
 # TAIL-GATE MIMS
 # CKTM, CKLM, CKLS, CKTS from left to right, mirrored about the axis. Every
-# MIM drops a met3 tab across both clock buses and takes a via from its own.
+# MIM drops a met3 tab from its edge nearer the axis across both clock buses
+# and takes a via from its own.
 set inner [lindex $pin_x 1]
 set outer [lindex $pin_x 0]
-set y_cap [expr {$y_shield2 + $clock_w / 2.0 + 0.5 + $clock_cap / 2.0 + 0.2}]
+set y_cap [expr {$y_clkb + 0.2 + $plate_gap + 0.2 + $clock_cap / 2.0 + 0.2}]
 set plate [expr {$clock_cap / 2.0 - 0.195}]   ;# top plate met4, half width
 set clock_x 0
 foreach name {CKTM CKLM CKLS CKTS} x [list [expr {-$inner - $clock_cap_pitch}] [expr {-$inner}] $inner [expr {$inner + $clock_cap_pitch}]] \
         mirror {1 1 0 0} net {CLK CLKB CLK CLKB} {
-    lassign [mim $clock_cap $x $y_cap $mirror] cx0 cy0 cx1 cy1
-    set clock_x [max $clock_x [expr {-$cx0}] $cx1]
-    vline m3 $x [expr {$y_clk - $clock_w / 2.0}] [expr {$y_cap - $clock_cap / 2.0}] $riser_w
-    if {$net eq "CLK"} {via2 $x $y_clk} else {via2 $x $y_clkb}
+    mim $clock_cap $x $y_cap $mirror
+    set tab_x [expr {$x < 0 ? $x + $clock_cap / 2.0 - 0.1 : $x - $clock_cap / 2.0 + 0.1}]
+    set clock_x [max $clock_x [expr {abs($tab_x) + $riser_w / 2.0}]]
+    vline m3 $tab_x [expr {$y_clk - $clock_w / 2.0}] [expr {$y_cap - $clock_cap / 2.0}] $riser_w
+    if {$net eq "CLK"} {via2 $tab_x $y_clk} else {via2 $tab_x $y_clkb}
     set cap_x($name) $x
 }
 set y_cap_top [expr {$y_cap + $clock_cap / 2.0 + 0.2}]
 
-foreach y [list $y_shield1 $y_clk $y_clkb $y_shield2] {
+foreach y [list $y_clk $y_clkb] {
     hline m2 [expr {-$clock_x}] $clock_x $y $clock_w
 }
-foreach x [list [expr {-$clock_x - 0.4}] [expr {$clock_x + 0.4}]] {
-    vline m2 $x [expr {$y_shield1 - $clock_w / 2.0}] [expr {$y_shield2 + $clock_w / 2.0}] $clock_w
-    hline m2 $x [expr {$x < 0 ? -$clock_x : $clock_x}] $y_shield1 $clock_w
-    hline m2 $x [expr {$x < 0 ? -$clock_x : $clock_x}] $y_shield2 $clock_w
-}
-for {set x [expr {$x0 + 1.0}]} {$x < $x1 - 0.5} {set x [expr {$x + 2.0}]} {via1 $x $y_shield1}
 
 # limiting outputs up to the buses, each riser across both
 foreach net {CLKB CLK} {
     set x $riser_x($net)
-    vline m3 $x $bus_y($net) [expr {$y_clkb + $clock_w / 2.0}] $out_w
-    via2 $x [expr {$net eq "CLK" ? $y_clk : $y_clkb}] 2 1
+    vline m3 $x $bus_y($net) [expr {$y_clkb + 0.2}] $out_w
+    via2 $x [expr {$net eq "CLK" ? $y_clk : $y_clkb}]
 }
 
 # TAIL-GATE RESISTORS
@@ -417,18 +412,21 @@ foreach net {GP GN} y [list $gp_y $gn_y] offset {0.5 -0.5} {
 
 # INTERSTAGE COUPLING
 # C10 (MIDN to LIMN) under C9 (MIDP to LIMP), mirrored so that the bottom
-# plate's met4 strip faces the input stage's lines.
+# plate's met4 strip faces the input stage's lines. C10 sits low, beside the
+# pair rows, to keep the input stage's outputs short.
 set mid_cap_x [expr {$bias_x + $riser_w / 2.0 + $plate_gap + $mid_cap / 2.0 + 1.66}]
 set mid_plate [expr {$mid_cap / 2.0 - 0.195}]
-set cap_y(LIMN) [expr {$y_tap2 + $tap_w + 1.0 + $mid_cap / 2.0 + 0.2}]
+set cap_y(LIMN) [expr {$y_rail + $mid_cap / 2.0 + 0.2}]
 set cap_y(LIMP) [expr {$cap_y(LIMN) + $mid_cap + 0.4 + $plate_gap}]
 set strip_x [expr {$mid_cap_x - $mid_cap / 2.0 - 0.9}]
 set spine(LIMP) [expr {$mid_cap_x + $mid_cap / 2.0 + 0.2 + $plate_gap + $spine_w / 2.0}]
 set spine(LIMN) [expr {$spine(LIMP) + 0.8}]
+set mid_y(MIDN) $bus_y(MIDN)
+set mid_y(MIDP) $cap_y(LIMP)
 foreach net {LIMN LIMP} mid {MIDN MIDP} {
     mim $mid_cap $mid_cap_x $cap_y($net) 1
-    via3 $riser_x($mid) $cap_y($net)
-    hline m4 $riser_x($mid) $strip_x $cap_y($net) $riser_w
+    via3 $riser_x($mid) $mid_y($mid)
+    hline m4 $riser_x($mid) $strip_x $mid_y($mid) $riser_w
     hline m4 [expr {$mid_cap_x + $mid_plate - 0.5}] $spine($net) $cap_y($net) 1.0
     via3 $spine($net) $cap_y($net)
 }
@@ -457,7 +455,7 @@ foreach net {LIMP LIMN} y [list $limp_y $limn_y] offset {-0.5 0.5} {
     hline m2 $gate_x($net) $spine($net) $y 0.32
     via2 $spine($net) $y
     if {abs($y - $ty) < 1.0} {vline m2 $spine($net) $y $ty 0.38}
-    vline m3 $spine($net) [expr {[min $y $ty] - 0.17}] [expr {$cap_y($net) + 0.2}] $spine_w
+    vline m3 $spine($net) [expr {[min $y $ty $cap_y($net)] - 0.2}] [expr {[max $y $ty $cap_y($net)] + 0.2}] $spine_w
 }
 
 # R15 from VDD to VB_LIM, its top end on the VDD rail
