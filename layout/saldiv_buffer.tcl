@@ -26,7 +26,8 @@ set clock_bias_w 0.69     ;# tail gates from VB_TRK and VB_LAT
 set clock_bias_l 2.0
 set in_cap 22.0           ;# MIM squares
 set mid_cap 11.0
-set clock_cap 8.0
+set trk_cap 8.0            ;# CKTM and CKTS
+set lat_cap 8.0            ;# CKLM and CKLS
 
 # WIRING
 set rail_w 2.0            ;# VDD and VSS rails, met1
@@ -297,17 +298,18 @@ set y_clkb [expr {$y_clk + $clock_pitch}]
 # and takes a via from its own.
 set inner [lindex $pin_x 1]
 set outer [lindex $pin_x 0]
+set clock_cap [max $trk_cap $lat_cap]
 set y_cap [expr {$y_clkb + 0.2 + $plate_gap + 0.2 + $clock_cap / 2.0 + 0.2}]
-set plate [expr {$clock_cap / 2.0 - 0.195}]   ;# top plate met4, half width
 set clock_x 0
 foreach name {CKTM CKLM CKLS CKTS} x [list [expr {-$inner - $clock_cap_pitch}] [expr {-$inner}] $inner [expr {$inner + $clock_cap_pitch}]] \
-        mirror {1 1 0 0} net {CLK CLKB CLK CLKB} {
-    mim $clock_cap $x $y_cap $mirror
-    set tab_x [expr {$x < 0 ? $x + $clock_cap / 2.0 - 0.1 : $x - $clock_cap / 2.0 + 0.1}]
+        side [list $trk_cap $lat_cap $lat_cap $trk_cap] mirror {1 1 0 0} net {CLK CLKB CLK CLKB} {
+    mim $side $x $y_cap $mirror
+    set tab_x [expr {$x < 0 ? $x + $side / 2.0 - 0.1 : $x - $side / 2.0 + 0.1}]
     set clock_x [max $clock_x [expr {abs($tab_x) + $riser_w / 2.0}]]
-    vline m3 $tab_x [expr {$y_clk - $clock_w / 2.0}] [expr {$y_cap - $clock_cap / 2.0}] $riser_w
+    vline m3 $tab_x [expr {$y_clk - $clock_w / 2.0}] [expr {$y_cap - $side / 2.0}] $riser_w
     if {$net eq "CLK"} {via2 $tab_x $y_clk} else {via2 $tab_x $y_clkb}
     set cap_x($name) $x
+    set plate($name) [expr {$side / 2.0 - 0.195}]   ;# top plate met4, half width
 }
 set y_cap_top [expr {$y_cap + $clock_cap / 2.0 + 0.2}]
 
@@ -362,7 +364,7 @@ foreach name {CKTM CKLM CKLS CKTS} k {1 2 3 4} x [list [expr {-$outer}] [expr {-
     if {$x == $cx} {
         vline m4 $x $y_cap [expr {$y + 0.17}] $riser_w
     } else {
-        set jx [expr {$cx < 0 ? $cx + $plate - 0.3 : $cx - $plate + 0.3}]
+        set jx [expr {$cx < 0 ? $cx + $plate($name) - 0.3 : $cx - $plate($name) + 0.3}]
         vline m4 $jx $y_cap [expr {$y_jog + $riser_w / 2.0}] $riser_w
         hline m4 [expr {$jx + ($cx < 0 ? -1 : 1) * $riser_w / 2.0}] $x $y_jog $riser_w
         vline m4 $x [expr {$y_jog - $riser_w / 2.0}] [expr {$y + 0.17}] $riser_w
