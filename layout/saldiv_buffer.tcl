@@ -26,8 +26,8 @@ set clock_bias_w 0.69     ;# tail gates from VB_TRK and VB_LAT
 set clock_bias_l 2.0
 set in_cap 22.0           ;# MIM squares
 set mid_cap 11.0
-set trk_cap 8.0            ;# CKTM and CKTS
-set lat_cap 8.0            ;# CKLM and CKLS
+set trk_cap 8.0           ;# CKTM and CKTS
+set lat_cap 8.0           ;# CKLM and CKLS
 
 # WIRING
 set rail_w 2.0            ;# VDD and VSS rails, met1
