@@ -78,3 +78,79 @@ The divider with this buffer, from `signoff sim signoff/saldiv.toml divide --cor
 | ss 1.62 V 85 C, low R | 113.7, 117.6 | 185.0, 191.3 |
 - **Supply current.** The buffer draws 2.53 mA at tt and 600 mVpp, above the 2.5 mA of the plan's budget. The whole divider draws 8.24 mA at tt and 300 mVpp (divide bench), against the 7.2 mA aim, and the core's clocked mean current rises with the larger clock.
 - **Phase over mismatch.** With the earlier sizing, the 20 fixed-seed samples of `signoff sim signoff/saldiv.toml divide --corner tt --samples 20 --at vin=0.3 --at ten=2e-9 --at tstop=1.8e-8` (extracted core, with the core and converters of this revision's start) gave a phase-error sigma of 0.86 degree and a worst sample of 3.26 degrees (sample 2), against the 3 degree row. The buffer's part, from the duty_gate_pct sigma at 1.8 degrees per percent, is about 0.07 degree, so the rest lies with the core's tails and pairs and the converters.
+
+## Drawn buffer
+
+`layout/saldiv_buffer.tcl` draws the buffer with the procedures of `layout/draw.tcl`, and every size in it is a named value at its top. The buffer's vertical axis is the cell's x = 0, and the four clock pins are mirror pairs about it at the x of the core's clock pins, so the buffer is placed under the core with the two axes on one line. The cell is 101.5 um wide and 52.9 um tall, and `signoff run signoff/saldiv_buffer.toml` prints saldiv_buffer.area_um2 = 5369.2. KLayout's and Magic's DRC report no error and LVS matches.
+
+| Port | Edge | Layer | Place (um from the axis) |
+|---|---|---|---|
+| CKTM, CKLM, CKLS, CKTS | top | met3 | -9.69, -5.64, +5.64, +9.69 |
+| VINP, VINN | left | met3 | 2.3 um apart, at the gap between the two input MIMs |
+| VCM, VB_TRK, NB_BUF, VB_LAT | bottom | met3 | -26.4, -24.1, +0.62, +24.1 |
+| VDD, VSS | rails | met1 | VDD over the loads, VSS under the tail row |
+
+The layout is arranged as follows:
+- The input pair is one island of 24 fingers in the order aabb aabb aabb bbaa bbaa bbaa, with a dummy at each end. The limiting pair is two islands of 14 fingers (abbaabbaabbaab and its mirror), kept apart so that both drains see the same diffusion, with a dummy at each end. The input pair sits left of the limiting pair, each under its own loads.
+- All 49 NB_BUF fingers share one tail row under the pairs: 17 for the input tail and 31 for the limiting tail in one island, and M7 in an island of its own between dummies, because its drain cannot share a strip with the tails.
+- R1 and R2, and R11 and R12, are each drawn between two dummies in one guard ring. The dummies' ends are tied to the ring.
+- The tail-gate MIMs sit in one row above the loads, CKTM, CKLM, CKLS, CKTS from the left, the left pair mirrored onto the right pair. CLK and CLKB run as two parallel met2 buses of equal length, 1.5 um apart, and every MIM drops a met3 tab across both buses and takes its via from its own. R5 to R8 are one guard ring of six (dummy, CKTM, CKLM, CKLS, CKTS, dummy) on the axis above the MIMs, so the two mirror pairs of networks are equal.
+- The input MIMs and R3 and R4 sit left of the rows, the interstage MIMs and R9, R10 and R15 right of them.
+
+The buffer is in `signoff/saldiv.toml` with its layout key, so every bench there simulates its extraction. The buffer testbench now takes the tail headroom from two replica devices outside the buffer, sized as M3 and M6 from one `.param` set, whose gates follow NB_BUF and whose drains follow the buffer's tail nets through unity VCVS. Every inner net that the testbench probes (x1.clk, x1.clkb, x1.tail_in, x1.tail_lim) is in the extracted netlist. On the schematic buffer, from `signoff sim signoff/saldiv.toml buffer --samples 0 --at vin=0.3,1.2` before the buffer had its layout key, the replicas give the following headroom against the devices' own operating point:
+
+| Corner | 300 mVpp, old and new (mV) | 1.2 Vpp, old and new (mV) |
+|---|---|---|
+| tt | 123.247, 123.243 | 135.961, 135.961 |
+| ss 1.62 V 85 C | 100.183, 101.561 | 74.215, 75.585 |
+| ff 1.98 V -40 C | 143.656, 142.663 | 153.655, 152.673 |
+
+The difference at ss 1.62 V 85 C is 1.4 mV, over the 1 mV we aimed for. It does not come from the bias. A replica whose sizes are typed as numbers matches M3's Vdsat to 1e-15 V, while any size given as a parameter expression (even `l={0.25}`) moves Vdsat by about 0.5 mV a parameter away from 27 C in this kit's continuous models under ngspice. We keep the parameter set, so that the replicas follow one place.
+
+### Extracted against schematic
+
+From `signoff sim signoff/saldiv.toml buffer --corner C --samples 0 --at vin=0.3,1.2` at commit 7b9673b, with the buffer extracted (capacitance only). The schematic figures are those of the first table above, with the estimated wire loads.
+
+| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Headroom (mV) | Current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.3 | 107.3 (176.4) | 109.6 (180.4) | 124.4 (123.2) | 2.47 (2.52) |
+| tt | 1.2 | 175.7 (247.0) | 179.8 (252.6) | 146.9 (135.7) | 2.51 (2.55) |
+| ss 1.62 V 85 C | 0.3 | 88.1 (153.8) | 89.8 (156.9) | 105.1 (100.4) | 2.30 (2.40) |
+| ss 1.62 V 85 C | 1.2 | 157.2 (229.8) | 160.6 (234.6) | 83.1 (75.5) | 2.33 (2.43) |
+| ff 1.98 V -40 C | 0.3 | 129.1 (194.2) | 132.1 (199.0) | 144.4 (143.7) | 2.61 (2.57) |
+| ff 1.98 V -40 C | 1.2 | 186.7 (246.4) | 191.2 (252.6) | 163.4 (153.5) | 2.66 (2.61) |
+
+Schematic figures are in parentheses.
+
+| Corner | Gain | Input R (kohm) | Input C (fF) | Antiphase, master and slave |
+|---|---|---|---|---|
+| tt | 2.24 (3.79) | 4.50 (3.87) | 38.6 (27.3) | -0.996 to -0.999 |
+| ss 1.62 V 85 C | 1.72 (3.07) | 5.16 (4.27) | 37.8 (26.2) | -0.995 to -0.999 |
+| ff 1.98 V -40 C | 3.03 (4.76) | 3.77 (3.39) | 39.8 (29.0) | -0.997 to -0.999 |
+
+The slave's gates agree with the master's within 1.3 mV, duty_gate_pct lies within 49.98 to 50.03 % and duty_pct within 49.46 to 49.92 %. Input resistance and capacitance, headroom and antiphase hold. The gain fails at ss 1.62 V 85 C, and the clock at 1.2 Vpp fails its 200 mV floor at all three corners, which also fails the buffer's own row in `signoff/saldiv_buffer.toml`. `signoff sim signoff/saldiv.toml model_clock --corner C --samples 0` gives clock_trk_300mv_mv = 101.7 at tt (168.7 with the schematic buffer) and 83.7 at ss 1.62 V 85 C, so model_clock_amplitude_300mv (at least 100 mV) now fails at ss 1.62 V 85 C. We did not run it at ff 1.98 V -40 C.
+
+### Failures met while drawing
+
+- **Via cuts lost off the grid.** LVS found VCM, GP and GN open at the resistors' ends. The vias there were centred on pad centres that fell between 5 nm grid points, and Magic wrote no cut for a via1 that had shrunk under its minimum. Via centres computed from measured pads are now put on a 10 nm grid.
+- **GP shorted to GN.** A met2 filler along each spine, meant to join a gate line to the resistor's line beside it, ran the length of the spine and crossed the other net's line (LVS). It is now drawn only where the two lines lie within 1 um.
+- **MIM plate spacing.** KLayout's capm.2b and capm.2b_a and Magic's capm.11 want 1.2 um between a MIM's bottom plate and any other plate or unrelated met3 (1.34 um from the capm edge in Magic). The spines, the bias risers and the limiting pair's risers now keep 1.3 um from every plate, and the tail-gate MIMs are 11.2 um apart centre to centre.
+
+### Clock too weak after extraction
+
+In the first layout the extraction put 24 to 44 fF on each of MIDP, MIDN, LIMP, LIMN, CLK and CLKB, against the 3 to 6 fF that the schematic estimated, and it gave 162.3 mV at tt and 1.2 Vpp and a gain of 2.05 (buffer bench, tt). Removing every extracted capacitor from a copy of that run's netlist gave 255.2 mV and a gain of 3.96, so the loss is capacitance, and no single net holds most of it: removing the capacitors of CLK and CLKB alone gave 205.9 mV, of MIDP and MIDN 183.8 mV, of LIMP and LIMN 179.3 mV. Both stages run near their 4.96 GHz poles, so each node's added capacitance takes amplitude at a fixed current. What we tried:
+1. Layout. CLK and CLKB now run only between the inner edges of the outer MIMs, 26 um instead of 44 um, with their VDD shields removed and 1.5 um apart. The drain risers are 0.5 um wide instead of 0.8 um, the buses over the pairs 0.5 and 0.3 um wide, and C10 sits beside the rows, so the input stage's outputs rise about 10 um instead of 21 um. This gave 175.7 mV and a gain of 2.24 at tt. It is kept.
+2. Layout. LIMP and LIMN spines 2 um apart instead of 0.8 um and the MIDP and MIDN lines 0.3 um wide left the clock at 175.6 mV. It was not kept.
+3. Sizes, on copies of the extracted tt netlist at 1.2 Vpp: tail-gate MIMs of 9 um 179.9 mV, interstage MIMs of 13 um 178.2 mV, limiting loads of 5, 6 and 9 um 173.3, 175.8 and 163.8 mV, input loads of 10 and 16 um 175.0 and 175.5 mV, and 6 um limiting loads with 9 um MIMs 179.9 mV. None reaches 200 mV, and none was kept.
+
+The rows need about a third more clock at ss 1.62 V 85 C at the same node capacitance. That is current, which the buffer may not take, so the gain at ss 1.62 V 85 C and the clock at 1.2 Vpp stay unmet on the drawn buffer.
+
+### Planted faults
+
+| Fault | Patches | Check | Figure on a patched copy |
+|---|---|---|---|
+| buffer_tail_mims_swapped | layout | `signoff run signoff/saldiv_buffer.toml --only lvs` | LVS fails, CLK and CLKB wired differently |
+| master_latch_clock_in_phase | layout and schematic | LVS matches, then `signoff sim signoff/saldiv.toml buffer --corner tt --samples 0 --at vin=0.3,1.2` | clock_corr_master = +0.9955 at 300 mVpp and 1.2 Vpp, against -0.5 |
+| tracking_mims_tenth | layout and schematic | LVS matches, then `signoff sim signoff/saldiv.toml model_clock --corner tt --samples 0` | clock_trk_300mv_mv = 37.6, against 100 |
+
+At ss 1.62 V 85 C the unpatched extracted buffer already misses model_clock_amplitude_300mv, so there the last fault's row fails for a reason of its own. The tracking MIMs of the last fault are 2.5 um square, a tenth of their area, because the kit's smallest MIM is 2 um square and a 0.8 um slip cannot be drawn.
