@@ -116,9 +116,9 @@ proc grid {value} {expr {round($value * 100) / 100.0}}
 proc hline {layer x0 x1 y w} {rect $layer [min $x0 $x1] [expr {$y - $w / 2.0}] [max $x0 $x1] [expr {$y + $w / 2.0}]}
 proc vline {layer x y0 y1 w} {rect $layer [expr {$x - $w / 2.0}] [min $y0 $y1] [expr {$x + $w / 2.0}] [max $y0 $y1]}
 
-# vias from met1 up to met3, or met2 up to met3 when from is 2
-proc up3 {x y {from 1}} {
-    if {$from == 1} {via1 $x $y x}
+# met1 up to met3
+proc up3 {x y} {
+    via1 $x $y x
     via2 $x $y
 }
 
