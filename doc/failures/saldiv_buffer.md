@@ -128,7 +128,7 @@ Schematic figures are in parentheses.
 | ss 1.62 V 85 C | 1.72 (3.07) | 5.16 (4.27) | 37.8 (26.2) | -0.995 to -0.999 |
 | ff 1.98 V -40 C | 3.03 (4.76) | 3.77 (3.39) | 39.8 (29.0) | -0.997 to -0.999 |
 
-The slave's gates agree with the master's within 1.3 mV, duty_gate_pct lies within 49.98 to 50.03 % and duty_pct within 49.46 to 49.92 %. Input resistance and capacitance, headroom and antiphase hold. The gain fails at ss 1.62 V 85 C, and the clock at 1.2 Vpp fails its 200 mV floor at all three corners, which also fails the buffer's own row in `signoff/saldiv_buffer.toml`. `signoff sim signoff/saldiv.toml model_clock --corner C --samples 0` gives clock_trk_300mv_mv = 101.7 at tt (168.7 with the schematic buffer) and 83.7 at ss 1.62 V 85 C, so model_clock_amplitude_300mv (at least 100 mV) now fails at ss 1.62 V 85 C. We did not run it at ff 1.98 V -40 C. Neither the divide bench nor a whole `signoff run` of `signoff/saldiv.toml` has been run with the buffer extracted. `signoff/saldiv_lowres.toml` gives the buffer no layout key, so it still simulates the schematic, which no longer carries estimated wire loads.
+The slave's gates agree with the master's within 1.3 mV, duty_gate_pct lies within 49.98 to 50.03 % and duty_pct within 49.46 to 49.92 %. Input resistance and capacitance, headroom and antiphase hold. The gain fails at ss 1.62 V 85 C, and the clock at 1.2 Vpp fails its 200 mV floor at all three corners, which also fails the buffer's own row in `signoff/saldiv_buffer.toml`. `signoff sim signoff/saldiv.toml model_clock --corner C --samples 0` gives clock_trk_300mv_mv = 101.7 at tt (168.7 with the schematic buffer) and 83.7 at ss 1.62 V 85 C, so model_clock_amplitude_300mv (at least 100 mV) now fails at ss 1.62 V 85 C. We did not run it at ff 1.98 V -40 C. With the buffer and the core extracted, `signoff sim signoff/saldiv.toml divide --corner tt --samples 0 --at vin=0.3` gives a ratio of 2.0000, settle_ns = 5.31, phase_error_deg = 0.069, duty of 49.995 and 49.998 % and idd_ma = 8.39 (8.24 with the schematic buffer). The divide bench at the other corners and a whole `signoff run` of `signoff/saldiv.toml` have not been run with the buffer extracted. `signoff/saldiv_lowres.toml` gives the buffer no layout key, so it still simulates the schematic, which no longer carries estimated wire loads.
 
 ### Failures met while drawing
 
