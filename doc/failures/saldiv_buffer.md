@@ -97,7 +97,7 @@ The layout is arranged as follows:
 - The tail-gate MIMs sit in one row above the loads, CKTM, CKLM, CKLS, CKTS from the left, the left pair mirrored onto the right pair. CLK and CLKB run as two parallel met2 buses of equal length, 1.5 um apart, and every MIM drops a met3 tab across both buses and takes its via from its own. R5 to R8 are one guard ring of six (dummy, CKTM, CKLM, CKLS, CKTS, dummy) on the axis above the MIMs, so the two mirror pairs of networks are equal.
 - The input MIMs and R3 and R4 sit left of the rows, the interstage MIMs and R9, R10 and R15 right of them.
 
-The buffer is in `signoff/saldiv.toml` with its layout key, so every bench there simulates its extraction. The buffer testbench now takes the tail headroom from two replica devices outside the buffer, sized as M3 and M6 from one `.param` set, whose gates follow NB_BUF and whose drains follow the buffer's tail nets through unity VCVS. Every inner net that the testbench probes (x1.clk, x1.clkb, x1.tail_in, x1.tail_lim) is in the extracted netlist. On the schematic buffer, from `signoff sim signoff/saldiv.toml buffer --samples 0 --at vin=0.3,1.2` before the buffer had its layout key, the replicas give the following headroom against the devices' own operating point:
+The buffer is in `signoff/saldiv.toml` with its layout key, so every bench there simulates its extraction. The buffer testbench now takes the tail headroom from two replica devices outside the buffer, sized as M3 and M6 from one `.param` set, whose gates follow NB_BUF and whose drains follow the buffer's tail nets through unity VCVS. Every inner net that the testbench probes (x1.clk, x1.clkb, x1.tail_in, x1.tail_lim) is in the extracted netlist. On the schematic buffer without its estimated wire loads, from `signoff sim signoff/saldiv.toml buffer --corner C --samples 0 --at vin=0.3,1.2` before the buffer had its layout key, the replicas give the following headroom against the devices' own operating point:
 
 | Corner | 300 mVpp, old and new (mV) | 1.2 Vpp, old and new (mV) |
 |---|---|---|
@@ -105,7 +105,7 @@ The buffer is in `signoff/saldiv.toml` with its layout key, so every bench there
 | ss 1.62 V 85 C | 100.183, 101.561 | 74.215, 75.585 |
 | ff 1.98 V -40 C | 143.656, 142.663 | 153.655, 152.673 |
 
-The difference at ss 1.62 V 85 C is 1.4 mV, over the 1 mV we aimed for. It does not come from the bias. A replica whose sizes are typed as numbers matches M3's Vdsat to 1e-15 V, while any size given as a parameter expression (even `l={0.25}`) moves Vdsat by about 0.5 mV a parameter away from 27 C in this kit's continuous models under ngspice. We keep the parameter set, so that the replicas follow one place.
+The difference at ss 1.62 V 85 C is 1.4 mV, over the 1 mV we aimed for. It does not come from the bias. In copies of that run's deck a replica whose sizes are typed as numbers matches M3's Vdsat to 1e-15 V, while any size given as a parameter expression (even `l={0.25}`) moves Vdsat by about 0.5 mV a parameter away from 27 C in this kit's continuous models under ngspice. We keep the parameter set, so that the replicas follow one place.
 
 ### Extracted against schematic
 
