@@ -222,3 +222,50 @@ proc half {a b n} {
     if {$n % 4 == 2} {return "$a[string repeat "$b$b$a$a" [expr {($n - 2) / 4}]]$b"}
     error "a common-centroid pair needs an even finger count, not $n"
 }
+
+# PMOS WELLS AND TURNED DEVICES
+# n-tap strip with its own nwell, for the body of a pfet row
+proc ntap {x0 y0 x1 y1} {
+    rect nwell [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]
+    rect nsd $x0 $y0 $x1 $y1
+    rect li $x0 $y0 $x1 $y1
+    rect nsc [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect m1 $x0 $y0 $x1 $y1
+}
+
+# As place, with the device turned a quarter clockwise, so that a long
+# resistor lies along x.
+proc place_turned {generator params layer x y} {
+    sky130::${generator}_draw $params
+    box values -12um -12um 12um 12um
+    select area
+    clockwise 90 -origin
+    lassign [measure $layer -12 -12 12 12] x0 y0 x1 y1
+    box values -12um -12um 12um 12um
+    select area
+    move e [um [expr {$x - ($x0 + $x1) / 2.0}]]
+    move n [um [expr {$y - ($y0 + $y1) / 2.0}]]
+    set bbox [lmap value [select bbox] {expr {$value * 0.005}}]
+    select clear
+    return $bbox
+}
+
+# The pfet generator draws its gate heads 0.045 um further out than the
+# nfet's, past the bars that row merges them with. This widens the bars of
+# neighbouring pfet fingers of one gate to cover them.
+set pfet_head_poly {0.155 0.485}
+set pfet_head_li {0.235 0.405}
+proc pfet_heads {fingers y} {
+    foreach this [lrange $fingers 0 end-1] next [lrange $fingers 1 end] {
+        lassign $this x0 tag
+        lassign $next x1 next_tag
+        if {[field $tag kind] ne "pfet" || [field $next_tag kind] ne "pfet"} continue
+        if {[field $tag head] ne [field $next_tag head] || [field $tag gate] ne [field $next_tag gate]} continue
+        if {$x1 - $x0 > [pitch $tag] + 0.01} continue
+        foreach {layer offsets} [list poly $::pfet_head_poly li $::pfet_head_li] {
+            lassign [head_span $offsets [field $tag head] $y [field $tag w]] y0 y1
+            rect $layer [expr {$x0 - 0.165}] $y0 [expr {$x1 + 0.165}] $y1
+        }
+    }
+}

@@ -23,13 +23,6 @@ C {lab_pin.sym} 200 -570 0 0 {name=l5 lab=DP}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=VSS}
 T {RL about 1.6k, for more swing at ss -40 C on the same current.} 260 -680 0 0 0.2 0.2 {}
 T {Drawn 2 um wide so that its own mismatch moves the delay less.} 260 -660 0 0 0.2 0.2 {}
-C {capa.sym} 400 -600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 -630 0 0 {name=l7 lab=DN}
-C {lab_pin.sym} 400 -570 0 0 {name=l8 lab=VSS}
-C {capa.sym} 500 -600 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 -630 0 0 {name=l9 lab=DP}
-C {lab_pin.sym} 500 -570 0 0 {name=l10 lab=VSS}
-T {20 um route to the coupling caps} 380 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -430 0 0 {name=l11 lab=DN}
