@@ -44,7 +44,8 @@ set riser_w 0.4           ;# met3 risers
 set out_w 0.6             ;# LOP and LON risers, met3
 set track_w 0.34          ;# INP, INN and their VSS shields, met4, on the core's tracks
 set track_pitch 0.64
-set line_w 0.3            ;# EN and ENB lines, met2
+set line_w 0.3            ;# DP, DN, EN and ENB lines, met4
+set line_gap 1.5          ;# DP and DN lines from the axis
 
 # the shared drawing procedures, from the project's root
 source layout/draw.tcl
@@ -124,6 +125,8 @@ set cml_tap [expr {$cross_fw / 2.0 + 0.8}]   ;# tap strips above and below the r
 set bus_w [expr {$pair_fw / 3.0 - 0.2}]
 set dn_y [expr {$axis_y - $pair_fw / 3.0}]
 set dp_y [expr {$axis_y + $pair_fw / 3.0}]
+set dn_line_y [expr {$axis_y - $line_gap}]
+set dp_line_y [expr {$axis_y + $line_gap}]
 
 lassign [row $pair_islands $pair_xc [expr {$axis_y - $pair_fw / 2.0}]] pair_strips pair_fingers
 lassign [row $tail_islands $tail_xc [expr {$axis_y - $tail_fw / 2.0}]] tail_strips tail_fingers tail_isles
@@ -172,79 +175,84 @@ set d_strap [expr {$n_y + $driver_n_fw + 0.31}]
 set mim_params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set mim_params w $mim_w
 dict set mim_params l $mim_l
+set mim_y0 [expr {$axis_y + $line_gap - 0.1}]
 place sky130_fd_pr__cap_mim_m3_1 $mim_params m3 0 0
 lassign [measure m3 -8 -8 8 8] mx0 my0 mx1 my1
 box values -8um -8um 8um 8um
 select area
 move e [um [expr {$mim_x0 - $mx0}]]
-move n [um [expr {$n_y - $my0}]]
+move n [um [expr {$mim_y0 - $my0}]]
 select clear
 set mim_x1 [expr {$mim_x0 + $mx1 - $mx0}]
-set mim_y1 [expr {$n_y + $my1 - $my0}]
-lassign [measure mimcc $mim_x0 $n_y $mim_x1 $mim_y1] cx0 cy0 cx1 cy1
-box values [um [expr {$cx1 + 0.3}]] [um $n_y] [um [expr {$mim_x1 + 0.1}]] [um $mim_y1]
+set mim_y1 [expr {$mim_y0 + $my1 - $my0}]
+lassign [measure mimcc $mim_x0 $mim_y0 $mim_x1 $mim_y1] cx0 cy0 cx1 cy1
+box values [um [expr {$cx1 + 0.3}]] [um $mim_y0] [um [expr {$mim_x1 + 0.1}]] [um $mim_y1]
 erase m4
 erase via3
-lassign [measure m4 $mim_x0 $n_y $mim_x1 $mim_y1] tx0 ty0 tx1 ty1
+lassign [measure m4 $mim_x0 $mim_y0 $mim_x1 $mim_y1] tx0 ty0 tx1 ty1
 
-set dp_x [expr {$mim_x0 + 1.0}]
-via2 $dp_x $dp_y
-vbar m3 $dp_x [expr {$dp_y - 0.17}] [expr {$n_y + 0.6}] $riser_w
+
+# CHAIN ROWS
+# PMOS from the left: half of the header, XMEF and XMEA on one VDD strip,
+# XMP1 and the driver XMPD at the right edge. The NMOS row has the foot XME,
+# XMN1 under XMP1 and XMND under XMPD, so AP stays within the first stage and
+# the driver. Neighbouring fingers of two gates with heads on one side are
+# kept in separate islands, because their heads would sit 0.15 um apart.
+set h_islands [list [string repeat H $header_half]]
+set park_islands [list FQ]
+set g_islands [list [string repeat G $first_p_nf]]
+set pd_islands [list [string repeat P $driver_p_nf]]
+set e_islands [list [string repeat E $foot_nf]]
+set n_islands [list [string repeat N $first_n_nf]]
+set nd_islands [list [string repeat D $driver_n_nf]]
+
+set h_xc [expr {$mim_x1 + 1.2 + [row_width $h_islands] / 2.0}]
+set park_xc [expr {$h_xc + [row_width $h_islands] / 2.0 + $diff_gap + 0.3 + [row_width $park_islands] / 2.0}]
+set gp_x [expr {$park_xc + [row_width $park_islands] / 2.0 + $diff_gap + 0.3 + [row_width $g_islands] / 2.0}]
+set ap_x [expr {$gp_x + [row_width $g_islands] / 2.0 + $diff_gap + [row_width $pd_islands] / 2.0}]
+set e_xc [expr {$gp_x - [row_width $n_islands] / 2.0 - $diff_gap - [row_width $e_islands] / 2.0}]
+set en_x [expr {$e_xc - [row_width $e_islands] / 2.0 - 0.6}]
+
+lassign [row $h_islands $h_xc $p_y] h_strips h_fingers
+lassign [row $park_islands $park_xc $p_y] park_strips park_fingers
+lassign [row $g_islands $gp_x $p_y] g_strips g_fingers
+lassign [row $pd_islands $ap_x $p_y] pd_strips pd_fingers
+foreach fingers [list $h_fingers $park_fingers $g_fingers $pd_fingers] {pfet_heads $fingers $p_y}
+set p_strips [concat $h_strips $park_strips $g_strips $pd_strips]
+set p_fingers [concat $h_fingers $park_fingers $g_fingers $pd_fingers]
+
+lassign [row $e_islands $e_xc $n_y] e_strips e_fingers
+lassign [row $n_islands $gp_x $n_y] first_n_strips first_n_fingers
+lassign [row $nd_islands $ap_x $n_y] driver_n_strips driver_n_fingers
+set n_strips [concat $e_strips $first_n_strips $driver_n_strips]
+set n_fingers [concat $e_fingers $first_n_fingers $driver_n_fingers]
+
+set lop_x [expr {$ap_x + [row_width $pd_islands] / 2.0 + 0.8}]
+set right_x [expr {$lop_x + $out_w / 2.0}]
+set chain_x1 $right_x
 
 # FEEDBACK RESISTOR
-# It lies along x between the NMOS and PMOS rows, with its GP end under the
-# first stage and its AP end under the driver, so each end sits on a gate jumper.
+# It lies along x between the rows, its AP end on the driver's gate jumper
+# and its GP end under the header, where GP passes overhead on met4. The
+# extra wire is then on GP, behind the MIM, rather than on AP.
 set feedback_params [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
 dict set feedback_params l $feedback_l
 dict set feedback_params guard 0
 set rf_y [expr {($d_strap + $p_strap) / 2.0}]
-set en_x [expr {$mim_x1 + 0.8}]
-set foot_x0 [expr {$en_x + 0.6}]
-set first_islands [list [string repeat E $foot_nf] [string repeat N $first_n_nf]]
-set first_xc [expr {$foot_x0 + [row_width $first_islands] / 2.0}]
-set gp_x [expr {$first_xc + [row_width $first_islands] / 2.0 - $strip_ext - $first_n_nf * [pitch N] / 2.0}]
-set rf_x [expr {$gp_x + 40}]
+set rf_x [expr {$ap_x + 40}]
 place_turned sky130_fd_pr__res_high_po_0p69 $feedback_params xhrpoly $rf_x $rf_y
 lassign [measure m1 [expr {$rf_x - 12}] [expr {$rf_y - 0.5}] $rf_x [expr {$rf_y + 0.5}]] gx0 gy0 gx1 gy1
 lassign [measure m1 $rf_x [expr {$rf_y - 0.5}] [expr {$rf_x + 12}] [expr {$rf_y + 0.5}]] ax0 ay0 ax1 ay1
-set shift [expr {$gp_x - ($gx0 + $gx1) / 2.0}]
+set shift [expr {$ap_x - ($ax0 + $ax1) / 2.0}]
 box values [um [expr {$gx0 - 1}]] [um [expr {$rf_y - 1}]] [um [expr {$ax1 + 1}]] [um [expr {$rf_y + 1}]]
 select area
 move e [um $shift]
 select clear
-set ap_x [expr {($ax0 + $ax1) / 2.0 + $shift}]
-
-# NMOS ROW
-lassign [row $first_islands $first_xc $n_y] first_n_strips first_n_fingers
-set driver_n_islands [list [string repeat D $driver_n_nf]]
-lassign [row $driver_n_islands $ap_x $n_y] driver_n_strips driver_n_fingers
-set n_strips [concat $first_n_strips $driver_n_strips]
-set n_fingers [concat $first_n_fingers $driver_n_fingers]
-
-# PMOS ROW
-# XMEA and XMEF share a VDD strip left of XMP1. Half of the header stands
-# beside the driver at the right end. Neighbouring fingers of two gates with
-# heads on one side are kept in separate islands, because their heads would
-# sit 0.15 um apart.
-set hp_islands [list [string repeat H $header_half] [string repeat P $driver_p_nf]]
-set hp_xc [expr {$ap_x - [row_width $hp_islands] / 2.0 + $strip_ext + $driver_p_nf * [pitch P] / 2.0}]
-lassign [row $hp_islands $hp_xc $p_y] hp_strips hp_fingers
-set g_islands [list [string repeat G $first_p_nf]]
-lassign [row $g_islands $gp_x $p_y] g_strips g_fingers
-set park_islands [list FQ]
-set park_xc [expr {$gp_x - [row_width $g_islands] / 2.0 - $diff_gap - [row_width $park_islands] / 2.0 - 0.3}]
-lassign [row $park_islands $park_xc $p_y] park_strips park_fingers
-foreach fingers [list $hp_fingers $g_fingers $park_fingers] {pfet_heads $fingers $p_y}
-set p_strips [concat $park_strips $g_strips $hp_strips]
-set p_fingers [concat $park_fingers $g_fingers $hp_fingers]
-set hp_x1 [expr {$hp_xc + [row_width $hp_islands] / 2.0}]
-set lop_x [expr {$hp_x1 + 0.8}]
-set right_x [expr {$lop_x + $out_w / 2.0}]
+set rf_gp_x [expr {($gx0 + $gx1) / 2.0 + $shift}]
+if {$rf_gp_x - 1.2 < $mim_x1} {error "the feedback resistor reaches the MIM"}
 
 # CHAIN GATES
-# GP and AP each join their NMOS and PMOS straps with one met1 jumper
-# through the feedback resistor's end.
-set chain_x1 [expr {$right_x}]
+# GP and AP each join their NMOS and PMOS straps with one met1 jumper.
 foreach tag {E N D} {set strap_n($tag) [gate_strap $n_fingers $tag $mim_x1 $chain_x1 $n_y]}
 foreach tag {G H P} {set strap_p($tag) [gate_strap $p_fingers $tag $mim_x1 $chain_x1 $p_y]}
 set strap_p(F) [gate_strap $park_fingers F $mim_x1 $chain_x1 $p_y 1]
@@ -261,9 +269,12 @@ vbar m3 $en_x $axis_y $top_y $riser_w
 # GP from the MIM's top plate, on met4 above the resistor
 set gp_y [expr {$rf_y + 1.2}]
 hbar m4 [expr {$tx1 - 1.0}] [expr {$gp_x + 0.17}] $gp_y 0.4
-via3 $gp_x $gp_y
-stack $gp_x $gp_y
-pad m3 $gp_x $gp_y 0.5 0.5
+foreach x [list $rf_gp_x $gp_x] {
+    via3 $x $gp_y
+    stack $x $gp_y
+    pad m3 $x $gp_y 0.5 0.5
+}
+vbar m1 $rf_gp_x $rf_y $gp_y 0.3
 
 # CHAIN BUSES
 set nb 0.6
@@ -271,28 +282,30 @@ set pb 0.8
 set fp_y [expr {$n_y + $first_n_fw / 6.0}]
 set ap_n_y [expr {$n_y + 5.0 * $first_n_fw / 6.0}]
 set lop_n_y [expr {$n_y + $first_n_fw / 2.0 - 0.1}]
-set vdrv_y [expr {$p_y + $header_fw / 6.0}]
+set vdrv_y [expr {$p_y + 1.0}]
 set lop_p_y [expr {$p_y + $header_fw / 2.0}]
 set ap_p_y [expr {$p_y + 5.0 * $header_fw / 6.0}]
 set park_y [expr {$p_y + $switch_w / 2.0}]
 set fp_x [lindex $park_strips 0 0]
 set park_ap_x [lindex $park_strips 2 0]
 set link_x [expr {$gp_x + [pitch G] * 2}]
+set climb_x [expr {$ap_x - [pitch D] / 2.0}]
 
 bus $n_strips FP $mim_x1 $chain_x1 $fp_y $nb [list $fp_x]
-set climb_x [expr {$ap_x - [pitch D] / 2.0}]
 bus $n_strips AP $mim_x1 $chain_x1 $ap_n_y $nb [list $climb_x $link_x]
 bus $n_strips LOP $mim_x1 $chain_x1 $lop_n_y $nb [list $lop_x]
-bus $p_strips VDRV $mim_x1 $chain_x1 $vdrv_y $pb
+# VDRV is narrow and lifted here, to pass the park devices' vias
+bus $p_strips VDRV $mim_x1 $chain_x1 $vdrv_y 0.4
 bus $p_strips LOP $mim_x1 $chain_x1 $lop_p_y $pb [list $lop_x]
-bus [concat $g_strips] AP $mim_x1 $chain_x1 $ap_p_y $pb [list $park_ap_x $link_x]
+bus $p_strips AP $mim_x1 $chain_x1 $ap_p_y $pb [list $park_ap_x $link_x]
 
-# AP: the NMOS bus climbs to the driver's strap, the PMOS bus drops from the
-# park device, and one riser joins both buses.
+# AP: the NMOS bus climbs to the driver's strap, XMEA rises on met3 to the
+# PMOS bus, and one riser joins both buses.
 vbar m2 $climb_x $ap_n_y [lindex $strap_n(D) 2] 0.32
 via1 $climb_x [lindex $strap_n(D) 2] x
-via1 $park_ap_x $park_y
-vbar m2 $park_ap_x $park_y $ap_p_y 0.32
+stack $park_ap_x $park_y
+via2 $park_ap_x $ap_p_y
+vbar m3 $park_ap_x $park_y $ap_p_y $riser_w
 via2 $link_x $ap_n_y
 via2 $link_x $ap_p_y
 vbar m3 $link_x $ap_n_y $ap_p_y $riser_w
@@ -303,9 +316,12 @@ via2 $fp_x $fp_y
 vbar m3 $fp_x $fp_y $park_y $riser_w
 
 # VDRV to the mirror half, and ENB along the half from the header's strap
-set h_fingers [lsearch -all -inline -index 1 $hp_fingers H]
-set vdrv_x [lindex [lsearch -all -inline -index 1 $hp_strips VDRV] 3 0]
-set enb_x [lindex $h_fingers end-6 0]
+# Both risers stand between the resistor's GP end and the EN riser.
+set vdrv_x [lindex [lsearch -all -inline -index 1 $h_strips VDRV] end-7 0]
+set enb_x [lindex $h_fingers end-4 0]
+foreach x [list $vdrv_x $enb_x] {
+    if {abs($x - $rf_gp_x) < 0.8 || abs($x - $en_x) < 0.8 || abs($vdrv_x - $enb_x) < 0.6} {error "risers in the header collide"}
+}
 via2 $vdrv_x $vdrv_y
 vbar m3 $vdrv_x $axis_y $vdrv_y $riser_w
 stack $enb_x [lindex $strap_p(H) 2]
@@ -325,7 +341,7 @@ foreach strip $p_strips {
     lassign $strip x net
     if {$net eq "VDD"} {vbar m1 $x [expr {$p_y + 0.2}] [expr {$top_y - $rail_w + 0.1}] 0.23}
 }
-set well_x0 [expr {$park_xc - [row_width $park_islands] / 2.0 - 0.6}]
+set well_x0 [expr {$h_xc - [row_width $h_islands] / 2.0 - 0.6}]
 rect nwell $well_x0 [expr {$p_strap - 0.4}] [expr {$right_x - 0.02}] [expr {$top_y - 0.02}]
 ntap $well_x0 [expr {$top_y - $rail_w + 0.2}] [expr {$right_x - 0.2}] [expr {$top_y - 0.2}]
 rect m1 $left_x [expr {$top_y - $rail_w}] $right_x $top_y
@@ -347,8 +363,24 @@ tap [expr {$cml_x1 - $tap_gap + 0.3}] [expr {$axis_y - $cml_tap - $tap_w}] [expr
 tap $cml_x1 [expr {$axis_y - $axis_w / 2.0}] $right_x [expr {$axis_y + $axis_w / 2.0}]
 
 # CML BUSES
-bus $cml_strips DN $pair_x0 $cml_x1 $dn_y $bus_w [list $dp_x]
-bus $cml_strips DP $pair_x0 $cml_x1 $dp_y $bus_w [list $dp_x]
+# DP and DN cross the tail row and reach the MIMs' bottom plates on met4,
+# 3 um apart and away from the tail's strips and bus.
+set pair_x1 [expr {$pair_x0 + [row_width $pair_islands]}]
+set pair_join_x [expr {$pair_x1 + 0.25}]
+set cross_join_x [expr {$cross_x0 + [row_width $cross_islands] - 0.4}]
+set plate_x [expr {$mim_x0 - 0.4}]
+foreach net {DN DP} y [list $dn_y $dp_y] line_y [list $dn_line_y $dp_line_y] {
+    bus $cml_strips $net $pair_x0 $pair_x1 $y $bus_w [list $pair_join_x]
+    bus $cml_strips $net $cross_x0 $cml_x1 $y $bus_w [list [expr {$cross_x0 + 0.3}] $cross_join_x]
+    foreach x [list $pair_join_x $cross_join_x] {
+        via2 $x $y
+        vbar m3 $x $y $line_y $riser_w
+        via3 $x $line_y
+    }
+    hbar m4 $pair_join_x $plate_x $line_y $line_w
+    via3 $plate_x $line_y
+    hbar m3 $plate_x [expr {$mim_x0 + 0.5}] $line_y $riser_w
+}
 set tail_span [lindex $tail_isles 1]
 set tailx_span [lindex $tail_isles 2]
 bus $cml_strips TAIL $pair_x0 [lindex $tail_span 1] $axis_y $bus_w
@@ -398,15 +430,15 @@ foreach k {0 3} {
         }
     }
 }
-# Both load risers run down to the DN bus, so DP and DN carry the same met3.
-foreach k {1 2} bus_yc [list $dn_y $dp_y] {
+# Both load risers run down to the DN line, so DP and DN carry the same met3.
+foreach k {1 2} bus_yc [list $dn_line_y $dp_line_y] {
     lassign $load_pad($k,bottom) px0 py0 px1 py1
     set x [expr {($px0 + $px1) / 2.0}]
     set pad_y [expr {$py1 - 0.4}]
     via1 $x $pad_y
     via2 $x $pad_y
-    via2 $x $bus_yc
-    vbar m3 $x [expr {$dn_y - 0.17}] [expr {$pad_y + 0.17}] $riser_w
+    via3 $x $bus_yc
+    vbar m3 $x [expr {$dn_line_y - 0.19}] [expr {$pad_y + 0.17}] $riser_w
 }
 
 # INPUT TRACKS
@@ -462,13 +494,14 @@ vbar m3 $enb_cml_x $switch_p_mid $switch_n_mid $riser_w
 vbar m1 [lindex $switch_n_strips 1 0] $switch_n_mid [expr {$tap_y0 + 0.1}] 0.23
 vbar m1 [lindex $switch_p_strips 1 0] $switch_p_mid [expr {$bottom_y + $rail_w - 0.1}] 0.23
 
-# EN and ENB cross the lower half to the chain's risers on met2.
-set en_line_y [expr {$axis_y - ($rf_y - $axis_y) - 1.9}]
-set enb_line_y [expr {$en_line_y - 0.8}]
+# EN and ENB cross the lower half to the chain's risers on met4, below the
+# MIM, so they do not load DN.
+set en_line_y [expr {2 * $axis_y - $mim_y1 - 0.8}]
+set enb_line_y [expr {$en_line_y - 0.7}]
 foreach {x0 x1 y} [list $en_cml_x $en_x $en_line_y $enb_cml_x $enb_x $enb_line_y] {
-    hbar m2 $x0 $x1 $y $line_w
-    via2 $x0 $y
-    via2 $x1 $y
+    hbar m4 $x0 $x1 $y $line_w
+    via3 $x0 $y
+    via3 $x1 $y
 }
 
 set switch_well_x0 [expr {$switch_xc - 1.5}]
