@@ -139,3 +139,71 @@ At ss 1.62 V -40 C the first stage still gives 0.27 and 0.24 degree a side, MT 0
 ## Smaller core swing
 
 The present core swings each output by about 0.5 V at ss 1.62 V -40 C and 300 mVpp (1.0 Vpp differential). The block bench driven by square inputs with 80 ps edges (`--at vsw=V --at edge=80p`) switches and keeps 50.0 % differential duty down to 0.3 Vpp differential at the four corners. At ss 1.62 V -40 C the LO lines reach only 1.0 V at 0.3 Vpp and 1.42 V at 0.4 Vpp, and rise in 89 ps at 0.5 Vpp and 71 ps at 0.6 Vpp (development deck made from the block bench). A core that swings less than about 0.6 Vpp differential at that corner will therefore need more gain in the converter's pair.
+
+## The drawn converter
+
+`layout/saldiv_c2c.tcl` draws one converter, and the divider places it twice (I and Q), so the two copies match by construction. The cell is 76.0 by 38.6 um, 2933.1 um2 as printed by `signoff run signoff/saldiv_c2c.toml`. It passes the PDK's KLayout DRC and Magic's full rules, and LVS matches the schematic with CW1 and CW2 removed.
+
+- The cell's axis is the VSS rail. The LOP half (MIM, feedback resistor, first stage, driver, its half of the header and its park devices) is drawn once above the axis, and the LON half is its copy turned upside down, so both lines carry the same wire. In the extraction LOP and LON carry 8.9 fF each, AP and AN 13.9 fF, GP 21.2 and GN 21.4 fF, and FP and FN 10.2 fF.
+- The drivers and the header sit against the VDD rail at the cell's top and bottom edges and the VSS rail on the axis. Half of the header (24 fingers) stands beside each driver, and one VDRV riser joins the halves across the axis.
+- The input pair, the tail row and the cross pair stand side by side on the axis with dummies at both ends of each row. Three fingers a side have no exact common centroid in one row, so the pair is two mirror-image islands (A B B and A A B), whose centroids lie 0.03 um apart. The cross pair is one island that shares its TAILX strip.
+- The loads are one guard ring of dummy, XRL1, XRL2 and dummy. DP and DN reach the MIMs on met4 lines 3 um apart and symmetric about the axis, and they carry 28.6 and 29.3 fF. The difference comes from the pair and cross rows, which are common-centroid rather than mirror images.
+- INP and INN are met4 pins on the left edge at 0.64 and 1.92 um below the top edge, with a VSS shield between and below them. LOP and LON are met3 pins on the right edge, mirror images about the axis. EN and NB_C2C are met3 pins on the bottom edge.
+
+### Layout failures
+
+- The pfet generator draws its gate heads 0.045 um further out than the nfet's, past the bars with which `row` merges neighbouring heads. Every pfet row left notches 0.15 um wide (73 poly.2 and 71 li.3 errors in KLayout). `pfet_heads`, appended to `layout/draw.tcl`, widens the bars for pfet fingers only, and the core's GDS is unchanged (compared with KLayout's LayoutDiff).
+- Fingers of two gates whose heads face the same side cannot share an island at the 0.48 um pitch (the foot beside XMN1, the header beside XMPD). They are separate islands.
+- The MIM generator contacts the bottom plate on met4 beside the top plate, which blocked GP's exit on met4. The script erases that contact. The first erase left met4 slivers (m4.1), so it now starts 0.3 um past the top plate's contacts.
+- The resistor was first turned next to the MIM, and the selection that moved it took part of the MIM along (LVS counted four MIMs). It is now drawn clear of the cell and moved into place.
+
+### Rows after extraction
+
+The converter's own bench, `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 -j 1` at 3a8b549 (layout of 372949c), against the schematic figures above and in the datasheet (CI run of fe04751 for the duty and the parked output):
+
+| Corner | Duty, extracted | Duty, schematic | Delay, extracted | Delay, schematic | Current, extracted | Current, schematic | Input C, extracted | Parked output, extracted |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 49.983 % | 50.002 % | 146.0 ps | 114.4 ps | 2.24 mA | 2.03 mA | 15.0 fF | 0.026 mV |
+| ss, 1.62 V, -40 C | 50.007 % | 50.002 % | 217.4 ps | 166.9 ps | 1.64 mA | 1.65 mA | 15.0 fF | 0.023 mV |
+| ss, 1.62 V, 85 C | 49.986 % | 49.997 % | 194.5 ps | 153.5 ps | 1.77 mA | 1.67 mA | 14.5 fF | 0.034 mV |
+| ff, 1.98 V, -40 C | 49.993 % | 50.002 % | 103.6 ps | 81.7 ps | 2.79 mA | 2.47 mA | 15.2 fF | 0.017 mV |
+
+`signoff run signoff/saldiv_c2c.toml -j 2` at 3a8b549 signs the cell off: DRC and LVS pass, the duty row reads 49.983, 49.987 and 49.993 % at tt, ss 1.62 V 85 C and ff 1.98 V -40 C, and the planted fault (`c2c_driver_finger_open`, one drain strip of each driver's PMOS left off its output line) fails LVS as it should.
+
+The divider with both converters extracted misses three locked rows that the schematic converters met:
+
+| Row, corner | Limit | Schematic converters | Extracted, 647837f | Extracted, 372949c |
+|---|---|---|---|---|
+| supply_pushing, tt | 100 ps/V | 98.2 | 132.7 | 129.9 |
+| lo_rise, ss 1.62 V -40 C | 80 ps | 57.2 | 102.5 | 97.3 |
+| lo_fall, ss 1.62 V -40 C | 80 ps | 31.9 | 73.9 | 66.8 |
+| lo_duty_single_ended_low and high, ss 1.62 V -40 C | 47 to 53 % | 48.79 to 48.81 | 43.57 to 44.20 | 44.35 to 44.52 |
+| the same at 300 mVpp and 1.2 Vpp | 47 to 53 % | 48.73 to 48.89 | 43.45 to 44.47 | 44.23 to 44.85 |
+
+Pushing comes from `signoff sim signoff/saldiv.toml pushing --corner tt --samples 0 -j 1` and the slow corner from `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 -j 1`, at the commits given. The schematic column is the CI run of fe04751. At ss 1.62 V -40 C the divider still divides and settles in 6.03 ns, with a phase error of 0.074 degree, a differential duty of 49.99 to 50.02 % and 7.19 mA. Pushing at the other corners, the divide rows at the other corners and the current at tt were not run with the drawn converter.
+
+### Cause
+
+The extraction puts about 16 fF of wiring on DP and on DN (the MIM's 172 um2 met3 bottom plate, the pair and cross rows' buses and the load risers) and 14 fF on AP and AN, against the schematic's 2 fF estimate on DP and DN and none on AP. Much of it sits in the fingered devices' own strips and straps and under the MIM rather than in the routes between them, as the second attempt below showed for AP. The pair's outputs do not settle within half a period at 2.48 GHz, so their swing falls with their capacitance, and at ss 1.62 V -40 C the self-biased first stage amplifies linearly and passes the loss on to AP. The driver then switches on a slow edge, so the distance between its threshold and the first stage's bias point turns into more time, which we take to be the cause of the low single-ended duty. Removing the parasitic capacitors of one net at a time from the extraction (development decks of the block bench) shows the shares. At tt, DP and DN give 16 ps of the 33 ps of added delay, AP 13 ps and GP 7 ps, and the pushing falls from -110 to -97 ps/V for either of the first two. At ss 1.62 V -40 C with 80 ps input edges of 0.5 V, DP and DN give 26 ps, AP 18 ps and GP 14 ps.
+
+### Attempts
+
+1. DP and DN left the met2 buses that ran over the tail row for met4 lines 3 um apart, and the EN and ENB lines moved from under the lower MIM to met4 below it (372949c). DN fell from 35.0 to 29.3 fF, the block bench delay at tt from 148.9 to 146.0 ps, and the pushing from 132.7 to 129.9 ps/V.
+2. The first stage moved beside the driver, with the header to its left and the resistor's GP end under the header, so that AP no longer crossed the header (372949c). AP fell only from 15.1 to 13.9 fF, and the block bench's delay and pushing did not move, because AP's capacitance is mostly the strips and straps of the devices themselves.
+3. Sizes, scaled on the extracted netlist in development decks of the block bench (pushing at tt from 1.80 and 1.85 V, then ss 1.62 V -40 C with 80 ps input edges of 0.5 V). No size mends the rows, and none was adopted.
+
+| Change | Pushing at tt | Delay at ss -40 C | LOP rise at ss -40 C | LOP duty at ss -40 C |
+|---|---|---|---|---|
+| none (372949c) | -110 ps/V | 209.1 ps | 73.7 ps | 48.3 % |
+| drivers 0.8 times as wide | -107 ps/V | | | |
+| first stage 1.25 times as wide | -108 ps/V | | | |
+| loads 0.9 times as long | -110 ps/V | | | |
+| MIM 1.2 times the area | -109 ps/V | | | |
+| MIM 14 um square | | 208.0 ps | 73.2 ps | 47.4 % |
+| MIM 14 um square, first stage 1.25 times | | 210.0 ps | 69.9 ps | 47.9 % |
+| first stage and drivers 0.8 times | | 207.1 ps | 81.8 ps | 48.0 % |
+| XMND 0.75 times | | 210.4 ps | 69.5 ps | 51.1 % |
+| XMN1 and XME 1.33 times | | 209.9 ps | 68.6 ps | 50.5 % |
+| both of the last two | -106 ps/V | 210.8 ps | 65.4 ps | 53.1 % |
+
+The schematic converter gives -80 ps/V at tt in the same deck. The single-ended duty of the block bench reads 4 points higher than the divide bench at ss 1.62 V -40 C, so the last lines might bring the divider's duty to about 49 %, but its rise would stay near 85 ps and the pushing at tt far over 100 ps/V. A mend needs more swing into the first stage, which means more tail current against a supply budget that is already missed, or a first stage that switches rather than amplifies at the slow, cold corner. The rows stay missed with the drawn converter.
