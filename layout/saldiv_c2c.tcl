@@ -134,7 +134,9 @@ lassign [row $cross_islands $cross_xc [expr {$axis_y - $cross_fw / 2.0}]] cross_
 set cml_strips [concat $pair_strips $tail_strips $cross_strips]
 
 # LOADS
-# dummy, XRL1 (DN), XRL2 (DP), dummy, in one guard ring that sits on the upper tap strip
+# dummy, XRL1 (DN), XRL2 (DP), dummy, in one guard ring that sits on the upper tap strip.
+# The kit has no generator for a 2 um width. The 1.41 um one draws any width,
+# and the extraction names the result the plain res_high_po of the schematic.
 set load_pitch [expr {$load_w + 0.48}]
 set load_params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
 dict set load_params w $load_w
@@ -162,12 +164,11 @@ set bottom_y [expr {$axis_y - $half}]
 
 # CHAIN GEOMETRY
 # One polarity fills the upper half right of the CML rows: its MIM, then the
-# first stage and the driver beside the header. The lower half is its mirror image.
+# header, the first stage and the driver. The lower half is its mirror image.
 set mim_x0 [expr {$cml_x1 + $tap_w + 0.5}]
 set n_y [expr {$axis_y + $axis_w / 2.0 + $tap_gap}]
 set p_y [expr {$top_y - $rail_w - $tap_gap - max($driver_p_fw, $first_p_fw, $header_fw)}]
 set p_strap [expr {$p_y - 0.31}]
-set n_strap [expr {$n_y + $first_n_fw + 0.31}]
 set d_strap [expr {$n_y + $driver_n_fw + 0.31}]
 
 # MIM with its bottom plate (DP) on met3. The generator's met4 contact to the
@@ -190,7 +191,6 @@ box values [um [expr {$cx1 + 0.3}]] [um $mim_y0] [um [expr {$mim_x1 + 0.1}]] [um
 erase m4
 erase via3
 lassign [measure m4 $mim_x0 $mim_y0 $mim_x1 $mim_y1] tx0 ty0 tx1 ty1
-
 
 # CHAIN ROWS
 # PMOS from the left: half of the header, XMEF and XMEA on one VDD strip,
@@ -359,7 +359,7 @@ move n [um [expr {$bottom_y - $sy0}]]
 select clear
 
 # AXIS RAIL
-tap [expr {$cml_x1 - $tap_gap + 0.3}] [expr {$axis_y - $cml_tap - $tap_w}] [expr {$cml_x1 + $tap_w}] [expr {$axis_y + $cml_tap + $tap_w}]
+tap $cml_x1 [expr {$axis_y - $cml_tap - $tap_w}] [expr {$cml_x1 + $tap_w}] [expr {$axis_y + $cml_tap + $tap_w}]
 tap $cml_x1 [expr {$axis_y - $axis_w / 2.0}] $right_x [expr {$axis_y + $axis_w / 2.0}]
 
 # CML BUSES
@@ -404,7 +404,7 @@ stack $nb_x [lindex $t_strap 2]
 vbar m3 $nb_x $bottom_y [lindex $t_strap 2] $riser_w
 
 # CML TAPS
-foreach strip [concat $tail_strips] {
+foreach strip $tail_strips {
     lassign $strip x net
     if {$net eq "VSS"} {vbar m1 $x [expr {$axis_y - $cml_tap - 0.1}] [expr {$axis_y - $tail_fw / 2.0 + 0.1}] 0.23}
 }
@@ -526,9 +526,9 @@ lappend ports EN m3 [expr {$en_cml_x - $riser_w / 2.0}] $bottom_y [expr {$en_cml
 lappend ports NB_C2C m3 [expr {$nb_x - $riser_w / 2.0}] $bottom_y [expr {$nb_x + $riser_w / 2.0}] [expr {$bottom_y + 0.5}]
 lappend ports INP m4 $left_x [expr {$inp_track - $track_w / 2.0}] [expr {$left_x + 0.5}] [expr {$inp_track + $track_w / 2.0}]
 lappend ports INN m4 $left_x [expr {$inn_track - $track_w / 2.0}] [expr {$left_x + 0.5}] [expr {$inn_track + $track_w / 2.0}]
-set lon_y [expr {2 * $axis_y - $lop_p_y}]
-lappend ports LOP m3 [expr {$lop_x - $out_w / 2.0}] [expr {$lop_p_y - 0.5}] [expr {$lop_x + $out_w / 2.0}] $lop_p_y
-lappend ports LON m3 [expr {$lop_x - $out_w / 2.0}] $lon_y [expr {$lop_x + $out_w / 2.0}] [expr {$lon_y + 0.5}]
+set lon_y [expr {2 * $axis_y - $lop_n_y}]
+lappend ports LOP m3 [expr {$lop_x - $out_w / 2.0}] $lop_n_y [expr {$lop_x + $out_w / 2.0}] [expr {$lop_n_y + 0.5}]
+lappend ports LON m3 [expr {$lop_x - $out_w / 2.0}] [expr {$lon_y - 0.5}] [expr {$lop_x + $out_w / 2.0}] $lon_y
 foreach {name layer px0 py0 px1 py1} $ports {
     box values [um $px0] [um $py0] [um $px1] [um $py1]
     label $name c $layer
