@@ -159,18 +159,18 @@ The present core swings each output by about 0.5 V at ss 1.62 V -40 C and 300 mV
 
 ### Rows after extraction
 
-The converter's own bench, `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 -j 1` at 3a8b549 (layout of 372949c), against the schematic figures above and in the datasheet (CI run of fe04751 for the duty and the parked output):
+The converter's own bench, `signoff sim signoff/saldiv.toml c2c --corner C --samples 0 -j 1` at 3a8b549 (layout of 372949c), against the schematic figures above and in the datasheet (CI run of fe04751 for the duty and the parked output). The later commits move only the LOP and LON labels.
 
-| Corner | Duty, extracted | Duty, schematic | Delay, extracted | Delay, schematic | Current, extracted | Current, schematic | Input C, extracted | Parked output, extracted |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 49.983 % | 50.002 % | 146.0 ps | 114.4 ps | 2.24 mA | 2.03 mA | 15.0 fF | 0.026 mV |
-| ss, 1.62 V, -40 C | 50.007 % | 50.002 % | 217.4 ps | 166.9 ps | 1.64 mA | 1.65 mA | 15.0 fF | 0.023 mV |
-| ss, 1.62 V, 85 C | 49.986 % | 49.997 % | 194.5 ps | 153.5 ps | 1.77 mA | 1.67 mA | 14.5 fF | 0.034 mV |
-| ff, 1.98 V, -40 C | 49.993 % | 50.002 % | 103.6 ps | 81.7 ps | 2.79 mA | 2.47 mA | 15.2 fF | 0.017 mV |
+| Corner | Duty, extracted | Duty, schematic | Delay, extracted | Delay, schematic | Current, extracted | Current, schematic | Input C, extracted | Input C, schematic | Parked output, extracted | Parked output, schematic |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 49.983 % | 50.002 % | 146.0 ps | 114.4 ps | 2.24 mA | 2.03 mA | 15.0 fF | 10.0 fF | 0.026 mV | 0.037 mV |
+| ss, 1.62 V, -40 C | 50.007 % | 50.002 % | 217.4 ps | 166.9 ps | 1.64 mA | 1.65 mA | 15.0 fF | 10.5 fF | 0.023 mV | 0.033 mV |
+| ss, 1.62 V, 85 C | 49.986 % | 49.997 % | 194.5 ps | 153.5 ps | 1.77 mA | 1.67 mA | 14.5 fF | 9.6 fF | 0.034 mV | 0.048 mV |
+| ff, 1.98 V, -40 C | 49.993 % | 50.002 % | 103.6 ps | 81.7 ps | 2.79 mA | 2.47 mA | 15.2 fF | 9.9 fF | 0.017 mV | 0.027 mV |
 
 `signoff run signoff/saldiv_c2c.toml -j 2` at 3a8b549 signs the cell off: DRC and LVS pass, the duty row reads 49.983, 49.987 and 49.993 % at tt, ss 1.62 V 85 C and ff 1.98 V -40 C, and the planted fault (`c2c_driver_finger_open`, one drain strip of each driver's PMOS left off its output line) fails LVS as it should.
 
-The divider with both converters extracted misses three locked rows that the schematic converters met:
+The divider with both converters extracted misses four of the project's rows that the schematic converters met (supply_pushing, lo_rise, lo_duty_single_ended_low and lo_duty_single_ended_low_ends). lo_fall and the high side of the duty are still met:
 
 | Row, corner | Limit | Schematic converters | Extracted, 647837f | Extracted, 372949c |
 |---|---|---|---|---|
