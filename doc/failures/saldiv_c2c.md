@@ -145,7 +145,7 @@ The present core swings each output by about 0.5 V at ss 1.62 V -40 C and 300 mV
 `layout/saldiv_c2c.tcl` draws one converter, and the divider places it twice (I and Q), so the two copies match by construction. The cell is 76.0 by 38.6 um, 2933.1 um2 as printed by `signoff run signoff/saldiv_c2c.toml`. It passes the PDK's KLayout DRC and Magic's full rules, and LVS matches the schematic with CW1 and CW2 removed.
 
 - The cell's axis is the VSS rail. The LOP half (MIM, feedback resistor, first stage, driver, its half of the header and its park devices) is drawn once above the axis, and the LON half is its copy turned upside down, so both lines carry the same wire. In the extraction LOP and LON carry 8.9 fF each, AP and AN 13.9 fF, GP 21.2 and GN 21.4 fF, and FP and FN 10.2 fF.
-- The drivers and the header sit against the VDD rail at the cell's top and bottom edges and the VSS rail on the axis. Half of the header (24 fingers) stands beside each driver, and one VDRV riser joins the halves across the axis.
+- The drivers' PMOS and the header sit against the VDD rails at the cell's top and bottom edges, and the drivers' NMOS against the VSS rail on the axis. Each PMOS row holds half of the header (24 fingers) left of the first stage, and one VDRV riser joins the halves across the axis.
 - The input pair, the tail row and the cross pair stand side by side on the axis with dummies at both ends of each row. Three fingers a side have no exact common centroid in one row, so the pair is two mirror-image islands (A B B and A A B), whose centroids lie 0.03 um apart. The cross pair is one island that shares its TAILX strip.
 - The loads are one guard ring of dummy, XRL1, XRL2 and dummy. DP and DN reach the MIMs on met4 lines 3 um apart and symmetric about the axis, and they carry 28.6 and 29.3 fF. The difference comes from the pair and cross rows, which are common-centroid rather than mirror images.
 - INP and INN are met4 pins on the left edge at 0.64 and 1.92 um below the top edge, with a VSS shield between and below them. LOP and LON are met3 pins on the right edge, mirror images about the axis. EN and NB_C2C are met3 pins on the bottom edge.
