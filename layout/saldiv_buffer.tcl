@@ -202,12 +202,23 @@ lassign [row $lim_islands $lim_xc $y_pair] lim_strips lim_fingers lim_isles
 set in_span [lindex $in_isles 1]
 set lim_span [list [lindex $lim_isles 1 0] [lindex $lim_isles 2 1]]
 
+# The pairs' strips keep li over their whole length but met1 only under their
+# own bus via. Full met1 strips couple each drain to its neighbouring tail
+# strips and to the buses that cross them, which costs clock amplitude.
 foreach {strips span xc fw width net_low net_high tail} [list \
         $in_strips $in_span $in_xc $in_fw $in_bus_w MIDN MIDP TAIL_IN \
         $lim_strips $lim_span $lim_xc $lim_fw $lim_bus_w CLKB CLK TAIL_LIM] {
     set bus_y($net_low) [expr {$y_pair + $fw / 6.0}]
     set bus_y($tail) [expr {$y_pair + $fw / 2.0}]
     set bus_y($net_high) [expr {$y_pair + 5.0 * $fw / 6.0}]
+    lassign $span sx0 sx1
+    box values [um [expr {$sx0 - 0.2}]] [um [expr {$y_pair - 0.05}]] [um [expr {$sx1 + 0.2}]] [um [expr {$y_pair + $fw + 0.05}]]
+    erase mcon
+    erase m1
+    foreach strip $strips {
+        lassign $strip x net
+        if {$x > $sx0 - 0.01 && $x < $sx1 + 0.01} {pad mcon $x $bus_y($net) 0.17 0.17}
+    }
     bus $strips $net_low {*}$span $bus_y($net_low) $width [list [expr {$xc - $out_x}]]
     bus $strips $net_high {*}$span $bus_y($net_high) $width [list [expr {$xc + $out_x}]]
     bus $strips $tail {*}$span $bus_y($tail) $width [list $xc]
