@@ -152,12 +152,12 @@ set tail_islands [list e "[string repeat T $in_tail_nf][string repeat L $lim_tai
 
 # ROW GEOMETRY
 # The input pair sits left of the limiting pair, each under its own loads.
-set in_xc [expr {-$pair_gap / 2.0 - [row_width $in_islands] / 2.0}]
-set lim_xc [expr {$pair_gap / 2.0 + [row_width $lim_islands] / 2.0}]
+set load_hw 7.25          ;# guard ring of four 2.85 um loads, half width
+set in_xc [expr {-$pair_gap / 2.0 - [max [expr {[row_width $in_islands] / 2.0}] $load_hw]}]
+set lim_xc [expr {$pair_gap / 2.0 + [max [expr {[row_width $lim_islands] / 2.0}] $load_hw]}]
 set tail_xc [expr {($in_xc - [row_width $in_islands] / 2.0 + $lim_xc + [row_width $lim_islands] / 2.0) / 2.0}]
 set row_x0 [min [expr {$in_xc - [row_width $in_islands] / 2.0}] [expr {$tail_xc - [row_width $tail_islands] / 2.0}]]
 set row_x1 [max [expr {$lim_xc + [row_width $lim_islands] / 2.0}] [expr {$tail_xc + [row_width $tail_islands] / 2.0}]]
-set load_hw 7.25          ;# guard ring of four 2.85 um loads, half width
 set x0 [expr {[min $row_x0 [expr {$in_xc - $load_hw}]] - $tap_gap - $tap_w}]
 set x1 [expr {[max $row_x1 [expr {$lim_xc + $load_hw}]] + $tap_gap + $tap_w}]
 
