@@ -1,9 +1,9 @@
 # SIZES
 set in_w 36.0             ;# input pair, per side
-set in_nf 8
+set in_nf 8               ;# few wide fingers keep the drain wiring short, with about 120 ohm of gate a side
 set in_l 0.15
 set lim_w 25.2            ;# limiting pair, per side
-set lim_nf 6
+set lim_nf 6              ;# about 150 ohm of gate a side, which the extraction leaves out
 set lim_l 0.15
 set in_tail_w 34.0        ;# NB_BUF fingers: 17 input tail, 31 limiting tail, 1 for VB_LIM
 set in_tail_nf 17
