@@ -2,7 +2,7 @@
 
 Every figure in these notes comes from ngspice runs of the buffer's schematic netlist, and the buffer bench holds no core. Figures from the divide bench say so, and the core in that bench is the extracted layout. Figures marked as coming from a development deck were taken from copies of the buffer or bias testbench with the stated change, run with the same `ngbehavior=hsa` setting as `signoff sim`, and no bench repeats them.
 
-The buffer has two resistor-loaded NMOS stages on NB_BUF mirror fingers. The input pair (36 um per side, L = 0.15 um, 12 fingers, 2.85 by 13 um loads, 17 tail fingers) is AC coupled at its gates by 1 pF MIMs and biased from VCM through 30 kohm. It stays linear at 300 mVpp, and 11 um MIMs carry its outputs to the limiting pair, so its offset never reaches the clock. The limiting pair (25.2 um per side, L = 0.15 um, 14 fingers, 2.85 by 7.2 um loads, 31 tail fingers) has its gates at VB_LIM through 0.35 by 1.4 um resistors. VB_LIM sits about 0.3 V under VDD, set by one more NB_BUF finger through 0.35 by 4.4 um of res_high_po. The limiting pair drives the four tail gates through 8.0 um square MIMs, and each gate sits at its bias line through 0.69 by 2 um of res_high_po (1.5 kohm at tt). At tt each of the 49 NB_BUF fingers carries about 52 uA, so the limiting pair takes 1.60 mA and the input pair 0.88 mA.
+The buffer has two resistor-loaded NMOS stages on NB_BUF mirror fingers. The input pair (36 um per side, L = 0.15 um, 8 fingers, 2.85 by 13 um loads, 17 tail fingers) is AC coupled at its gates by 1 pF MIMs and biased from VCM through 30 kohm. It stays linear at 300 mVpp, and 11 um MIMs carry its outputs to the limiting pair, so its offset never reaches the clock. The limiting pair (25.2 um per side, L = 0.15 um, 6 fingers, 2.85 by 7.2 um loads, 31 tail fingers) has its gates at VB_LIM through 0.35 by 1.4 um resistors. VB_LIM sits about 0.3 V under VDD, set by one more NB_BUF finger through 0.35 by 4.4 um of res_high_po. The limiting pair drives the four tail gates through 8.0 um square MIMs, and each gate sits at its bias line through 0.69 by 2 um of res_high_po (1.5 kohm at tt). At tt each of the 49 NB_BUF fingers carries about 52 uA, so the limiting pair takes 1.60 mA and the input pair 0.88 mA.
 
 ## Results
 
@@ -81,7 +81,7 @@ The divider with this buffer, from `signoff sim signoff/saldiv.toml divide --cor
 
 ## Drawn buffer
 
-`layout/saldiv_buffer.tcl` draws the buffer with the procedures of `layout/draw.tcl`, and every size in it is a named value at its top. The buffer's vertical axis is the cell's x = 0, and the four clock pins are mirror pairs about it at the x of the core's clock pins, so the buffer is placed under the core with the two axes on one line. The cell is 101.5 um wide and 52.9 um tall, and `signoff run signoff/saldiv_buffer.toml` prints saldiv_buffer.area_um2 = 5369.2. KLayout's and Magic's DRC report no error and LVS matches.
+`layout/saldiv_buffer.tcl` draws the buffer with the procedures of `layout/draw.tcl`, and every size in it is a named value at its top. The buffer's vertical axis is the cell's x = 0, and the four clock pins are mirror pairs about it at the x of the core's clock pins, so the buffer is placed under the core with the two axes on one line. The cell is 101.5 um wide and 54.4 um tall, and `signoff run signoff/saldiv_buffer.toml` prints saldiv_buffer.area_um2 = 5521.5. KLayout's and Magic's DRC report no error and LVS matches.
 
 | Port | Edge | Layer | Place (um from the axis) |
 |---|---|---|---|
@@ -91,7 +91,8 @@ The divider with this buffer, from `signoff sim signoff/saldiv.toml divide --cor
 | VDD, VSS | rails | met1 | VDD over the loads, VSS under the tail row |
 
 The layout is arranged as follows:
-- The input pair is one island of 24 fingers in the order aabb aabb aabb bbaa bbaa bbaa, with a dummy at each end. The limiting pair is two islands of 14 fingers (abbaabbaabbaab and its mirror), kept apart so that both drains see the same diffusion, with a dummy at each end. The input pair sits left of the limiting pair, each under its own loads.
+- The input pair is one island of 16 fingers of 4.5 um in the order aabb aabb bbaa bbaa, with a dummy at each end. The limiting pair is two islands of 6 fingers of 4.2 um (abbaab and its mirror), kept apart so that both drains see the same diffusion, with a dummy at each end. The input pair sits left of the limiting pair, each centred under its own loads.
+- The pairs' drain and source strips keep li over their whole length but met1 only under the via to their own bus. Full met1 strips coupled every drain to the tail strips beside it and to the buses crossing it.
 - All 49 NB_BUF fingers share one tail row under the pairs: 17 for the input tail and 31 for the limiting tail in one island, and M7 in an island of its own between dummies, because its drain cannot share a strip with the tails.
 - R1 and R2, and R11 and R12, are each drawn between two dummies in one guard ring. The dummies' ends are tied to the ring.
 - The tail-gate MIMs sit in one row above the loads, CKTM, CKLM, CKLS, CKTS from the left, the left pair mirrored onto the right pair. CLK and CLKB run as two parallel met2 buses of equal length, 1.5 um apart, and every MIM drops a met3 tab across both buses and takes its via from its own. R5 to R8 are one guard ring of six (dummy, CKTM, CKLM, CKLS, CKTS, dummy) on the axis above the MIMs, so the two mirror pairs of networks are equal.
@@ -142,8 +143,51 @@ In the first layout the extraction put 24 to 44 fF on each of MIDP, MIDN, LIMP, 
 1. Layout. CLK and CLKB now run only between the inner edges of the outer MIMs, 26 um instead of 44 um, with their VDD shields removed and 1.5 um apart. The drain risers are 0.5 um wide instead of 0.8 um, the buses over the pairs 0.5 and 0.3 um wide, and C10 sits beside the rows, so the input stage's outputs rise about 10 um instead of 21 um. This gave 175.7 mV and a gain of 2.24 at tt. It is kept.
 2. Layout. LIMP and LIMN spines 2 um apart instead of 0.8 um and the MIDP and MIDN lines 0.3 um wide left the clock at 175.6 mV. It was not kept.
 3. Sizes, on copies of the extracted tt netlist at 1.2 Vpp: tail-gate MIMs of 9 um 179.9 mV, interstage MIMs of 13 um 178.2 mV, limiting loads of 5, 6 and 9 um 173.3, 175.8 and 163.8 mV, input loads of 10 and 16 um 175.0 and 175.5 mV, and 6 um limiting loads with 9 um MIMs 179.9 mV. None reaches 200 mV, and none was kept.
+4. Sizes. A limiting tail of 40 fingers with its loads shortened to 5.55 um gave 194 mV at tt and 172 mV at ss 1.62 V 85 C at 1.2 Vpp for 0.43 mA more. It was not kept, because of the current.
+5. Sizes. A limiting pair of 18 um in 10 fingers, in schematic and layout (LVS matches), gave 179.1 mV at tt and 161.3 mV at ss 1.62 V 85 C at 1.2 Vpp, 107.0 and 88.9 mV at 300 mVpp, and a gain of 1.71 at ss 1.62 V 85 C. Its tail kept only 47.4 mV of headroom there at 1.2 Vpp. Development copies of the tt deck gave 175.2 mV for 18 um and 170.6 mV for 14.4 um, so a narrower pair loses more drive than it saves capacitance. It was not kept.
+6. Layout. The pairs' strips keep met1 only under their bus vias. CLK to TAIL_LIM fell from 5.7 to 3.0 fF and MIDN to TAIL_IN from 7.9 to 4.0 fF. At 1.2 Vpp this gave 182.4 mV at tt, 166.2 mV at ss 1.62 V 85 C and 178.6 mV at ss 1.62 V -40 C, and a gain of 1.88 at ss 1.62 V 85 C. It is kept.
+7. Layout and schematic. The limiting pair in 10 fingers of 2.52 um gave 185.4 mV at tt and 169.4 mV at ss 1.62 V 85 C, and a gain of 1.94 there. It was kept until the next step.
+8. Layout and schematic. The input pair in 8 fingers of 4.5 um and the limiting pair in 6 fingers of 4.2 um gave 191.6 mV at tt and 178.2 mV at ss 1.62 V 85 C, and a gain of 2.30 there. The rows are now narrower than their loads, so each pair is centred under its load ring with the rings kept apart (the first draw overlapped them and failed DRC). It is kept, with the figures below.
+9. Layout and schematic. The input pair in 4 fingers and the limiting pair in 2 raised the rows to 9 and 12.6 um, which opened MIDP and MIDN (LVS) and broke a met3 area rule. It was not measured, because the gate resistance would be four times that of step 8.
+10. Layout and schematic. The input pair in 8 fingers with the limiting pair in 10 gave 186.9 mV at tt, 171.4 mV at ss 1.62 V 85 C and a gain of 2.11 there. It was not kept.
+11. Layout and schematic. The input pair in 12 fingers with the limiting pair in 6 gave 190.0 mV at tt, 176.2 mV at ss 1.62 V 85 C and a gain of 2.11 there. It was not kept.
 
-The rows need about a third more clock at ss 1.62 V 85 C at the same node capacitance. That is current, which the buffer may not take, so the gain at ss 1.62 V 85 C and the clock at 1.2 Vpp stay unmet on the drawn buffer.
+Two layout changes were extracted but not simulated. Clock buses 3.0 um apart took CLK to CLKB only from 4.48 to 4.15 fF and added 0.5 fF to VSS, and 0.2 um limiting buses took CLK to TAIL_LIM from 5.74 to 5.59 fF. Neither was kept.
+
+On the MIM orientation, an extraction with the clock buses cut shows that each tail-gate MIM's bottom plate and tab carry 2.4 to 2.6 fF to VSS. Moving 2.5 fF a MIM from CLK and CLKB to the gates in a development copy of the tt deck at 1.2 Vpp gave 191.9 mV against 191.6 mV, so the bottom plates stay on CLK and CLKB. The interstage MIMs sit between nodes of similar capacitance and stay as they are.
+
+The extraction holds capacitance only, so the gate resistance of the wider fingers is not simulated. With 48 ohm per square of poly and gates contacted at one end, we estimate about 120 ohm a side for the input pair and 150 ohm for the limiting pair (54 and 28 ohm with the earlier fingers). Series resistors of those values in a development copy of the tt deck at 1.2 Vpp give 187.7 mV (191.6 without) and a gain of 2.41 (2.70 without). The input pair's resistance takes most of the gain and the limiting pair's most of the clock. With the same resistors, 10 limiting fingers give 185.2 mV, so 6 fingers remain the better choice. The gain at ss 1.62 V 85 C has little margin once this is counted.
+
+### Extracted buffer after the rework
+
+From `signoff sim signoff/saldiv.toml buffer --corner C --samples 0 -j 1` at commit 96a15a3, with the buffer extracted and joined (capacitance only). The low-resistor corner is from `signoff/saldiv_lowres.toml`, which now simulates the extracted buffer too.
+
+| Corner | Drive (Vpp) | Tracking gate (mV) | Latch gate (mV) | Headroom (mV) | Current (mA) |
+|---|---|---|---|---|---|
+| tt | 0.3 | 125.8 | 128.0 | 128.8 | 2.48 |
+| tt | 1.2 | 191.6 | 195.2 | 147.1 | 2.52 |
+| ss 1.62 V -40 C | 0.3 | 134.4 | 136.4 | 144.5 | 2.23 |
+| ss 1.62 V -40 C | 1.2 | 188.2 | 191.3 | 165.6 | 2.26 |
+| ss 1.62 V 85 C | 0.3 | 113.0 | 114.7 | 111.9 | 2.38 |
+| ss 1.62 V 85 C | 1.2 | 178.2 | 181.5 | 93.3 | 2.41 |
+| ff 1.98 V -40 C | 0.3 | 152.7 | 155.8 | 177.0 | 2.54 |
+| ff 1.98 V -40 C | 1.2 | 196.4 | 200.4 | 191.5 | 2.58 |
+| ss 1.62 V 85 C, low R | 0.3 | 98.9 | 100.9 | 62.2 | 2.40 |
+| ss 1.62 V 85 C, low R | 1.2 | 168.5 | 172.0 | 83.9 | 2.45 |
+
+| Corner | Gain | Input R (kohm) | Input C (fF) | Model clock at 300 mVpp (mV) |
+|---|---|---|---|---|
+| tt | 2.70 | 4.23 | 38.2 | 119.2 |
+| ss 1.62 V -40 C | 3.00 | 4.13 | 38.6 | 127.0 |
+| ss 1.62 V 85 C | 2.30 | 4.59 | 37.5 | 107.2 |
+| ff 1.98 V -40 C | 3.99 | 3.22 | 39.8 | 144.5 |
+| ss 1.62 V 85 C, low R | 2.10 | 4.85 | 37.2 | 93.9 |
+
+The model clock is clock_trk_300mv_mv from `signoff sim signoff/saldiv.toml model_clock --corner C --samples 0 -j 1` (101.7 mV at tt and 83.7 mV at ss 1.62 V 85 C before the rework), and at the low-resistor corner from `signoff sim signoff/saldiv_lowres.toml model_fit --corner ss_1v62_85_rlow --samples 0 -j 1`, which has no model_clock bench. The master's clocks correlate at -0.989 to -0.999 and the slave's the same, the slave's gates agree with the master's within 2.1 mV, duty_gate_pct lies within 49.97 to 50.03 % and duty_pct within 49.53 to 49.94 %.
+
+Gain, input resistance and capacitance, headroom and antiphase now hold at every corner, and the model clock at every corner but the low-resistor one (93.9 mV against 100). The clock at 1.2 Vpp still misses its 200 mV floor at every corner (168.5 to 196.4 mV), and at 300 mVpp (98.9 to 152.7 mV), a known miss. `signoff run signoff/saldiv_buffer.toml -j 2` passes DRC, LVS, extraction and its fault, and fails its row at ss 1.62 V 85 C with 176.5 mV (191.6 at tt and 202.7 at ff 1.98 V -40 C with low resistors and capacitors). At that last corner the buffer draws 2.68 mA at 1.2 Vpp, above the 2.6 mA it may take. `signoff sim signoff/saldiv.toml divide --corner tt --samples 0 -j 1` (buffer, core and converters extracted) gives a ratio of 2.0000 at every drive, phase errors of 0.032, 0.070 and 0.091 degree, settle_ns = 5.35 at 300 mVpp and idd_ma = 8.85, 8.97 and 9.06 at 300 mVpp, 600 mVpp and 1.2 Vpp. At commit 7b9673b the whole divider drew 8.39 mA at 300 mVpp. Since then the clock has grown, which raises the core's clocked current, and the converters' netlists have changed, so we have not split the rise between them. We did not run the divide bench at other corners.
+
+What is left is node capacitance. In development copies of the tt deck at 1.2 Vpp on this extraction, removing CLK to CLKB (4.1 fF) gives 201.1 mV, CLK and CLKB to VSS (7.8 and 9.0 fF) 200.2 mV, MIDP and MIDN to VSS (7.2 fF) 198.2 mV and LIMP and LIMN to VSS (6.1 fF) 196.3 mV. Half of CLK to VSS is the two tail-gate MIMs' bottom plates. One more limiting tail finger gives 1.7 mV for 50 uA. The floor at ss 1.62 V 85 C with low resistors needs about a fifth more clock, which no single one of these reaches.
 
 ### Planted faults
 
@@ -151,6 +195,6 @@ The rows need about a third more clock at ss 1.62 V 85 C at the same node capaci
 |---|---|---|---|
 | buffer_tail_mims_swapped | layout | `signoff run signoff/saldiv_buffer.toml --only lvs` | LVS fails, CLK and CLKB wired differently |
 | master_latch_clock_in_phase | layout and schematic | LVS matches, then `signoff sim signoff/saldiv.toml buffer --corner tt --samples 0 --at vin=0.3,1.2` | clock_corr_master = +0.9955 at 300 mVpp and 1.2 Vpp, against -0.5 |
-| tracking_mims_tenth | layout and schematic | LVS matches, then `signoff sim signoff/saldiv.toml model_clock --corner tt --samples 0` | clock_trk_300mv_mv = 37.6, against 100 |
+| tracking_mims_tenth | layout and schematic | LVS matches, then `signoff sim signoff/saldiv.toml model_clock --corner tt --samples 0` | clock_trk_300mv_mv = 44.2, against 100 |
 
-At ss 1.62 V 85 C the unpatched extracted buffer already misses model_clock_amplitude_300mv, so there the last fault's row fails for a reason of its own. The tracking MIMs of the last fault are 2.5 um square, a tenth of their area, because the kit's smallest MIM is 2 um square and a 0.8 um slip cannot be drawn.
+The tracking MIMs of the last fault are 2.5 um square, a tenth of their area, because the kit's smallest MIM is 2 um square and a 0.8 um slip cannot be drawn.
