@@ -152,7 +152,7 @@ In the first layout the extraction put 24 to 44 fF on each of MIDP, MIDN, LIMP, 
 10. Layout and schematic. The input pair in 8 fingers with the limiting pair in 10 gave 186.9 mV at tt, 171.4 mV at ss 1.62 V 85 C and a gain of 2.11 there. It was not kept.
 11. Layout and schematic. The input pair in 12 fingers with the limiting pair in 6 gave 190.0 mV at tt, 176.2 mV at ss 1.62 V 85 C and a gain of 2.11 there. It was not kept.
 
-Two layout changes were extracted but not simulated. Clock buses 3.0 um apart took CLK to CLKB only from 4.48 to 4.15 fF and added 0.5 fF to VSS, and 0.2 um limiting buses took CLK to TAIL_LIM from 5.74 to 5.59 fF. Neither was kept.
+Three layout changes were extracted but not simulated. Clock buses 3.0 um apart took CLK to CLKB only from 4.48 to 4.15 fF and added 0.5 fF to VSS, and 0.2 um limiting buses took CLK to TAIL_LIM from 5.74 to 5.59 fF. On the final layout, tail-gate lines of 0.2 um on met2 and 0.3 um on met4 took CKTM to VSS from 2.51 to 2.47 fF and CKTM to CKLM from 0.88 to 0.82 fF. None was kept.
 
 On the MIM orientation, an extraction with the clock buses cut shows that each tail-gate MIM's bottom plate and tab carry 2.4 to 2.6 fF to VSS. Moving 2.5 fF a MIM from CLK and CLKB to the gates in a development copy of the tt deck at 1.2 Vpp gave 191.9 mV against 191.6 mV, so the bottom plates stay on CLK and CLKB. The interstage MIMs sit between nodes of similar capacitance and stay as they are.
 
@@ -187,7 +187,7 @@ The model clock is clock_trk_300mv_mv from `signoff sim signoff/saldiv.toml mode
 
 Gain, input resistance and capacitance, headroom and antiphase now hold at every corner, and the model clock at every corner but the low-resistor one (93.9 mV against 100). The clock at 1.2 Vpp still misses its 200 mV floor at every corner (168.5 to 196.4 mV), and at 300 mVpp (98.9 to 152.7 mV), a known miss. `signoff run signoff/saldiv_buffer.toml -j 2` passes DRC, LVS, extraction and its fault, and fails its row at ss 1.62 V 85 C with 176.5 mV (191.6 at tt and 202.7 at ff 1.98 V -40 C with low resistors and capacitors). At that last corner the buffer draws 2.68 mA at 1.2 Vpp, above the 2.6 mA it may take. `signoff sim signoff/saldiv.toml divide --corner tt --samples 0 -j 1` (buffer, core and converters extracted) gives a ratio of 2.0000 at every drive, phase errors of 0.032, 0.070 and 0.091 degree, settle_ns = 5.35 at 300 mVpp and idd_ma = 8.85, 8.97 and 9.06 at 300 mVpp, 600 mVpp and 1.2 Vpp. At commit 7b9673b the whole divider drew 8.39 mA at 300 mVpp. Since then the clock has grown, which raises the core's clocked current, and the converters' netlists have changed, so we have not split the rise between them. We did not run the divide bench at other corners.
 
-What is left is node capacitance. In development copies of the tt deck at 1.2 Vpp on this extraction, removing CLK to CLKB (4.1 fF) gives 201.1 mV, CLK and CLKB to VSS (7.8 and 9.0 fF) 200.2 mV, MIDP and MIDN to VSS (7.2 fF) 198.2 mV and LIMP and LIMN to VSS (6.1 fF) 196.3 mV. Half of CLK to VSS is the two tail-gate MIMs' bottom plates. One more limiting tail finger gives 1.7 mV for 50 uA. The floor at ss 1.62 V 85 C with low resistors needs about a fifth more clock, which no single one of these reaches.
+What is left is node capacitance. In development copies of the tt deck at 1.2 Vpp on this extraction, removing CLK to CLKB (4.1 fF) gives 201.1 mV, CLK and CLKB to VSS (7.8 and 9.0 fF) 200.2 mV, MIDP and MIDN to VSS (7.2 fF) 198.2 mV and LIMP and LIMN to VSS (6.1 fF) 196.3 mV. Half of CLK to VSS is the two tail-gate MIMs' bottom plates. On the gate side, removing the 1.6 to 2.5 fF from each tail gate to VSS and the 0.9 fF between the master's two gates (and the slave's) gives 200.5 mV, so each femtofarad there costs more than on CLK. One more limiting tail finger gives 1.7 mV for 50 uA. The floor at ss 1.62 V 85 C with low resistors needs about a fifth more clock, which no single one of these reaches.
 
 ### Planted faults
 
