@@ -24,8 +24,8 @@ set feedback_w 0.69       ;# XRFP, XRFN
 set feedback_l 14.0
 set first_p_w 24.0        ;# XMP1
 set first_p_nf 6
-set first_n_w 12.0        ;# XMN1
-set first_n_nf 3
+set first_n_w 16.0        ;# XMN1
+set first_n_nf 4
 set foot_w 24.0           ;# XME
 set foot_nf 6
 set first_l 0.15

@@ -112,8 +112,8 @@ C {lab_pin.sym} 1420 -690 0 0 {name=l56 lab=VDD}
 C {lab_pin.sym} 1420 -630 0 0 {name=l57 lab=AP}
 C {lab_pin.sym} 1380 -660 0 0 {name=l58 lab=GP}
 C {lab_pin.sym} 1420 -660 0 0 {name=l59 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MN1P W=12 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MN1P W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -530 0 0 {name=l60 lab=AP}
 C {lab_pin.sym} 1420 -470 0 0 {name=l61 lab=FP}
 C {lab_pin.sym} 1380 -500 0 0 {name=l62 lab=GP}
@@ -154,8 +154,10 @@ T {RF 0.69 um wide for its head and body mismatch, about 7.1k at tt.} 870 -500 0
 T {First stage is wide because it drives the driver directly} 1320 -240 0 0 0.2 0.2 {}
 T {and its bias current sets the delay spread between I and Q copies.} 1320 -220 0 0 0.2 0.2 {}
 T {F is pulled to VDD while EN is low to avoid a floating stack node.} 1320 -200 0 0 0.2 0.2 {}
+T {MN1 went from 12 to 16 um once drawn, because the extracted AP edge} 1320 -180 0 0 0.2 0.2 {}
+T {left the single-ended duty at 45 % at ss 1.62 V -40 C.} 1320 -160 0 0 0.2 0.2 {}
 T {22.5 um with the header for the 10-90 % rise, 67.5 ps at worst (ss 85 C).} 1860 -760 0 0 0.2 0.2 {}
-T {MND sets the single-ended duty at VDD/2, 48.7 to 51.6 % over the corners.} 1860 -740 0 0 0.2 0.2 {}
+T {MND and MN1 set the single-ended duty at VDD/2.} 1860 -740 0 0 0.2 0.2 {}
 T {LON SIDE} 1000 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=CCN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l84 lab=GN}
@@ -170,8 +172,8 @@ C {lab_pin.sym} 1420 10 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1420 70 0 0 {name=l90 lab=AN}
 C {lab_pin.sym} 1380 40 0 0 {name=l91 lab=GN}
 C {lab_pin.sym} 1420 40 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN1N W=12 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN1N W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 170 0 0 {name=l93 lab=AN}
 C {lab_pin.sym} 1420 230 0 0 {name=l94 lab=FN}
 C {lab_pin.sym} 1380 200 0 0 {name=l95 lab=GN}
