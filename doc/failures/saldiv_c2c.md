@@ -15,7 +15,7 @@ The converter is an NMOS pair with resistor loads and a cross-coupled NMOS pair 
 | MTX | 6/1 um, 3 fingers | 180 uA |
 | CCP, CCN | MIM 12 x 12 um, 295 fF at tt | less of the swing lost on the first stage's gate |
 | RFP, RFN | res_high_po 0.69 x 14 um, 7.1 kohm at tt | self-bias of the first stage, wide for matching |
-| MP1, MN1, ME | 24, 12 and 24 um | first stage, NAND with EN |
+| MP1, MN1, ME | 24, 16 and 24 um | first stage, NAND with EN, MN1 set for the single-ended duty with the converter extracted |
 | MPD, MND | 22.5 and 10 um | driver, rise at ss -40 C and single-ended duty |
 | MH | 192 um, 48 fingers | driver supply switch |
 | MDC2C | 6/1 um, 3 fingers, in the bias block | NB_C2C diode at 60 uA a 2 um finger, the tails' length |
@@ -207,3 +207,71 @@ The extraction puts about 16 fF of wiring on DP and on DN (the MIM's 172 um2 met
 | both of the last two | -106 ps/V | 210.8 ps | 65.4 ps | 53.1 % |
 
 The schematic converter gives -80 ps/V at tt in the same deck. The single-ended duty of the block bench reads 4 points higher than the divide bench at ss 1.62 V -40 C, so the last lines might bring the divider's duty to about 49 %, but its rise would stay near 85 ps and the pushing at tt far over 100 ps/V. A mend needs more swing into the first stage, which means more tail current against a supply budget that is already missed, or a first stage that switches rather than amplifies at the slow, cold corner. The rows stay missed with the drawn converter.
+
+### Where the added delay sits
+
+A development copy of the block bench at tt on the extracted netlist (372949c layout) times the crossing of each node pair from the input crossing. The pair's outputs (DP, DN) cross 46.0 ps after the input at 1.8 V and 46.2 ps at 1.85 V, the first stage's outputs (AP, AN) 106.2 and 103.0 ps, and LOP and LON 146.1 and 140.5 ps. The CML part does not move with the supply. The first stage gives -65 ps/V of the -110 ps/V and the driver -46 ps/V.
+
+The MIM is large against the first stage's input (295 fF against about 70 fF of gate and 7 fF of wiring on GP), so GP follows DP closely and a capacitor on GP loads the pair almost as much as one on DP. Every size below moves the pushing at tt by at most 4 ps/V, because each one trades a faster edge at one node for more load at another.
+
+### Attempts after extraction, continued
+
+The figures below come from a copy of the divide bench's 600 mVpp run at ss 1.62 V -40 C (from `signoff sim signoff/saldiv.toml divide --corner ss_1v62_m40 --samples 0 -j 1` at 7a35a66), with only the converter's extracted subcircuit changed. In that copy the unchanged converter gives a 97.9 ps rise, a 69.6 ps fall, 45.22 to 45.38 % single-ended duty and 6.98 mA, the same as the bench itself. Pushing figures come from a development copy of the block bench at tt (1.80 and 1.85 V), which reads -110 ps/V unchanged.
+
+4. MIM turned over, with its met3 bottom plate on GP and GN. Not drawn. Moving the 8.9 fF from DP to GP in the extracted netlist left the pushing at -110 ps/V and the divide copy at a 97.9 ps rise, a 69.4 ps fall and 45.19 % duty, for the reason given above. Removing the wiring capacitance of DP and DN altogether gave an 82.1 ps rise and 47.0 % duty, and removing that of AP and AN an 80.8 ps rise and 46.8 %, so neither node alone would mend the rise.
+5. Sizes in the divide copy. Only the first stage's NMOS mends the duty within the current, and no size mends the rise or the pushing.
+
+| Change | Rise | Fall | Single-ended duty | Divider current | Pushing at tt |
+|---|---|---|---|---|---|
+| none | 97.9 ps | 69.6 ps | 45.22 % | 6.98 mA | -110 ps/V |
+| RL 0.85 times as long, MT 16 units (960 uA) | 93.8 ps | 62.7 ps | 45.92 % | 7.21 mA | -109 ps/V |
+| RL 0.7 times as long, MT 18 units | 92.5 ps | 59.7 ps | 46.03 % | 7.36 mA | -108 ps/V |
+| first stage 1.33 times as wide (XMN1, XMP1, XME) | 95.7 ps | 69.1 ps | 46.14 % | 7.04 mA | |
+| the same with RL 0.85 and MT 16 units | 90.5 ps | 61.0 ps | 46.65 % | 7.27 mA | |
+| XMX 4 um | 100.9 ps | 73.8 ps | 44.94 % | 6.97 mA | -111 ps/V |
+| XMX 2 um | 97.5 ps | 68.9 ps | 45.39 % | 6.98 mA | |
+| drivers 0.8 times as wide | 99.9 ps | 73.7 ps | 45.60 % | 6.96 mA | |
+| XMPD 30 um | 98.2 ps | 86.6 ps | 49.12 % | 7.03 mA | |
+| XMN1 14 um | 98.1 ps | 74.8 ps | 46.93 % | 7.01 mA | |
+| XMN1 16 um | 97.0 ps | 77.3 ps | 48.16 % | 7.03 mA | -106 ps/V with XMND 7.5 um |
+
+The supply_current_budget row is met at ss 1.62 V -40 C (7.2 mA), so the lower loads on more tail current would trade a met row for 5 to 7 ps of rise. A copy of the divide run at ff 1.98 V -40 C, where the unchanged converter gives 50.97 % duty, read 52.26 % with XMN1 at 14 um and 52.52 % at 16 um. XMN1 at 16 um (four 4 um fingers) was drawn, and is kept (4594223).
+
+6. XME 48 um on top of XMN1 16 um, in the divide copy made from the drawn attempt 5: a 97.1 ps rise, a 78.1 ps fall and 48.47 % duty, and the converters' phase sigma rose to 0.898 degree (below). Not drawn.
+7. Other ways to the same duty, in divide copies at ss 1.62 V -40 C with the spread of `saldiv.spread` on the same netlist. None was drawn.
+
+| Change | Rise | Fall | Single-ended duty | Converters' phase sigma |
+|---|---|---|---|---|
+| XMND 7.5 um, XMN1 12 um | 96.4 ps | 86.6 ps | 49.28 % | 0.908 deg |
+| XMN1 16 um, MIM 14 um square | | | | 0.845 deg |
+| XMN1 21.3, XMP1 32 and XME 32 um (attempt 5 scaled by 1.33) | 98.8 ps | 79.8 ps | 47.88 % | 0.826 deg |
+
+The smaller driver NMOS misses the fall row, and the scaled first stage leaves the fall 0.2 ps inside it for 0.017 degree.
+
+### Attempt 5 drawn
+
+XMN1 and its mirror are 16/0.15 um in four fingers, in the schematic and in the script's `first_n_w` and `first_n_nf`. The cell keeps its 76.0 by 38.6 um, and LVS matches. The divide rows come from `signoff sim signoff/saldiv.toml divide --corner C --samples 0 -j 1` at 4594223 with the extracted core, buffer and converters and the bias block's schematic, against the same runs at 7a35a66. Rise, fall and the current are at 600 mVpp, and the duty is the range over the three drives. The ss 1.62 V 85 C divide run was not made at 7a35a66, so its figures in brackets come from the divide copy at that corner with the converter of 7a35a66, at 600 mVpp only. The supply_current_budget row was missed at tt, ss 1.62 V 85 C and ff 1.98 V -40 C before this change and still is.
+
+| Corner | Rise | Fall | Single-ended duty | Divider current |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 56.9 ps (57.8) | 38.4 ps (37.7) | 51.72 to 51.87 % (50.56 to 50.69) | 9.02 mA (8.91) |
+| ss, 1.62 V, -40 C | 99.2 ps (97.9) | 79.0 ps (69.6) | 47.36 to 47.87 % (45.10 to 45.38) | 7.00 mA (6.98) |
+| ss, 1.62 V, 85 C | 77.8 ps (79.4) | 54.2 ps (53.3) | 50.34 to 50.56 % (48.96 to 48.99 at 600 mVpp) | 7.56 mA (7.50) |
+| ff, 1.98 V, -40 C | 44.9 ps (44.9) | 31.0 ps (30.4) | 51.84 to 51.99 % (50.88 to 51.02) | 10.62 mA (10.35) |
+
+`signoff sim signoff/saldiv.toml pushing --corner tt --samples 0 -j 1` at 4594223 gives 126.0 ps/V against 129.9 before. The converter's own bench (`signoff sim signoff/saldiv.toml c2c --corner C --samples 0 -j 1` at 4594223):
+
+| Corner | Duty | Delay | Current | Input C | Parked output |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 49.990 % | 146.1 ps | 2.29 mA | 14.8 fF | 0.026 mV |
+| ss, 1.62 V, -40 C | 50.005 % | 218.6 ps | 1.66 mA | 14.8 fF | 0.024 mV |
+| ss, 1.62 V, 85 C | 49.993 % | 193.8 ps | 1.81 mA | 14.4 fF | 0.035 mV |
+| ff, 1.98 V, -40 C | 49.996 % | 104.7 ps | 2.90 mA | 15.0 fF | 0.018 mV |
+
+The wider NMOS draws 0.05 mA more at tt, through the first stage's own bias current. The ss 1.62 V -40 C fall is now 1.0 ps inside its 80 ps row.
+
+The converters' phase sigma at ss 1.62 V -40 C, from `python3 -m saldiv.spread` run on that corner's header and the cells netlist of the divide run, is 0.843 degree at 4594223 against 0.776 at 7a35a66 (buffer 0.141 in both). The first stage's PMOS give 0.384 degree a side (0.342 before), its NMOS 0.336 (0.306), MT 0.284 and the driver NMOS 0.205. Shifting the first stage's bias against the driver's threshold leaves the driver switching further along the first stage's slow edge, so each threshold's share grows. The model bench (`signoff sim signoff/saldiv.toml model --corner ss_1v62_m40 --samples 0 -j 1` at 4594223) prints phase_sigma_c2c_deg 0.843, phase_sigma_core_deg 0.603 and phase_sigma_buffer_deg 0.141, so the model_phase_sigma row reads 1.046 degree against 0.99 before and 0.8 allowed.
+
+### Still missed
+
+With the drawn converter the pushing at tt (126.0 ps/V), the rise at ss 1.62 V -40 C (99.2 ps) and the model's phase sigma at that corner (1.046 degree) stay missed. The single-ended duty rows are met at the four corners, with 0.36 points of margin at ss 1.62 V -40 C, and the fall there and the rise at ss 1.62 V 85 C are 1.0 and 2.2 ps inside 80 ps. Pushing was run at tt only. The tails are unchanged, so the bias bench still repeats the right NB_C2C load. Each of the remaining rows needs a faster edge at GP and AP, which we found only with more tail current (attempt 5) or with less wiring on DP and AP than the fingered devices' own strips allow (attempt 2 and the removal tests of attempt 4).
