@@ -97,12 +97,14 @@ unit: $(REQUIREMENTS) extracted
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and any failure fails the target. They run side by side. saldiv holds
-# about nine tenths of the CPU time, so it takes all eight cores. The low-resistor die takes two,
-# so that its serial sensitivity search ends before saldiv does, and the core and leakage
-# configurations take one each and end within a minute.
+# most of the CPU time, so it takes all eight cores. The low-resistor die takes two, so that its
+# serial sensitivity search ends before saldiv does, and the drawn cells and the leakage die take
+# one each and end within a few minutes.
 JOBS_saldiv := 8
 JOBS_saldiv_lowres := 2
 JOBS_saldiv_core := 1
+JOBS_saldiv_buffer := 1
+JOBS_saldiv_c2c := 1
 JOBS_saldiv_leak := 1
 
 signoff: netlists layout extracted $(REQUIREMENTS)

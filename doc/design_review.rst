@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core, R7 and R8 from the model and the noise bench, and R9 from the LO figures of the divide bench. R10 to R16 came from a review of the whole built design, from its netlists, a CI run and runs at further corners, supplies and seeds, and R17 to R21 from one reviewer who worked the plan's second revision by hand. R22 to R26 came from a review of the rebalanced divider, from its netlists, a CI run and runs made outside the project, and R27 to R33 from one reviewer who worked the plan's third revision (the drawn top cell) by hand; those seven belong to the top cell's drawing and are not entered here yet. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan and the specification added two cases (R1 and R2), also worked by hand. A review of the first cut, from its netlists and from runs of the divide and band benches on the schematic, added three more (R3 to R5). R6 came from the mismatch runs on the extracted core, R7 and R8 from the model and the noise bench, and R9 from the LO figures of the divide bench. R10 to R16 came from a review of the whole built design, from its netlists, a CI run and runs at further corners, supplies and seeds, and R17 to R21 from one reviewer who worked the plan's second revision by hand. R22 to R26 came from a review of the rebalanced divider, from its netlists, a CI run and runs made outside the project, and R27 to R33 from one reviewer who worked the plan's third revision (the drawn top cell) by hand. R27 to R30 are entered with the drawing of the buffer and the converters. R31 to R33 belong to the top cell's drawing and are not entered yet. The table keeps the findings, the fix taken into the design, and the test or run that now covers each. Where a covering run is not built yet, the table says so and the item is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -193,4 +193,24 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - ``make typical``, the README's main job, ran the divider at tt and then ended with make's error, because the project's 7.2 mA budget row is missed.
      - ``make typical`` runs the divide bench at tt through ``typical/saldiv_typical.toml``, which holds the specification's own rows and no project row, so it exits 0 when the run completes and the specification's rows are met, and non-zero when a run fails or such a row is missed. The divide bench still prints every figure.
      - ``make typical`` on a fresh clone.
+   * - R27
+     - serious
+     - LVS of a drawn block cannot match while its schematic holds ideal wire capacitors, which signoff's LVS refuses. The buffer and converter schematics held 11 of them.
+     - The buffer lost its nine estimated wire loads and the converter its two, so each schematic holds only kit devices and its extraction carries the wiring. The estimated loads between the blocks stay in ``spice/saldiv.spice`` until the top cell is drawn, and the MOS decoupling comes with the top cell.
+     - LVS of ``signoff/saldiv_buffer.toml`` and ``signoff/saldiv_c2c.toml``. Not yet covered for the top cell (R27's decoupling and between-block loads).
+   * - R28
+     - serious
+     - The buffer bench read Vdsat from ``@m...`` device names, which exist only in the schematic, so with the buffer extracted about ten buffer rows would have failed at every corner.
+     - The headroom of each buffer tail comes from a replica of that tail outside the buffer, whose gate follows NB_BUF and whose drain follows the tail's node, as in the tails bench (``benches/buffer.sp``). On the schematic buffer the replica reads within 1.4 mV of the device itself at every corner. The model's mismatch decks find the buffer's and converters' devices by their nets, not their names (``saldiv/spread.py``).
+     - ``buffer_tail_headroom`` and the other buffer rows on the extracted buffer; ``model_phase_sigma``; ``tests/test_spread.py``.
+   * - R29
+     - serious
+     - With a block drawn, a planted fault that patches its schematic alone moves no row, because every bench simulates the unpatched layout.
+     - The buffer's two circuit faults patch its drawing script and its schematic together and rebuild the layout and its extraction, so LVS still matches and the extraction carries the slip into the row. The buffer and the converter each gained a layout slip of their own, which LVS refuses.
+     - ``master_latch_clock_in_phase`` and ``tracking_mims_tenth`` of ``signoff/saldiv.toml``, ``buffer_tail_mims_swapped`` and ``c2c_driver_finger_open`` of the blocks' own configurations.
+   * - R30
+     - serious
+     - Every run of the divider grows as its blocks are drawn. Magic gives every finger its own transistor (135 in the drawn buffer and 138 in each converter, against 7 and 23 in their schematics), and one divide run at tt took 9.0 minutes of CPU against about 2.2 with the schematic blocks, which would have put CI near two hours.
+     - The models configurations simulate each drawn cell from its own extraction with the fingers of each transistor joined into one device of the summed width and diffusions, with nf set to the finger count as the schematic draws it (``saldiv/merge.py``, ``make extracted``), and signoff matches that netlist against the schematic. The same run then takes 69 s of CPU. The analog configurations of the drawn cells still judge Magic's own netlist.
+     - ``tests/test_merge.py``; the CI time on the pending list.
 
