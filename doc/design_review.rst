@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R7
      - serious
      - The model, fitted from block benches on the extracted core, meets the 2 dB of ``model_agreement`` at tt (2.0 dB) and ff 1.98 V -40 C (1.0 dB) but not at ss 1.62 V 85 C (3.5 dB) or ss 1.62 V -40 C (4.5 dB), where it asks for less drive than the transistors (CI run). Driven by ideal sine sources on its four tail gates, the extracted core locks at 4 mV and not 3 mV of tail-gate amplitude at tt, where the model needs 3.2 mV, so the latch model holds. In the whole divider the core's own switching moves its tail gates by 36 to 51 mV peak to peak through the buffer's outputs and the bias resistors, ten times the drive at the threshold. With only 400 ohm in series with each ideal source the core needed 6 mV.
-     - The fifth attempt gives each tail gate its network in the model (the buffer output with its fitted output impedance, the coupling MIM, the bias resistor, the gate's capacitance and the tail's gate-drain coupling, which is not reciprocal in saturation) and each pair's common source as a state, all fitted from AC runs of the extracted core at its balanced point. The kick then comes from modelled voltages: at tt the model's gates move 3.4 and 3.2 mV at twice the output frequency in the free run, against 3.3 and 3.1 mV in the transistors (on the present sizes the kick is 6.9 and 6.3 mV peak to peak, not the 36 to 51 mV of the earlier design). In the CI run of fe04751 the model is 0.5 dB off at tt and ss 1.62 V -40 C and 1.0 dB at ff 1.98 V -40 C, and 3.0 dB off at ss 1.62 V 85 C (2.98 against 4.21 mVpp), where 4.96 GHz lies at the dip's bottom and the transistors' phase settles slowly. The five attempts are in the model's design-failure notes.
-     - ``model_agreement``, on ``signoff/pending`` for ss 1.62 V 85 C; ``make sweep`` sets the model's curve beside the transistors' from 3 to 6 GHz.
+     - The fifth attempt gives each tail gate its network in the model (the buffer output with its fitted output impedance, the coupling MIM, the bias resistor, the gate's capacitance and the tail's gate-drain coupling, which is not reciprocal in saturation) and each pair's common source as a state, all fitted from AC runs of the extracted core at its balanced point. The kick then comes from modelled voltages: at tt the model's gates move 3.4 and 3.2 mV at twice the output frequency in the free run, against 3.3 and 3.1 mV in the transistors (on the present sizes the kick is 6.9 and 6.3 mV peak to peak, not the 36 to 51 mV of the earlier design). In the CI run of fe04751 the model is 0.5 dB off at tt and ss 1.62 V -40 C and 1.0 dB at ff 1.98 V -40 C, and 3.0 dB off at ss 1.62 V 85 C (2.98 against 4.21 mVpp), where 4.96 GHz lies at the dip's bottom and the transistors' phase settles slowly. The five attempts are in the model's design-failure notes. With the buffer and the converters drawn the free run there fell to 2.334 GHz, and in the CI run of f2a2eb9 the model is within 0.5 to 1.5 dB at every corner (1.5 dB at ss 1.62 V 85 C).
+     - ``model_agreement`` at every corner; ``make sweep`` sets the model's curve beside the transistors' from 3 to 6 GHz (run before the buffer and the converters were drawn).
    * - R8
      - minor
      - The noise bench's floor is an estimate from ``.noise`` at the frozen master crossing, which counts the band from 3 MHz up as white. Its own spectra show the density at 3 MHz about four times the white level, from MOS flicker noise. Taken at that density, the floor would be about -148 dBc/Hz at tt and -147 dBc/Hz at ss 1.62 V 85 C, worked out from the spectra that the bench saves, not printed by it.
@@ -176,7 +176,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R23
      - minor
      - At ss 1.62 V -40 C the converter's first CMOS stage runs nearly linear, so its driver is fed a sine, the LO lines rose in 74.8 ps against 80 and the edge moved 254 ps/V with the supply.
-     - The converter's delay mismatch showed the same cause (its delay followed the first stage's swing steeply at that corner). Its input pair's tail and the cross pair's tail became 1 um long at the same total current, its loads 1.62 kohm and its feedback resistors wider, and the LO lines now rise in 57.2 ps there (CI run of fe04751, extracted core, schematic converters; the attempts are in the converter notes). The first stage still amplifies rather than switches at that corner. It is mended at its cause if a LO row fails once the converter is drawn.
+     - The converter's delay mismatch showed the same cause (its delay followed the first stage's swing steeply at that corner). Its input pair's tail and the cross pair's tail became 1 um long at the same total current, its loads 1.62 kohm and its feedback resistors wider, and the LO lines now rise in 57.2 ps there (CI run of fe04751, extracted core, schematic converters; the attempts are in the converter notes). The first stage still amplifies rather than switches at that corner. With the converter drawn, the wiring on the first stage's output slowed the driver, the single-ended duty there fell to 45.1 % and the rise grew to 98 ps. The first stage's NMOS was widened from 12 to 16 um at its cause, which brought the duty back to 47.4 %, but the rise (98.3 ps), the pushing at tt (126.8 ps/V) and the phase sigma at that corner (1.02 degree) stay missed after seven recorded attempts, and are on ``signoff/pending`` (CI run of f2a2eb9, converter notes).
      - ``lo_rise``, ``lo_fall``, ``supply_pushing`` and the stretch ``supply_pushing_corners``; ``model_phase_sigma``.
    * - R24
      - minor
@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R25
      - record
      - At ss 1.62 V 85 C the divider runs free at 2.50 GHz, so its dip lies at 5.0 GHz of input, just above the band, with less margin than the 2.75 GHz row asks.
-     - None beyond R11. The model now agrees with the transistors at that corner too, where 4.96 GHz lies at the dip's bottom and both divide on under 4 mVpp.
+     - None beyond R11. With the buffer and the converters drawn the free run there fell to 2.334 GHz, so the dip now lies near 4.67 GHz, just under the band, and the band sits on its upper flank (CI run of f2a2eb9).
      - ``free_run`` on ``signoff/pending``; ``model_agreement``.
    * - R26
      - minor
@@ -212,5 +212,5 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - serious
      - Every run of the divider grows as its blocks are drawn. Magic gives every finger its own transistor (135 in the drawn buffer and 138 in each converter, against 7 and 23 in their schematics), and one divide run at tt took 9.0 minutes of CPU against about 2.2 with the schematic blocks, which would have put CI near two hours.
      - The models configurations simulate each drawn cell from its own extraction with the fingers of each transistor joined into one device of the summed width and diffusions, with nf set to the finger count as the schematic draws it (``saldiv/merge.py``, ``make extracted``), and signoff matches that netlist against the schematic. The same run then takes 69 s of CPU. The analog configurations of the drawn cells still judge Magic's own netlist.
-     - ``tests/test_merge.py``; the CI time on the pending list.
+     - ``tests/test_merge.py``; the CI run of f2a2eb9 took 19.95 minutes with the three blocks extracted, against 29.9 minutes for the CI run of 947b118 with the core alone.
 

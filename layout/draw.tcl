@@ -47,18 +47,23 @@ proc measure {layer x0 y0 x1 y1} {
     return $bbox
 }
 
-# Draws with a kit generator at the origin and moves the result so that the
-# centre of the reference layer lands on x, y. Returns the final bounding box.
-proc place {generator params layer x y} {
-    sky130::${generator}_draw $params
-    lassign [measure $layer -8 -8 8 8] x0 y0 x1 y1
-    box values -8um -8um 8um 8um
+# Moves what lies within window um of the origin so that the centre of the
+# reference layer lands on x, y. Returns the final bounding box.
+proc centre_on {layer x y {window 8}} {
+    lassign [measure $layer -$window -$window $window $window] x0 y0 x1 y1
+    box values -${window}um -${window}um ${window}um ${window}um
     select area
     move e [um [expr {$x - ($x0 + $x1) / 2.0}]]
     move n [um [expr {$y - ($y0 + $y1) / 2.0}]]
     set bbox [lmap value [select bbox] {expr {$value * 0.005}}]
     select clear
     return $bbox
+}
+
+# Draws with a kit generator at the origin and centres it on x, y.
+proc place {generator params layer x y} {
+    sky130::${generator}_draw $params
+    centre_on $layer $x $y
 }
 
 proc tap {x0 y0 x1 y1} {
@@ -241,14 +246,7 @@ proc place_turned {generator params layer x y} {
     box values -12um -12um 12um 12um
     select area
     clockwise 90 -origin
-    lassign [measure $layer -12 -12 12 12] x0 y0 x1 y1
-    box values -12um -12um 12um 12um
-    select area
-    move e [um [expr {$x - ($x0 + $x1) / 2.0}]]
-    move n [um [expr {$y - ($y0 + $y1) / 2.0}]]
-    set bbox [lmap value [select bbox] {expr {$value * 0.005}}]
-    select clear
-    return $bbox
+    centre_on $layer $x $y 12
 }
 
 # The pfet generator draws its gate heads 0.045 um further out than the

@@ -67,14 +67,7 @@ proc put {generator params layer x y {mirror 0}} {
         sideways
         select clear
     }
-    lassign [measure $layer -25 -25 25 25] x0 y0 x1 y1
-    box values -25um -25um 25um 25um
-    select area
-    move e [um [expr {$x - ($x0 + $x1) / 2.0}]]
-    move n [um [expr {$y - ($y0 + $y1) / 2.0}]]
-    set bbox [lmap value [select bbox] {expr {$value * 0.005}}]
-    select clear
-    return $bbox
+    centre_on $layer $x $y 25
 }
 
 proc resistor {w l nx x y} {
@@ -410,16 +403,23 @@ foreach net {GP GN} {
     via3 $spine($net) $cap_y($net)
 }
 
+# A gate's met3 spine takes its bias resistor's top end and its gate line on
+# met2. Returns the height of the resistor's tap.
+proc spine_taps {resistor net y offset} {
+    lassign [lindex $resistor 2] px0 py0 px1 py1
+    set ty [grid [expr {($py0 + $py1) / 2.0 + $offset}]]
+    via1 [lindex $resistor 0] $ty
+    hline m2 [lindex $resistor 0] $::spine($net) $ty 0.32
+    via2 $::spine($net) $ty
+    hline m2 $::gate_x($net) $::spine($net) $y 0.32
+    via2 $::spine($net) $y
+    if {abs($y - $ty) < 1.0} {vline m2 $::spine($net) $y $ty 0.38}
+    return $ty
+}
+
 # spines down to the gate lines, with the resistors' top ends on met2
 foreach net {GP GN} y [list $gp_y $gn_y] offset {0.5 -0.5} {
-    lassign [lindex $in_bias($net) 2] px0 py0 px1 py1
-    set ty [grid [expr {($py0 + $py1) / 2.0 + $offset}]]
-    via1 [lindex $in_bias($net) 0] $ty
-    hline m2 [lindex $in_bias($net) 0] $spine($net) $ty 0.32
-    via2 $spine($net) $ty
-    hline m2 $gate_x($net) $spine($net) $y 0.32
-    via2 $spine($net) $y
-    if {abs($y - $ty) < 1.0} {vline m2 $spine($net) $y $ty 0.38}
+    set ty [spine_taps $in_bias($net) $net $y $offset]
     vline m3 $spine($net) [expr {$y - 0.17}] [max $ty $cap_y($net)] $spine_w
 }
 
@@ -460,14 +460,7 @@ rect m1 $px1 [expr {$vb_lim_y - 0.2}] $qx0 [expr {$vb_lim_y + 0.2}]
 via1 $r910_x $vb_lim_y
 
 foreach net {LIMP LIMN} y [list $limp_y $limn_y] offset {-0.5 0.5} {
-    lassign [lindex $gate_bias($net) 2] px0 py0 px1 py1
-    set ty [grid [expr {($py0 + $py1) / 2.0 + $offset}]]
-    via1 [lindex $gate_bias($net) 0] $ty
-    hline m2 [lindex $gate_bias($net) 0] $spine($net) $ty 0.32
-    via2 $spine($net) $ty
-    hline m2 $gate_x($net) $spine($net) $y 0.32
-    via2 $spine($net) $y
-    if {abs($y - $ty) < 1.0} {vline m2 $spine($net) $y $ty 0.38}
+    set ty [spine_taps $gate_bias($net) $net $y $offset]
     vline m3 $spine($net) [expr {[min $y $ty $cap_y($net)] - 0.2}] [expr {[max $y $ty $cap_y($net)] + 0.2}] $spine_w
 }
 

@@ -15,14 +15,14 @@ CORNERS = ("tt", "ss_1v62_m40", "ss_1v62_85", "ff_1v98_m40")
 SOURCE = {
     "divide": "extracted", "band": "extracted", "sensitivity": "extracted", "hold": "extracted",
     "tails": "extracted", "noise": "extracted, .noise estimate", "model": "model", "model_fit": "model",
-    "model_clock": "model", "bias": "schematic", "buffer": "schematic", "c2c": "schematic",
-    "pushing": "extracted",
+    "model_clock": "model", "bias": "schematic", "buffer": "extracted buffer", "c2c": "extracted converter",
+    "pushing": "extracted", "divide_off": "extracted",
 }
 # rows of the model bench that are not the model's alone
 ROW_SOURCE = {
     "free_run": "extracted",
     "model_agreement": "model and extracted",
-    "model_phase_sigma": "model, with schematic buffer and converter benches",
+    "model_phase_sigma": "model, with extracted buffer and converter benches",
 }
 # figures whose search stops at a floor, so a value there is a bound
 FLOORS = {"sensitivity.vin_mvpp": SENSITIVITY_FLOOR_MV}

@@ -17,7 +17,7 @@ The locked corners pair slow transistors with high resistors and fast transistor
 
 ## Results
 
-Worst value of each row over the 13 crossings, from `make crossed` at aa770bd, the rebalanced design (two-stage buffer, 10 um latch pair, two-stage converters). The divide, pushing and hold benches simulate the extracted core, and the other benches are schematic. The run took 9.0 minutes on 8 cores.
+Worst value of each row over the 13 crossings, from `make crossed` at aa770bd, the rebalanced design (two-stage buffer, 10 um latch pair, two-stage converters). The divide, pushing and hold benches simulate the extracted core, and the other benches are schematic. The run took 9.0 minutes on 8 cores. It was not run again after the converters' tails were lengthened or after the buffer and the converters were drawn, so these figures describe the schematic blocks of aa770bd. `make crossed` now simulates the drawn blocks' extractions.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

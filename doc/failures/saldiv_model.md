@@ -147,3 +147,5 @@ What the drawn blocks showed:
 - The drawn buffer halves the limiter pair's duty change for a 4 mV step of M4 (991 to 503 ppm), and the model's tracking clock at 300 mVpp falls from 166.7 to 93.3 mV, below the 100 mV of the row model_clock_amplitude_300mv. The core's share rises with the weaker clock.
 - On the drawn converter the share rises to 0.44 degree, above the 0.35 of the plan, mostly from the first stage (MN1P and MN1N 0.21 degree each, against 0.134 on the schematic).
 - With both blocks drawn, the model bench stopped in the pairs fit. Its whole-divider DC sweeps took 3 minutes with both blocks schematic, 7 with the buffer drawn, and ran past the 900 s limit of a run with both drawn. So the converters' figure above comes from the spread alone, and the whole divider's was not measured.
+
+Since then the models configurations simulate each drawn block with the fingers of each transistor joined into one device with nf set (`saldiv/merge.py`), so a drawn device is one instance again and takes one mismatch draw at its total width, as on the schematic. The figures above came from Magic's extraction finger by finger, of layouts that have changed since. In the CI run of f2a2eb9, with the joined extractions of the final layouts, the buffer's share is 0.13 to 0.16 degree and the converters' 0.27 to 0.84 degree over the corners, and the model bench finishes at every corner (the datasheet's Mismatch section).
