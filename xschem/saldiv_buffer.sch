@@ -45,13 +45,13 @@ C {lab_pin.sym} 550 -460 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 550 -400 0 1 {name=l19 lab=MIDP}
 C {lab_pin.sym} 530 -430 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 330 -300 0 0 {name=M1 W=36 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
-ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+ad=5.22 as=6.525 pd=38.32 ps=47.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 350 -330 0 1 {name=l21 lab=MIDN}
 C {lab_pin.sym} 310 -300 0 0 {name=l22 lab=GP}
 C {lab_pin.sym} 350 -270 0 1 {name=l23 lab=TAIL_IN}
 C {lab_pin.sym} 350 -300 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 530 -300 0 0 {name=M2 W=36 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
-ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+ad=5.22 as=6.525 pd=38.32 ps=47.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 550 -330 0 1 {name=l25 lab=MIDP}
 C {lab_pin.sym} 510 -300 0 0 {name=l26 lab=GN}
 C {lab_pin.sym} 550 -270 0 1 {name=l27 lab=TAIL_IN}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 1850 -460 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1850 -400 0 1 {name=l64 lab=CLK}
 C {lab_pin.sym} 1830 -430 0 0 {name=l65 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1630 -300 0 0 {name=M4 W=25.2 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
-ad=3.654 as=4.176 pd=29.26 ps=33.44 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+ad=3.654 as=4.872 pd=26.94 ps=35.92 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1650 -330 0 1 {name=l66 lab=CLKB}
 C {lab_pin.sym} 1610 -300 0 0 {name=l67 lab=LIMP}
 C {lab_pin.sym} 1650 -270 0 1 {name=l68 lab=TAIL_LIM}
 C {lab_pin.sym} 1650 -300 0 1 {name=l69 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1830 -300 0 0 {name=M5 W=25.2 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
-ad=3.654 as=4.176 pd=29.26 ps=33.44 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+ad=3.654 as=4.872 pd=26.94 ps=35.92 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1850 -330 0 1 {name=l70 lab=CLK}
 C {lab_pin.sym} 1810 -300 0 0 {name=l71 lab=LIMN}
 C {lab_pin.sym} 1850 -270 0 1 {name=l72 lab=TAIL_LIM}

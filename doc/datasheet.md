@@ -322,7 +322,7 @@ Three of the four blocks are drawn, each by a short Magic script that sources th
 
 The areas come from the CI run of f2a2eb9, and the cells take 12194.6 um2 with the converter counted twice. The bias block and the wires between the blocks are not drawn yet, so saldiv has no area as a whole.
 
-Magic's extraction gives every finger its own transistor, and with the buffer and the converters drawn that made each run of the divider about four times as long. The models configurations therefore simulate each drawn cell from its own extraction with the fingers of each transistor joined into one multi-finger device, as the schematic draws it (`saldiv/merge.py`, `make extracted`). Every extracted capacitor is kept, and signoff matches that netlist against the schematic before it simulates it. The cells' own analog configurations still judge Magic's netlist finger by finger. The core's latch hold at tt reads 491.196 mV from both netlists.
+Magic's extraction gives every finger its own transistor, and with the buffer and the converters drawn that made a divide run about four times as long (the testbench notes). The models configurations therefore simulate each drawn cell from its own extraction with the fingers of each transistor joined into one multi-finger device, as the schematic draws it (`saldiv/merge.py`, `make extracted`). Every extracted capacitor is kept, and signoff matches that netlist against the schematic before it simulates it. The cells' own analog configurations still judge Magic's netlist finger by finger. The core's latch hold at tt reads 491.196 mV from both netlists (the joined one in a `signoff sim` run at fd37438, Magic's own in the CI run of 947b118).
 
 ## Model
 

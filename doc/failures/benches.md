@@ -73,8 +73,8 @@ The CI run of fe04751 on a clean clone took 29.95 minutes, 3 s inside the aim. T
 
 ## Drawn blocks quadrupled the run time
 
-With the buffer and both converters drawn, Magic's extraction gives every finger its own transistor: 135 in the buffer and 138 in each converter, against 7 and 23 in their schematics, and 82 in the core. One divide run at tt and 1.2 Vpp with all three blocks extracted took 9.0 minutes of CPU (`signoff sim signoff/saldiv.toml divide --corner tt`, first cuts of both layouts), against about 2.2 minutes with the schematic buffer and converters, which would have put CI near two hours.
+With the buffer and both converters drawn, Magic's extraction gives every finger its own transistor: 135 in the buffer and 138 in each converter, against 7 and 23 in their schematics, and 82 in the core. One divide run at tt and 1.2 Vpp with all three blocks extracted took 9.0 minutes on its one thread, with five other simulations sharing the eight cores (`signoff sim signoff/saldiv.toml divide --corner tt` at fd37438, with the first cuts of both layouts), against about 2.2 minutes of CPU a run with the schematic buffer and converters (the datasheet's bench times at 533ed93). That would have put CI near two hours.
 
-The models configurations now simulate each drawn cell from its own extraction with the fingers of each transistor joined into one device of the summed width and diffusion, with nf set to the finger count as the schematic draws it (`saldiv/merge.py`, built by `make extracted`, given to signoff as each cell's `extracted` netlist, which signoff matches against the schematic). Tied dummies are dropped, and every capacitor is kept. The same run then took 69 s of CPU, and printed a phase error of 0.020 deg, a rise of 57.8 ps and 9.00 mA. The core's latch hold at tt reads 491.196 mV on both forms of its extraction. The analog configurations of the drawn cells still judge Magic's own netlist, finger by finger.
+The models configurations now simulate each drawn cell from its own extraction with the fingers of each transistor joined into one device of the summed width and diffusion, with nf set to the finger count as the schematic draws it (`saldiv/merge.py`, built by `make extracted`, given to signoff as each cell's `extracted` netlist, which signoff matches against the schematic). Tied dummies are dropped, and every capacitor is kept. The same run then took 69 s of CPU (user time, `/usr/bin/time`), and printed a phase error of 0.020 deg, a rise of 57.8 ps and 9.00 mA. The core's latch hold at tt reads 491.196 mV on both forms of its extraction (the joined one in `signoff sim signoff/saldiv.toml hold --corner tt` at fd37438, Magic's own in the CI run of 947b118). The analog configurations of the drawn cells still judge Magic's own netlist, finger by finger.
 
 The CI run of f2a2eb9, with the core, the buffer and both converters simulated that way, took 19.95 minutes on a clean clone, against 29.9 minutes for the CI run of 947b118, whose buffer and converters were schematics and whose core was simulated finger by finger.

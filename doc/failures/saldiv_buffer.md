@@ -198,3 +198,8 @@ What is left is node capacitance. In development copies of the tt deck at 1.2 Vp
 | tracking_mims_tenth | layout and schematic | LVS matches, then `signoff sim signoff/saldiv.toml model_clock --corner tt --samples 0` | clock_trk_300mv_mv = 44.2, against 100 |
 
 The tracking MIMs of the last fault are 2.5 um square, a tenth of their area, because the kit's smallest MIM is 2 um square and a 0.8 um slip cannot be drawn.
+
+### Band at the slow corners
+
+With the first cut of the drawn buffer, whose clock was the weakest, the locked band row missed at 300 mVpp: 1.99886 at ss 1.62 V 85 C and 4.80 GHz, and 1.99895 at ss 1.62 V -40 C and 4.88 GHz (`signoff sim signoff/saldiv.toml band --corner C` at 7a35a66). The runs had not settled within their 18 ns, and the ratio over the last 16 cycles still carried the drift. With the reworked buffer the row holds at every corner, at 1.99905 at worst (ss 1.62 V -40 C, 4.80 GHz, CI run of f2a2eb9), which is the thinnest margin of any locked row. No run length was changed.
+
