@@ -201,5 +201,5 @@ The tracking MIMs of the last fault are 2.5 um square, a tenth of their area, be
 
 ### Band at the slow corners
 
-With the first cut of the drawn buffer, whose clock was the weakest, the locked band row missed at 300 mVpp: 1.99886 at ss 1.62 V 85 C and 4.80 GHz, and 1.99895 at ss 1.62 V -40 C and 4.88 GHz (`signoff sim signoff/saldiv.toml band --corner C` at 7a35a66). The runs had not settled within their 18 ns, and the ratio over the last 16 cycles still carried the drift. With the reworked buffer the row holds at every corner, at 1.99905 at worst (ss 1.62 V -40 C, 4.80 GHz, CI run of f2a2eb9), which is the thinnest margin of any locked row. No run length was changed.
+With the first cut of the drawn buffer, whose clock was the weakest, the locked band row missed at 300 mVpp: 1.99886 at ss 1.62 V 85 C and 4.80 GHz, and 1.99895 at ss 1.62 V -40 C and 4.88 GHz (`signoff sim signoff/saldiv.toml band --corner C` at 7a35a66). A ratio of 1.99886 over the last 16 output cycles is a drift of 0.018 input period, inside the lock test's 0.03, so those runs counted as locked while their phase was still moving. With the reworked buffer the row holds at every corner, at 1.99905 at worst (ss 1.62 V -40 C, 4.80 GHz, CI run of f2a2eb9), which is the thinnest margin of any locked row. No run length was changed.
 
