@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R8
      - minor
      - The noise bench's floor is an estimate from ``.noise`` at the frozen master crossing, which counts the band from 3 MHz up as white. Its own spectra show the density at 3 MHz about four times the white level, from MOS flicker noise. Taken at that density, the floor would be about -148 dBc/Hz at tt and -147 dBc/Hz at ss 1.62 V 85 C, worked out from the spectra that the bench saves, not printed by it.
-     - None needed for the stretch row, which both readings meet. The datasheet gives both, with the parts of the circuit that the estimate leaves out.
+     - None for the stretch row, which gates nothing; R34 finds it missed. The datasheet gives both readings, with the parts of the circuit that the estimate leaves out.
      - ``noise_floor`` (stretch) and ``noise_load_resistors``, which shows that the poly loads make noise in that run.
    * - R9
      - serious
@@ -214,3 +214,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - The models configurations simulate each drawn cell from its own extraction with the fingers of each transistor joined into one device of the summed width and diffusions, with nf set to the finger count as the schematic draws it (``saldiv/merge.py``, ``make extracted``), and signoff matches that netlist against the schematic. The same run then takes 69 s of CPU at fd37438. The analog configurations of the drawn cells still judge Magic's own netlist.
      - ``tests/test_merge.py``; the CI run of f2a2eb9 took 19.95 minutes with the three blocks extracted, against 29.9 minutes for the CI run of 947b118 with the core alone.
 
+   * - R34
+     - minor
+     - Runs outside the project: bias-line flicker misses the stretch noise row; drawn, the divider's top frequency fell; ss -40 C transistors' spread exceeds the model's sigma; an unsettled IREF misses settle.
+     - Documents say so.
+     - No project run.

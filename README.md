@@ -22,7 +22,7 @@ VINN --->| saldiv_buffer |------------>| saldiv_core          |-------->| saldiv
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | single supply |
 | VSS | ground | 0 V | substrate ground |
-| IREF | input | 10 uA into the pin | reference current, flowing while EN is low too. The pin sits at 1.07 to 1.17 V |
+| IREF | input | 10 uA into the pin | reference current, flowing while EN is low too. The pin sits at 1.07 to 1.17 V. IREF must have settled before EN rises. The pin also biases the buffer's input, so it settles slowly after the reference starts, and a reference started with EN or shortly before it misses the 20 ns |
 | EN | input | CMOS | high enables. Low turns every VDD-fed leg and tail off and holds the LO outputs low |
 | VINP, VINN | input | 300 mVpp to 1.2 Vpp differential | VCO, AC-coupled inside |
 | LOIP, LOIN | output | CMOS | I at half the input frequency, two gates of a switch quad each |
@@ -48,9 +48,13 @@ The table gives each row of the specification at its worst over the four corners
 | additive phase-noise floor at 3 MHz offset, an estimate from .noise | <= -145 dBc/Hz | -154.72 | ss_1v62_85 | met, stretch | extracted, .noise estimate |
 | highest input frequency at which the model divides at nominal drive | >= 5.5 GHz | 7.47 | ss_1v62_85 | met, stretch | model |
 
-Every row of the specification is met. Open items, each on `signoff/pending` with its figures and the attempts behind it, are the project's own rows. The figures are from the same CI run, with the core, the buffer and the converters extracted:
+The noise estimate leaves out the bias lines' flicker noise, which moves the tail currents and so the edges. With it counted, the stretch noise row is missed.
+
+The divide bench, which gives the row from EN to outputs, raises EN at 2 ns with the reference current flowing since its operating point, so IREF has settled there. IREF must have settled before EN rises. The pin also biases the buffer's input, so it settles slowly after the reference starts, and a reference started with EN or shortly before it misses the 20 ns.
+
+Every binding row of the specification is met. Open items, each on `signoff/pending` with its figures and the attempts behind it, are the project's own rows. The figures are from the same CI run, with the core, the buffer and the converters extracted:
 - The clock on the tail gates: 177 to 202 mV at 1.2 Vpp and 112 to 157 mV at 300 mVpp over the corners (98 to 173 mV on the low-resistor die), under the project's 200 mV floor (buffer bench, extracted buffer). Drawing the buffer added 20 to 25 fF to each of its switching nodes and cost about 30 % of its clock, and the best of eleven attempts won back 9 %.
-- The converters' edges at ss 1.62 V -40 C: the LO lines rise in 98.3 ps against 80, and the whole divider's I/Q phase sigma is 1.02 degree against 0.8, most of it from the converters (model).
+- The converters' edges at ss 1.62 V -40 C: the LO lines rise in 98.3 ps against 80, and the model's I/Q phase sigma is 1.02 degree against 0.8, most of it from the converters (model).
 - Supply pushing at tt: 126.8 ps/V against 100, from the drawn converters' slower CMOS stages.
 - The free-running frequency: 2.33 GHz at ss 1.62 V 85 C and 2.55 GHz at ss 1.62 V -40 C, under the project's 2.75 GHz.
 - Supply current: 9.08 mA at tt against the revised plan's 7.2 mA (the specification's 12 mA is met).
