@@ -213,7 +213,6 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Every run of the divider grows as its blocks are drawn. Magic gives every finger its own transistor (135 in the drawn buffer and 138 in each converter, against 7 and 23 in their schematics), and one divide run at tt took 9.0 minutes on one thread of a shared machine against about 2.2 minutes of CPU with the schematic blocks, which would have put CI near two hours (development runs at fd37438, the testbench notes).
      - The models configurations simulate each drawn cell from its own extraction with the fingers of each transistor joined into one device of the summed width and diffusions, with nf set to the finger count as the schematic draws it (``saldiv/merge.py``, ``make extracted``), and signoff matches that netlist against the schematic. The same run then takes 69 s of CPU at fd37438. The analog configurations of the drawn cells still judge Magic's own netlist.
      - ``tests/test_merge.py``; the CI run of f2a2eb9 took 19.95 minutes with the three blocks extracted, against 29.9 minutes for the CI run of 947b118 with the core alone.
-
    * - R34
      - minor
      - Runs outside the project: bias-line flicker misses the stretch noise row; drawn, the divider's top frequency fell; ss -40 C transistors' spread exceeds the model's sigma; an unsettled IREF misses settle.

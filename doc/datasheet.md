@@ -184,7 +184,7 @@ The buffer's row is the clock_amplitude_tracking row of `signoff/saldiv.toml` at
 
 `make sweep` runs the model bench at 13 input frequencies from 3.00 to 6.00 GHz, at tt and at ss 1.62 V 85 C. Each point is a search of the whole divider's transistors (extracted core, schematic bias, buffer and converters) to within 0.5 dB, started from the model's prediction, with the model's own least dividing drive beside it, fitted at the same point. Above 6 GHz the band bench runs at the specification's 300 mVpp alone, in 250 MHz steps up to 8 GHz, with no model. Every point is kept in `doc/sensitivity_sweep.csv`, failures too. The run behind the plot and the CSV is `make sweep` at 533ed93 (six cores, about an hour). Its points above 6 GHz were read again from the same runs with `python3 -m saldiv.sweep --read-only` at fa9b3e9, after the first reader took every one of them for a failed simulation (testbench notes). The sweep was not run again with the buffer and the converters drawn. In the CI run of f2a2eb9 the divider runs free at 2.334 GHz at ss 1.62 V 85 C, against 2.491 GHz in the sweep's design, so there the dip now lies near 4.67 GHz, just under the band.
 
-- At 300 mVpp the divider divides up to 8.00 GHz at tt, the top of the sweep, and up to 7.00 GHz at ss 1.62 V 85 C. There it fails from 7.25 GHz on, with an output cycle of 2.78 to 3.15 input periods in place of 2. With the buffer and the converters drawn, the divider fails at 300 mVpp at 8.00 GHz at tt and at 7.00 GHz at ss 1.62 V 85 C.
+- At 300 mVpp the divider divides up to 8.00 GHz at tt, the top of the sweep, and up to 7.00 GHz at ss 1.62 V 85 C. There it fails from 7.25 GHz on, with an output cycle of 2.78 to 3.15 input periods in place of 2. With the buffer and the converters drawn, the divider fails at 300 mVpp at 8.00 GHz at tt and at 7.00 GHz at ss 1.62 V 85 C (extracted core, buffer and converters, in runs made outside the project, which no project target repeats).
 - The curve dips where the input is twice the free-running frequency: near 6.0 GHz at tt (4.52 mVpp at 6.00 GHz) and at 5.00 GHz at ss 1.62 V 85 C (2.60 mVpp). The band lies on the dip's gentle, lower side at tt (36.2 mVpp at 4.75 GHz and 30.0 at 5.00 GHz) and at its bottom at ss 1.62 V 85 C (12.2 mVpp at 4.75 GHz).
 - At 3.00 GHz the divider needs 58.9 mVpp at tt and 63.8 at ss 1.62 V 85 C, and at 6.00 GHz 4.5 and 84.9 mVpp, all well under the 300 mVpp of the sensitivity row.
 - The model lies within 0.5 dB of the transistors' search at 24 of the 26 points. It is 1.5 dB above them at 5.75 GHz at tt, on the dip's steep flank, and 7.0 dB below them at 5.00 GHz at ss 1.62 V 85 C, at the dip's bottom (1.16 against 2.60 mVpp), the case that missed model_agreement at 4.96 GHz before the buffer and the converters were drawn.
